@@ -10,19 +10,19 @@
 .include benches/coil.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/fixture.sp
-.param t_en=20n
+.param t_en=5n
 
-* 32 MHz bench clock, 0.2 ns edges, through 50 ohm
-VCLKS CLKS 0 pulse(0 {vdd+dvdd} 0 0.2n 0.2n 15.425n 31.25n)
+* 32 MHz bench clock, 0.2 ns edges, through 50 ohm; the first rising edge
+* comes 11.25 ns after EN
+VCLKS CLKS 0 pulse(0 {vdd+dvdd} {t_en+11.25n} 0.2n 0.2n 15.425n 31.25n)
 RCLKS CLKS CLK 50
 
 XDUT OUTP OUTN LOP LON EN CLK B0 B1 B2 CODE0 CODE1 CODE2 CODE3 CODE4 DONE
 + VCM_REF VPK_REF IREF VDD 0 ikatank
 
-* seeded start: 20 mV across the coil at t = 0
-.ic v(outp)=1.62 v(outn)=1.60
-
-.tran 8p 600n
+* The 20 ps step cap lowers the frequency by about 0.6 %, so frequency is
+* read from the band bench; the amplitude moves by well under 1 mV.
+.tran 20p 525n
 .control
 set num_threads=1
 set filetype=binary

@@ -39,11 +39,25 @@ let ti = i(vinj)/(1 - i(vinj))
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180*cph(loop)/pi
+let loop_re = real(loop)
 meas ac dc_gain_db find loop_db at=10k
+meas ac dc_deg find loop_deg at=10k
+meas ac dc_re find loop_re at=10k
 meas ac ugb when loop_db=0 fall=1
 meas ac phase_deg find loop_deg at=ugb
-let pm = 180 + phase_deg
+
+* The return ratio of a negative feedback loop is positive at low frequency.
+* A loop whose phase starts at 180 deg is positive feedback with no margin
+* left, so the margin printed is the phase change from there, negative for
+* any lag.
+let sign = 2*(dc_re gt 0) - 1
+if sign > 0
+  let pm = 180 + phase_deg
+else
+  let pm = phase_deg - dc_deg
+end
 let ugb_mhz = ugb/1e6
+echo "loop_dc_sign = $&sign"
 echo "pm_deg = $&pm"
 echo "ugb_mhz = $&ugb_mhz"
 echo "loop_dc_db = $&dc_gain_db"

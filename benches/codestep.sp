@@ -15,8 +15,6 @@
 XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
 
-.ic v(outp)=1.62 v(outn)=1.60
-
 .tran 8p 470n
 .control
 set num_threads=1

@@ -3,14 +3,16 @@
 * ============================================================================
 
 * VPK_REF from the threshold bench at tt: trip 0.58 V, half a step below 0.600 V
-.param b0=1 b1=1 b2=0 vpk_ref=1.151 t_en=20n dvdd=0 en0=0
+.param b0=1 b1=1 b2=0 vpk_ref=1.151 t_en=20n dvdd=0 en0=0 kick=6u
 
 * ----------------------------------------------------------------------------
 * Supply and references
 * ----------------------------------------------------------------------------
 VDD VDD 0 {vdd+dvdd}
-IREF VDD IREF 20u
-RIREF VDD IREF 1meg
+* IREF has a supply of its own, so that i(VDD) is the IP's current alone
+VIREFS IREFS 0 {vdd+dvdd}
+IREF IREFS IREF 20u
+RIREF IREFS IREF 1meg
 VCMS VCMS 0 0.95
 RCMS VCMS VCM_REF 1k
 VPKS VPKS 0 {vpk_ref}
@@ -27,6 +29,13 @@ VB1S B1S 0 {b1*(vdd+dvdd)}
 RB1S B1S B1 1k
 VB2S B2S 0 {b2*(vdd+dvdd)}
 RB2S B2S B2 1k
+
+* ----------------------------------------------------------------------------
+* Start-up seed
+* ----------------------------------------------------------------------------
+* 6 uA for 10 ps, 3 ns after EN: 60 aC, about 50 uV across the tank, near
+* its kT/C level, so start-up does not ride on a large initial condition
+IKICK OUTN OUTP pulse(0 {kick} {t_en+3n} 1p 1p 10p 1)
 
 * ----------------------------------------------------------------------------
 * Coil and LO loads

@@ -1,4 +1,4 @@
-* pushing: frequency against supply at band code 3 and tail code 16
+* pushing: frequency against supply at band code 3, tail codes 0, 6 and 31
 .include circuits/osc_core.sp
 .include circuits/tail_dac.sp
 .include circuits/cm_loop.sp
@@ -10,26 +10,30 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/fixture.sp
 .include benches/drivers.sp
-.param t_en=2n code_a=16 code_b=16
+.param t_en=2n code_a=31 code_b=31 t_step=80n
 
 XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
 
-.ic v(outp)=1.62 v(outn)=1.60
-
-.tran 2p 300n
+* The core starts at full code and steps to the code under test, so that code 0
+* need not start on its own. 6 is the calibrated code at tt.
+.tran 5p 250n
 .control
 set num_threads=1
 set filetype=binary
 save v(outp) v(outn)
-alterparam dvdd=-0.05
-reset
-run
-write pushing_low.raw v(outp) v(outn)
-destroy all
-alterparam dvdd=0.05
-reset
-run
-write pushing_high.raw v(outp) v(outn)
+foreach code 0 6 31
+  alterparam code_b=$code
+  alterparam dvdd=-0.05
+  reset
+  run
+  write pushing_{$code}_low.raw v(outp) v(outn)
+  destroy all
+  alterparam dvdd=0.05
+  reset
+  run
+  write pushing_{$code}_high.raw v(outp) v(outn)
+  destroy all
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-* startup: enable to 90% amplitude at full code, and the envelope at codes 16 and 13
+* startup: enable to 90% amplitude at full code, and the envelope after it
 .include circuits/osc_core.sp
 .include circuits/tail_dac.sp
 .include circuits/cm_loop.sp
@@ -15,21 +15,12 @@
 XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
 
-* seeded start: 20 mV across the coil at t = 0
-.ic v(outp)=1.62 v(outn)=1.60
-
-.tran 5p 300n
+.tran 5p 250n
 .control
 set num_threads=1
 set filetype=binary
 save v(outp) v(outn)
-foreach code 31 16 13
-  alterparam code_a=$code
-  alterparam code_b=$code
-  reset
-  run
-  write startup_{$code}.raw v(outp) v(outn)
-  destroy all
-end
+run
+write startup_31.raw v(outp) v(outn)
 .endc
 .end

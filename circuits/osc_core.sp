@@ -11,8 +11,8 @@
 XMN1 OUTP GNP TAIL VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XMN2 OUTN GNN TAIL VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * coupling about 5x the gate capacitance, ratio near 0.83
-XCN1 GNP OUTN sky130_fd_pr__cap_mim_m3_1 W=17 L=17
-XCN2 GNN OUTP sky130_fd_pr__cap_mim_m3_1 W=17 L=17
+XCN1 OUTN GNP sky130_fd_pr__cap_mim_m3_1 W=17 L=17
+XCN2 OUTP GNN sky130_fd_pr__cap_mim_m3_1 W=17 L=17
 * 10 kOhm bias feed, 0.35 um wide
 XRN1 GNP VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRN2 GNN VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10
@@ -23,8 +23,8 @@ XRN2 GNN VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10
 * 3x the NMOS width for equal gm at the same current
 XMP1 OUTP GPP VDD VDD sky130_fd_pr__pfet_01v8 W=192 L=0.15 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5
 XMP2 OUTN GPN VDD VDD sky130_fd_pr__pfet_01v8 W=192 L=0.15 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5
-XCP1 GPP OUTN sky130_fd_pr__cap_mim_m3_1 W=27 L=27
-XCP2 GPN OUTP sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+XCP1 OUTN GPP sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+XCP2 OUTP GPN sky130_fd_pr__cap_mim_m3_1 W=27 L=27
 * 6 kOhm: light tank loading, gate pole of the common-mode loop near 14 MHz
 XRP1 GPP VBP VSS sky130_fd_pr__res_high_po W=0.35 L=6
 XRP2 GPN VBP VSS sky130_fd_pr__res_high_po W=0.35 L=6

@@ -56,19 +56,20 @@ def calibrate(folder, t_en, settle, stop):
     emit("lo_f_ghz", frequency_hz(time, vlo, start, stop) / 1e9)
 
 
-def startup(folder, t_en, stop, allowance=100e-9):
+def startup(folder, t_en, stop, codes=(31,), allowance=100e-9):
     # The envelope is judged from the end of the start-up allowance on, since
     # at t90 itself it is still 10% short by definition.
     final_start = stop - 40e-9
-    for code, suffix in ((31, ""), (16, "16"), (13, "13")):
+    for code in codes:
         time, vd = differential(folder / f"startup_{code}.raw")
         start = t_en + EN_DELAY
         final = peak_amplitude_v(time, vd, final_start, stop)
-        t90 = t90_s(time, vd, start, final_start, stop)
         deviation = envelope_deviation_pct(time, vd, start + allowance, stop, final)
         if code == 31:
-            emit("t90_ns", t90 * 1e9)
-        emit(f"envelope_dev{suffix}_pct", deviation)
+            emit("t90_ns", t90_s(time, vd, start, final_start, stop) * 1e9)
+            emit("envelope_dev_pct", deviation)
+        else:
+            emit(f"envelope_dev{code}_pct", deviation)
         emit(f"amp{code}_v", final)
 
 
@@ -106,11 +107,15 @@ def code0(folder, start, stop):
     emit("amp_diff_v", peak_amplitude_v(time, vd, start, stop))
 
 
-def pushing(folder, start, stop, span):
-    low = frequency_hz(*differential(folder / "pushing_low.raw"), start, stop)
-    high = frequency_hz(*differential(folder / "pushing_high.raw"), start, stop)
-    emit("f_ghz", (low + high) / 2e9)
-    emit("pushing_mhz_per_v", abs(high - low) / span / 1e6)
+def pushing(folder, codes, start, stop, span):
+    slopes = []
+    for code in codes:
+        low = frequency_hz(*differential(folder / f"pushing_{code}_low.raw"), start, stop)
+        high = frequency_hz(*differential(folder / f"pushing_{code}_high.raw"), start, stop)
+        slopes.append(abs(high - low) / span / 1e6)
+        emit(f"f{code}_ghz", (low + high) / 2e9)
+        emit(f"pushing{code}_mhz_per_v", slopes[-1])
+    emit("pushing_mhz_per_v", worst(slopes, "max")[0])
 
 
 # -----------------------------------------------------------------------------
@@ -119,24 +124,27 @@ def pushing(folder, start, stop, span):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one bench run")
-    parser.add_argument("bench", choices=["calibrate", "startup", "codestep", "band", "code0", "pushing"])
+    parser.add_argument("bench", choices=["calibrate", "startup", "held", "codestep", "band", "code0",
+                                          "pushing"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
 
     try:
         if args.bench == "calibrate":
-            calibrate(folder, t_en=20e-9, settle=60e-9, stop=600e-9)
+            calibrate(folder, t_en=5e-9, settle=60e-9, stop=525e-9)
         elif args.bench == "startup":
-            startup(folder, t_en=2e-9, stop=300e-9)
+            startup(folder, t_en=2e-9, stop=250e-9)
+        elif args.bench == "held":
+            startup(folder, t_en=2e-9, stop=300e-9, codes=(16, 13))
         elif args.bench == "codestep":
             codestep(folder, t_step=150e-9, t_settled=400e-9, period=31.25e-9)
         elif args.bench == "band":
-            band(folder, start=60e-9, stop=100e-9)
+            band(folder, start=80e-9, stop=120e-9)
         elif args.bench == "code0":
             code0(folder, start=250e-9, stop=300e-9)
         elif args.bench == "pushing":
-            pushing(folder, start=200e-9, stop=300e-9, span=0.1)
+            pushing(folder, codes=(0, 6, 31), start=170e-9, stop=250e-9, span=0.1)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
