@@ -7,12 +7,14 @@
 * ----------------------------------------------------------------------------
 * NMOS cross-coupled pair
 * ----------------------------------------------------------------------------
-* 64 um keeps alpha*(gm_n+gm_p)/2 above 1.5x tank loss at the 0.65 mA base current
-XMN1 OUTP GNP TAIL VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XMN2 OUTN GNN TAIL VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-* coupling about 5x the gate capacitance, ratio near 0.83
-XCN1 OUTN GNP sky130_fd_pr__cap_mim_m3_1 W=17 L=17
-XCN2 OUTP GNN sky130_fd_pr__cap_mim_m3_1 W=17 L=17
+* 128 um in 4 um fingers: at 0.25 V of gate swing the pair conducts for
+* about 146 deg at tt; twice the width of the first cut, which ran 158 deg
+XMN1 OUTP GNP TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+XMN2 OUTN GNN TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+* 1.6 pF, about 6x the gate: coupling ratio near 0.85, which narrows the
+* angle more than width does
+XCN1 OUTN GNP sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+XCN2 OUTP GNN sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 * 10 kOhm bias feed, 0.35 um wide
 XRN1 GNP VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRN2 GNN VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10
@@ -20,7 +22,9 @@ XRN2 GNN VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10
 * ----------------------------------------------------------------------------
 * PMOS cross-coupled pair
 * ----------------------------------------------------------------------------
-* 3x the NMOS width for equal gm at the same current
+* 192 um, 3x the NMOS density. Wider pairs and larger coupling narrow the
+* angle a little, but the charge that VBP must move through the gate
+* resistors grows with them and the common-mode loop slows (design notes)
 XMP1 OUTP GPP VDD VDD sky130_fd_pr__pfet_01v8 W=192 L=0.15 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5
 XMP2 OUTN GPN VDD VDD sky130_fd_pr__pfet_01v8 W=192 L=0.15 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5
 XCP1 OUTN GPP sky130_fd_pr__cap_mim_m3_1 W=27 L=27
@@ -40,36 +44,57 @@ XCT2 TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* sets 2.64 GHz at band code 0 with device and load capacitance
-XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=29.75 L=29.75
-XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=29.75 L=29.75
-* wire estimate
-CWP OUTP VSS 30f
-CWN OUTN VSS 30f
-CWT TAIL VSS 20f
+* sets band code 3 near 2.45 GHz with device, load and parasitic capacitance
+XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=25.6
+XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=25.6
 
 * ----------------------------------------------------------------------------
 * Band bank
 * ----------------------------------------------------------------------------
-* one unit is 0.12 pF a side when on, so the top step stays below 80 MHz
-* with MIM capacitance 11 % low; switch nodes rest at VSS, not VDD
-XCB0P OUTP SB0P sky130_fd_pr__cap_mim_m3_1 W=8.58 L=8.58
-XCB0N OUTN SB0N sky130_fd_pr__cap_mim_m3_1 W=8.58 L=8.58
+* one unit is 0.12 pF a side when on with the drawn fringe, so the top step
+* stays below 80 MHz with MIM capacitance 11 % low; switch nodes rest at VSS,
+* not VDD
+XCB0P OUTP SB0P sky130_fd_pr__cap_mim_m3_1 W=8.39 L=8.39
+XCB0N OUTN SB0N sky130_fd_pr__cap_mim_m3_1 W=8.39 L=8.39
 * 16 um per unit gives Q above 40 at 2.44 GHz
 XMB0 SB0P B0 SB0N VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XRB0P SB0P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB0N SB0N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 
-XCB1P OUTP SB1P sky130_fd_pr__cap_mim_m3_1 W=12.18 L=12.18
-XCB1N OUTN SB1N sky130_fd_pr__cap_mim_m3_1 W=12.18 L=12.18
+XCB1P OUTP SB1P sky130_fd_pr__cap_mim_m3_1 W=11.91 L=11.91
+XCB1N OUTN SB1N sky130_fd_pr__cap_mim_m3_1 W=11.91 L=11.91
 XMB1 SB1P B1 SB1N VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XRB1P SB1P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB1N SB1N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 
-XCB2P OUTP SB2P sky130_fd_pr__cap_mim_m3_1 W=17.15 L=17.15
-XCB2N OUTN SB2N sky130_fd_pr__cap_mim_m3_1 W=17.15 L=17.15
+XCB2P OUTP SB2P sky130_fd_pr__cap_mim_m3_1 W=16.77 L=16.77
+XCB2N OUTN SB2N sky130_fd_pr__cap_mim_m3_1 W=16.77 L=16.77
 XMB2 SB2P B2 SB2N VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XRB2P SB2P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB2N SB2N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
+
+* ----------------------------------------------------------------------------
+* Layout estimates
+* ----------------------------------------------------------------------------
+* A drawn MIM adds about 4.4 % of itself between its plates and 0.02 fF/um2
+* from its bottom plate (metal 3) to substrate, which the kit's model leaves
+* out. Wires and top plates add about 40 fF to each output.
+CFP   OUTP  VSS   98f
+CFN   OUTN  VSS   98f
+CNP   OUTN  GNP   70f
+CNN   OUTP  GNN   70f
+CBNP  GNP   VSS   16f
+CBNN  GNN   VSS   16f
+CPP   OUTN  GPP   65f
+CPN   OUTP  GPN   65f
+CBPP  GPP   VSS   15f
+CBPN  GPN   VSS   15f
+CT    TAIL  VSS   180f
+CB0P  OUTP  SB0P  6.4f
+CB0N  OUTN  SB0N  6.4f
+CB1P  OUTP  SB1P  12.8f
+CB1N  OUTN  SB1N  12.8f
+CB2P  OUTP  SB2P  25f
+CB2N  OUTN  SB2N  25f
 
 .ends osc_core
