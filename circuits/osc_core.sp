@@ -43,10 +43,6 @@ XCT2 TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * sets 2.64 GHz at band code 0 with device and load capacitance
 XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=29.75 L=29.75
 XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=29.75 L=29.75
-* wire estimate
-CWP OUTP VSS 30f
-CWN OUTN VSS 30f
-CWT TAIL VSS 20f
 
 * ----------------------------------------------------------------------------
 * Band bank

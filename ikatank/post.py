@@ -102,6 +102,11 @@ def band(folder, start, stop):
     emit("step_max_mhz", worst(steps, "max")[0] / 1e6)
 
 
+def core(folder, start, stop):
+    time, vd = differential(folder / "core.raw")
+    emit("f_high_ghz", frequency_hz(time, vd, start, stop) / 1e9)
+
+
 def code0(folder, start, stop):
     time, vd = differential(folder / "code0.raw")
     emit("amp_diff_v", peak_amplitude_v(time, vd, start, stop))
@@ -124,8 +129,8 @@ def pushing(folder, codes, start, stop, span):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one bench run")
-    parser.add_argument("bench", choices=["calibrate", "startup", "held", "codestep", "band", "code0",
-                                          "pushing"])
+    parser.add_argument("bench", choices=["calibrate", "startup", "held", "codestep", "band", "core",
+                                          "code0", "pushing"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
@@ -141,6 +146,8 @@ def main(argv=None):
             codestep(folder, t_step=150e-9, t_settled=400e-9, period=31.25e-9)
         elif args.bench == "band":
             band(folder, start=80e-9, stop=120e-9)
+        elif args.bench == "core":
+            core(folder, start=80e-9, stop=120e-9)
         elif args.bench == "code0":
             code0(folder, start=250e-9, stop=300e-9)
         elif args.bench == "pushing":

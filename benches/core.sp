@@ -1,0 +1,30 @@
+* core: free-running frequency of the drawn core at band code 0, full tail code
+.include circuits/osc_core.sp
+.include circuits/tail_dac.sp
+.include circuits/cm_loop.sp
+.include circuits/peak_detector.sp
+.include circuits/comparator.sp
+.include circuits/out_buffer.sp
+.include circuits/ikatank.sp
+.include benches/coil.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/fixture.sp
+.include benches/drivers.sp
+.param t_en=2n
+
+XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
++ ikatank_analog
+
+.tran 5p 120n
+.control
+set num_threads=1
+set filetype=binary
+save v(outp) v(outn)
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+reset
+run
+write core.raw v(outp) v(outn)
+.endc
+.end
