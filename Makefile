@@ -2,12 +2,16 @@
 # Makefile    Build, benches and sign-off of ikatank
 # ============================================================================
 
-SIGNOFF ?= signoff
-CONFIG  := signoff/ikatank.toml
-PYTHON  ?= python3
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+SIGNOFF    ?= signoff
+CONFIG     := signoff/ikatank.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS   := build/layout/osc_core.gds
+CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all build typ corners mc layout pn datasheet test signoff clean
+.PHONY: all build typ corners mc layout layout-gds layout-png pn datasheet test signoff clean
 
 all: build
 
@@ -34,8 +38,28 @@ corners: build
 	    $(SIGNOFF) sim $(CONFIG) band --corner $$corner || exit 1; \
 	done
 
+# ----------------------------------------------------------------------------
+# Layout of the core
+# ----------------------------------------------------------------------------
+
+# Magic leaves its batch run without an error code when the script fails, so
+# the GDS is removed first and must be there afterwards.
+layout-gds:
+	mkdir -p build/layout
+	rm -f $(CORE_GDS)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl > build/layout/draw.log 2>&1
+	@grep "osc_core:" build/layout/draw.log
+	@test -s $(CORE_GDS) || { tail -20 build/layout/draw.log; exit 1; }
+
+layout: build layout-gds
+	$(SIGNOFF) run signoff/osc_core.toml
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
+
+layout-png: layout-gds
+	$(PYTHON_EXE) layout/png.py $(CORE_GDS) doc/osc_core_layout.png
+
 # Parts that are not built yet fail, so that nothing reads as a pass.
-mc layout pn datasheet:
+mc pn datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------

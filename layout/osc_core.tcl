@@ -35,6 +35,7 @@ set gate_w            0.4      ;# gate buses in metal 1
 set cap_gap           1.5
 set rail_w            0.4      ;# supply rails in metal 2
 set strap_w           2.0      ;# VSS straps in metal 2
+set band_split        0.15     ;# half the gap between drain and source bands, wide-metal spacing
 
 set gds_path          [expr {[info exists env(OSC_CORE_GDS)] ? $env(OSC_CORE_GDS) : "build/layout/osc_core.gds"}]
 
@@ -107,7 +108,7 @@ proc stack {x0 y0 x1 y1 top} {
 # between the halves, A on the outer bus from the row's ends. Sources share
 # one metal 2 band; guard rings carry metal 2 rails.
 proc pair_row {kind prefix total_w nf yc gate_side guard_offset} {
-    global pair_l halves unit_gap bus_w gate_w rail_w
+    global pair_l halves unit_gap bus_w gate_w rail_w band_split
     set nf_half [expr {$nf / $halves}]
     set finger [expr {double($total_w) / $nf}]
     set pitch [expr {$pair_l + 0.33}]
@@ -151,15 +152,15 @@ proc pair_row {kind prefix total_w nf yc gate_side guard_offset} {
             }
         }
         set last [expr {$first + $nf_half * $pitch}]
-        rect metal2 [expr {$first - 0.13}] [expr {$yc + 0.07}] [expr {$last + 0.13}] [expr {$yc + $half_h}]
+        rect metal2 [expr {$first - 0.13}] [expr {$yc + $band_split}] [expr {$last + 0.13}] [expr {$yc + $half_h}]
         set dx0 [expr {$first + $pitch - 0.2}]
         set dx1 [expr {$last - $pitch + 0.2}]
-        rect via2 $dx0 [expr {$yc + 0.07}] $dx1 [expr {$yc + $half_h}]
+        rect via2 $dx0 [expr {$yc + $band_split}] $dx1 [expr {$yc + $half_h}]
         lappend drain_x [list $dx0 $dx1]
     }
     set row_left [lindex $boxes 0 0]
     set row_right [lindex $boxes 3 2]
-    rect metal2 $row_left [expr {$yc - $half_h}] $row_right [expr {$yc - 0.07}]
+    rect metal2 $row_left [expr {$yc - $half_h}] $row_right [expr {$yc - $band_split}]
 
     # drains to the buses
     set above_y0 [expr {$row_top + 0.3}]
@@ -169,7 +170,7 @@ proc pair_row {kind prefix total_w nf yc gate_side guard_offset} {
     foreach span $drain_x side {A B B A} {
         lassign $span dx0 dx1
         if {$side eq "A"} {
-            rect metal3 $dx0 [expr {$yc + 0.07}] $dx1 $above_y1
+            rect metal3 $dx0 [expr {$yc + $band_split}] $dx1 $above_y1
         } else {
             rect metal3 $dx0 $below_y0 $dx1 [expr {$yc + $half_h}]
         }
@@ -269,8 +270,8 @@ set vdd_x0 [expr {$p_left - $unit_gap - 0.8}]
 set vdd_x1 [expr {$p_right + $unit_gap + 0.8}]
 rails $prow $vdd_x0 $vdd_x1
 set half_h [dict get $prow half_h]
-rect metal2 $vdd_x0 [expr {-$half_h}] $p_left [expr {-0.07}]
-rect metal2 $p_right [expr {-$half_h}] $vdd_x1 [expr {-0.07}]
+rect metal2 $vdd_x0 [expr {-$half_h}] $p_left [expr {-$band_split}]
+rect metal2 $p_right [expr {-$half_h}] $vdd_x1 [expr {-$band_split}]
 set rail_c [dict get $prow rail_c]
 foreach x [list $vdd_x0 [expr {$vdd_x1 - 0.8}]] {
     rect metal2 $x [expr {-$rail_c - $rail_w / 2.0}] [expr {$x + 0.8}] [expr {$rail_c + $rail_w / 2.0}]
@@ -329,7 +330,7 @@ set n_bottom [dict get $nrow bottom]
 
 # TAIL: source band up to metal 4 in the middle gap
 set nh [dict get $nrow half_h]
-stack -0.4 [expr {$yn - $nh}] 0.4 [expr {$yn - 0.07}] metal4
+stack -0.4 [expr {$yn - $nh}] 0.4 [expr {$yn - $band_split}] metal4
 
 # ----------------------------------------------------------------------------
 # NMOS bias resistors below the gate buses
@@ -372,7 +373,7 @@ set ct_bottom [lindex $ct_right 1]
 
 # TAIL down from the row onto the inner parts of both top plates, whose
 # bottom-plate contacts face outward
-rect metal4 [expr {-$tail_w / 2.0}] [expr {$yn - 0.07}] [expr {$tail_w / 2.0}] [expr {$ct_top - 1.0}]
+rect metal4 [expr {-$tail_w / 2.0}] [expr {$yn - $band_split}] [expr {$tail_w / 2.0}] [expr {$ct_top - 1.0}]
 rect metal4 [expr {-$cap_gap / 2.0 - 6.0}] [expr {$ct_top - 6.0}] [expr {$cap_gap / 2.0 + 6.0}] [expr {$ct_top - 1.0}]
 set tail_pad [list [expr {-$tail_w / 2.0}] [expr {$ct_top + 0.5}] [expr {$tail_w / 2.0}] [expr {$ct_top + 1.5}]]
 
@@ -486,12 +487,12 @@ foreach bit {2 1 0} {
     }
 
     # SB<bit>P to the left column, SB<bit>N to the right one
-    set drain_y [expr {$cy + ($half_h + 0.07) / 2.0}]
-    set source_y [expr {$cy - ($half_h + 0.07) / 2.0}]
+    set drain_y [expr {$cy + ($half_h + $band_split) / 2.0}]
+    set source_y [expr {$cy - ($half_h + $band_split) / 2.0}]
     set x [inner_tab $drain_y -1]
-    rect metal2 $x [expr {$cy + 0.07}] [expr {-$first + 0.13}] [expr {$cy + $half_h}]
+    rect metal2 $x [expr {$cy + $band_split}] [expr {-$first + 0.13}] [expr {$cy + $half_h}]
     set x [inner_tab $source_y 1]
-    rect metal2 [expr {$first - 0.13}] [expr {$cy - $half_h}] $x [expr {$cy - 0.07}]
+    rect metal2 [expr {$first - 0.13}] [expr {$cy - $half_h}] $x [expr {$cy - $band_split}]
 
     # gate straps joined on the left
     set rx [expr {-$bw / 2.0 - 0.6}]
