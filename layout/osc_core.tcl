@@ -37,7 +37,7 @@ set rail_w            0.4      ;# supply rails in metal 2
 set strap_w           2.0      ;# VSS straps in metal 2
 set band_split        0.15     ;# half the gap between drain and source bands, wide-metal spacing
 
-set gds_path          [expr {[info exists env(OSC_CORE_GDS)] ? $env(OSC_CORE_GDS) : "build/layout/osc_core.gds"}]
+set gds_path          build/layout/osc_core.gds
 
 # ----------------------------------------------------------------------------
 # Geometry helpers
@@ -63,11 +63,6 @@ proc device {type name x y orient args} {
     return [box values]
 }
 
-proc device_size {type args} {
-    set cell [magic::gencell_makecell sky130::$type {*}$args]
-    return $cell
-}
-
 proc res_type {width} {
     return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
 }
@@ -91,14 +86,6 @@ proc cut {contact x0 y0 x1 y1} {
     rect $contact $x0 $y0 $x1 $y1
 }
 
-# Stack of contacts on one spot, from metal 1 up to the named layer.
-proc stack {x0 y0 x1 y1 top} {
-    foreach contact {via1 via2 via3 via4} layer {metal2 metal3 metal4 metal5} {
-        cut $contact $x0 $y0 $x1 $y1
-        if {$layer eq $top} return
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Pair row
 # ----------------------------------------------------------------------------
@@ -115,11 +102,10 @@ proc pair_row {kind prefix total_w nf yc gate_side guard_offset} {
     set params [list w $finger l $pair_l nf $nf_half viagt 100 viagb 100 viagl 0 viagr 0]
 
     set names [list ${prefix}A1 ${prefix}B1 ${prefix}B2 ${prefix}A2]
-    set boxes {}
+    # generated apart, since Magic loses a new instance drawn over an identical one
     set x 0
     foreach name $names {
-        set bbox [device sky130_fd_pr__${kind}_01v8 $name $x 0 none {*}$params]
-        lassign $bbox bx0 by0 bx1 by1
+        lassign [device sky130_fd_pr__${kind}_01v8 $name $x 0 none {*}$params] bx0 by0 bx1 by1
         set width [expr {$bx1 - $bx0}]
         set height [expr {$by1 - $by0}]
         set x [expr {$x + $width + $unit_gap}]
@@ -252,6 +238,8 @@ drc off
 # ----------------------------------------------------------------------------
 # PMOS pair, row centre at y = 0, gates upward
 # ----------------------------------------------------------------------------
+# The generators put the guard ring's metal 1 bar 0.83 um (pfet) or
+# 0.785 um (nfet) beyond the fingers; the rails sit on it.
 set prow [pair_row pfet XMP $pmos_pair_w $pmos_pair_nf 0 up 0.83]
 set p_left [dict get $prow left]
 set p_right [dict get $prow right]
@@ -330,7 +318,8 @@ set n_bottom [dict get $nrow bottom]
 
 # TAIL: source band up to metal 4 in the middle gap
 set nh [dict get $nrow half_h]
-stack -0.4 [expr {$yn - $nh}] 0.4 [expr {$yn - $band_split}] metal4
+cut via2 -0.4 [expr {$yn - $nh + 0.1}] 0.4 [expr {$yn - $band_split - 0.1}]
+cut via3 -0.4 [expr {$yn - $nh + 0.1}] 0.4 [expr {$yn - $band_split - 0.1}]
 
 # ----------------------------------------------------------------------------
 # NMOS bias resistors below the gate buses
