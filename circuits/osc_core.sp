@@ -7,10 +7,10 @@
 * ----------------------------------------------------------------------------
 * NMOS cross-coupled pair
 * ----------------------------------------------------------------------------
-* 128 um in 4 um fingers: at 0.25 V of gate swing the pair conducts for
+* 128 um in 8 um fingers: at 0.25 V of gate swing the pair conducts for
 * about 146 deg at tt; twice the width of the first cut, which ran 158 deg
-XMN1 OUTP GNP TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
-XMN2 OUTN GNN TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+XMN1 OUTP GNP TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+XMN2 OUTN GNN TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 * 1.6 pF, about 6x the gate: coupling ratio near 0.85, which narrows the
 * angle more than width does
 XCN1 OUTN GNP sky130_fd_pr__cap_mim_m3_1 W=28 L=28
@@ -45,8 +45,8 @@ XCT2 TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
 * sets band code 3 near 2.45 GHz with device, load and parasitic capacitance
-XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=25.6
-XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=25.6
+XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
+XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
 
 * ----------------------------------------------------------------------------
 * Band bank
@@ -72,29 +72,5 @@ XCB2N OUTN SB2N sky130_fd_pr__cap_mim_m3_1 W=16.77 L=16.77
 XMB2 SB2P B2 SB2N VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XRB2P SB2P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB2N SB2N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
-
-* ----------------------------------------------------------------------------
-* Layout estimates
-* ----------------------------------------------------------------------------
-* A drawn MIM adds about 4.4 % of itself between its plates and 0.02 fF/um2
-* from its bottom plate (metal 3) to substrate, which the kit's model leaves
-* out. Wires and top plates add about 40 fF to each output.
-CFP   OUTP  VSS   98f
-CFN   OUTN  VSS   98f
-CNP   OUTN  GNP   70f
-CNN   OUTP  GNN   70f
-CBNP  GNP   VSS   16f
-CBNN  GNN   VSS   16f
-CPP   OUTN  GPP   65f
-CPN   OUTP  GPN   65f
-CBPP  GPP   VSS   15f
-CBPN  GPN   VSS   15f
-CT    TAIL  VSS   180f
-CB0P  OUTP  SB0P  6.4f
-CB0N  OUTN  SB0N  6.4f
-CB1P  OUTP  SB1P  12.8f
-CB1N  OUTN  SB1N  12.8f
-CB2P  OUTP  SB2P  25f
-CB2N  OUTN  SB2N  25f
 
 .ends osc_core
