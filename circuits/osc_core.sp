@@ -45,8 +45,8 @@ XCT2 TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
 * sets band code 3 near 2.45 GHz with device, load and parasitic capacitance
-XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
-XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
+XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1
+XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1
 
 * ----------------------------------------------------------------------------
 * Band bank
@@ -54,21 +54,21 @@ XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
 * one unit is 0.12 pF a side when on with the drawn fringe, so the top step
 * stays below 80 MHz with MIM capacitance 11 % low; switch nodes rest at VSS,
 * not VDD
-XCB0P OUTP SB0P sky130_fd_pr__cap_mim_m3_1 W=8.39 L=8.39
-XCB0N OUTN SB0N sky130_fd_pr__cap_mim_m3_1 W=8.39 L=8.39
+XCB0P OUTP SB0P sky130_fd_pr__cap_mim_m3_1 W=8.53 L=8.53
+XCB0N OUTN SB0N sky130_fd_pr__cap_mim_m3_1 W=8.53 L=8.53
 * 16 um per unit gives Q above 40 at 2.44 GHz
 XMB0 SB0P B0 SB0N VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XRB0P SB0P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB0N SB0N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 
-XCB1P OUTP SB1P sky130_fd_pr__cap_mim_m3_1 W=11.91 L=11.91
-XCB1N OUTN SB1N sky130_fd_pr__cap_mim_m3_1 W=11.91 L=11.91
+XCB1P OUTP SB1P sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
+XCB1N OUTN SB1N sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XMB1 SB1P B1 SB1N VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XRB1P SB1P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB1N SB1N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 
-XCB2P OUTP SB2P sky130_fd_pr__cap_mim_m3_1 W=16.77 L=16.77
-XCB2N OUTN SB2N sky130_fd_pr__cap_mim_m3_1 W=16.77 L=16.77
+XCB2P OUTP SB2P sky130_fd_pr__cap_mim_m3_1 W=17.05 L=17.05
+XCB2N OUTN SB2N sky130_fd_pr__cap_mim_m3_1 W=17.05 L=17.05
 XMB2 SB2P B2 SB2N VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XRB2P SB2P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB2N SB2N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20

@@ -127,6 +127,102 @@ loop. The start-up bench at ss_hot and ss_cold with the code held at 16 and
 modulation. The capacitor is cut to 3.6 pF all the same, so that its high
 corner stays near 4 pF.
 
+2.6 The pairs ran in class B
+----------------------------
+
+With the tail code held at 6, the first-cut NMOS pair stayed above 10 % of its
+peak drain current for 157.6 deg of each period and the PMOS pair for
+175.5 deg, against 168.5 deg for a half sine. Because the tail current is
+fixed, TAIL and VBP float to the DC gate bias that delivers the mean current,
+so the angle is set by the pairs' strength against their gate swing (about
+0.24 V), not by VBN. The conduction bench swept the pair widths and the
+coupling capacitors at tt with the code held at 6 (window 360 ns to 400 ns),
+with these results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS W, coupling side
+     - PMOS W, coupling side
+     - Angle N, P (deg)
+     - I1/I0 N, P
+     - Common-mode crossover
+   * - 64 um, 17 um
+     - 192 um, 27 um
+     - 157.6, 175.5
+     - 1.626, 1.532
+     - 9.5 MHz
+   * - 96 um, 21 um
+     - 288 um, 33 um
+     - 150.8, 168.0
+     - 1.655, 1.562
+     - 6.5 MHz
+   * - 128 um, 24 um
+     - 384 um, 38 um
+     - 149.5, 166.5
+     - 1.661, 1.565
+     - 5.0 MHz
+   * - 128 um, 24 um
+     - 768 um, 54 um
+     - 164.0, 177.5
+     - 1.594, 1.498
+     - 2.5 MHz
+   * - 128 um, 24 um
+     - 640 um at L = 0.25, 54 um
+     - 163.0, 169.7
+     - 1.599, 1.551
+     - 2.8 MHz
+   * - 128 um, 28 um
+     - 384 um, 50 um
+     - 146.0, 162.5
+     - 1.675, 1.585
+     - 3.0 MHz
+
+Halving the PMOS gate resistors (3 kOhm) left the crossover at 5.1 MHz and
+widened the PMOS angle to 168.0 deg. The last row gave 152.5 deg and
+172.8 deg at ss_hot with code 9, and 12.9 MHz/V of pushing at tt. Width
+narrows the PMOS pulse little, because at 5 uA per um of peak current the
+short PMOS is in strong inversion, where its current rises nearly linearly
+with the gate overdrive, and its drain-induced barrier lowering compresses
+the pulse, since it conducts hardest when its drain is highest. The coupling
+ratio is the stronger lever. The fundamental current gains only 2 % to 4 %.
+
+The NMOS pair is now 128 um with 1.6 pF coupling capacitors (ratio near
+0.85), and the PMOS pair keeps 192 um and 1.46 pF, for the reason of note
+2.7. The PMOS angle stays above the 150 deg that the project's row asks
+(figures in the README).
+
+2.7 Wide PMOS coupling slowed the common-mode loop
+--------------------------------------------------
+
+With the PMOS pair at 384 um and 5 pF coupling capacitors, calibrate at tt
+gave an envelope deviation of 21.8 % after DONE. The output common mode
+started near 1.6 V and reached 0.96 V only 480 ns after EN, and the
+amplitude was modulated by up to 0.5 V within 5 ns while the common mode was
+high. The cause is the charge that VBP must move through the gate resistors
+when the output common mode falls, about the coupling capacitance times the
+common-mode step on each side, from an OTA whose tail is 32 uA. It grows
+with the coupling capacitors, so the wide PMOS pair was returned to 192 um
+and 1.46 pF, where calibrate at tt gives an envelope deviation of 0.30 %.
+
+2.8 NMOS pair in 4 um fingers broke DRC
+---------------------------------------
+
+The drawn core with the NMOS pair at 128 um in 32 fingers of 4 um had 32
+via2 enclosure errors along the pair row. The pair is drawn in 16 fingers
+of 8 um, which is clean, and the schematic follows it.
+
+2.9 Drawn fringe and wiring moved the band down
+-----------------------------------------------
+
+The extracted core adds about 0.088 fF/um2 between the plates of every MIM
+(about 210 fF on each output) and about 115 fF of wiring to each output,
+against a first estimate of 30 fF. With the first drawn sizes band code 0
+ran at 2.381 GHz at ss_hot and 2.449 GHz after a first trim, against the
+2.48 GHz of the specification. The fixed capacitor was cut and the band
+units were enlarged so that band code 0 rises while band code 7 stays low
+enough at ff_cold.
+
 3. Benches
 ==========
 
@@ -144,3 +240,30 @@ then, and settles differently at the two supplies. With the window moved to
 The first start-up measurement took the envelope deviation from t90 onward,
 where it is 10 % short of final by definition, and reported 9.8 % at tt. The
 deviation is now taken from the end of the 100 ns start-up allowance.
+
+3.3 Common-mode margin passed with the OTA inputs swapped
+--------------------------------------------------------
+
+The common-mode loop bench took the margin as 180 deg plus the phase at
+crossover. With the OTA's inputs swapped the loop starts at 180 deg, and the
+same formula gave about 258 deg. The bench now prints the sign of the
+real part of the return ratio at 10 kHz, and a loop that starts at 180 deg
+gets as its margin the phase it moves from there (about -96 deg with the
+inputs swapped at tt).
+
+3.4 Start-up rode on a large initial condition
+----------------------------------------------
+
+Every oscillator bench set 20 mV across the coil with .ic at t = 0. The
+benches now start from rest and push in 60 aC across the tank 3 ns after EN
+(about 50 uV, near the tank's kT/C level). t90 at tt went from 19.7 ns to
+26.9 ns.
+
+3.5 Whole-circuit runs too long for CI
+--------------------------------------
+
+A calibrate run took 134 s of one core with an 8 ps step cap and a 600 ns
+record. It now starts EN at 5 ns, stops 100 ns after DONE and caps the step
+at 20 ps, and takes 27 s. The trapezoidal rule lowers the frequency of that
+run by about 0.6 %, so the frequencies in the results come from the band
+bench (5 ps), and calibrate's frequency is only a check that the LO runs.
