@@ -51,7 +51,7 @@ def subckt_lines(netlist, name):
 
 
 def pair_devices(lines, kind, source, drain):
-    """(instance, sign) of every MOSFET between drain and source, the drain current's sign first."""
+    """Every MOSFET between drain and source, in either terminal order."""
     found = []
     for line in lines:
         words = line.split()
@@ -60,11 +60,8 @@ def pair_devices(lines, kind, source, drain):
         model = next((word for word in words[5:] if "=" not in word), "")
         if not model.startswith(f"sky130_fd_pr__{kind}_01v8"):
             continue
-        terminal_d, terminal_s = words[1], words[3]
-        if (terminal_d, terminal_s) == (drain, source):
-            found.append((words[0].lower(), 1.0))
-        elif (terminal_d, terminal_s) == (source, drain):
-            found.append((words[0].lower(), -1.0))
+        if {words[1], words[3]} == {drain, source}:
+            found.append(words[0].lower())
     if not found:
         raise MeasureError(f"no {kind} between {drain} and {source}")
     return found
@@ -135,7 +132,7 @@ def run(folder, header, netlist, code, start, stop):
     lines = subckt_lines(netlist, "osc_core")
     devices = []
     for side, (kind, source) in SIDES.items():
-        devices += [(kind, name, (side, sign)) for name, sign in pair_devices(lines, kind, source, "OUTP")]
+        devices += [(kind, name, side) for name in pair_devices(lines, kind, source, "OUTP")]
 
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -156,10 +153,11 @@ def run(folder, header, netlist, code, start, stop):
 
     worst = 0.0
     for side, (kind, _) in SIDES.items():
-        current = sum(sign * vectors[f"i({current_vector(name, kind)})"]
-                      for kind_, name, (side_, sign) in devices if side_ == side)
-        # ngspice gives id with the sign of the channel current, which differs
-        # between the models' conventions, so the pair's current is taken positive.
+        # ngspice gives id in the device's own conducting direction, whichever
+        # terminal the netlist names first, so the fingers simply add. Its sign
+        # convention differs between NMOS and PMOS, so the sum is taken positive.
+        current = sum(vectors[f"i({current_vector(name, kind_)})"]
+                      for kind_, name, side_ in devices if side_ == side)
         current = current * np.sign(np.mean(current))
         angle, ratio = conduction(time, current, edges)
         emit(f"angle_{side}_deg", angle)

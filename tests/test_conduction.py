@@ -67,8 +67,8 @@ def test_no_current_fails():
 
 def test_devices_in_either_orientation():
     lines = subckt_lines(f"{CASES}/pair_netlist.spice", "osc_core")
-    assert pair_devices(lines, "nfet", "TAIL", "OUTP") == [("xa", 1.0), ("x7", -1.0)]
-    assert pair_devices(lines, "pfet", "VDD", "OUTP") == [("x3", 1.0)]
+    assert pair_devices(lines, "nfet", "TAIL", "OUTP") == ["xa", "x7"]
+    assert pair_devices(lines, "pfet", "VDD", "OUTP") == ["x3"]
 
 
 def test_missing_device_fails():
