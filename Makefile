@@ -21,14 +21,14 @@ include logic/logic.mk
 # Build
 # ----------------------------------------------------------------------------
 
-build: logic-cosim
+build: logic-cosim layout-gds
 
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
 typ: build
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
 
 corners: build
 	for corner in $(CORNERS); do \
@@ -51,7 +51,7 @@ layout-gds:
 	@grep "osc_core:" build/layout/draw.log
 	@test -s $(CORE_GDS) || { tail -20 build/layout/draw.log; exit 1; }
 
-layout: build layout-gds
+layout: build
 	$(SIGNOFF) run signoff/osc_core.toml
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
 
