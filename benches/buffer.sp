@@ -24,7 +24,7 @@ Vsensen  SENN   OUTN   0
 * ----------------------------------------------------------------------------
 * Buffer and load
 * ----------------------------------------------------------------------------
-Xbuffer  OUTP OUTN LOP LON NBIAS VDD 0 out_buffer
+Xbuffer  OUTP OUTN LOP LON VDD NBIAS VDD 0 out_buffer
 XCloadp  LOP    0      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XCloadn  LON    0      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 

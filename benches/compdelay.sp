@@ -45,7 +45,7 @@ XChold   HOLD     0        sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 Vstb     STBS     0        pulse(0 {vdd} 50n 0.1n 0.1n 15.525n 100n)
 Rstb     STBS     STROBE   100
 
-Xcomp    HOLD VPK_REF STROBE DEC NBIAS VDD 0 comparator
+Xcomp    HOLD VPK_REF STROBE DEC VDD NBIAS VDD 0 comparator
 * wire estimate and logic input
 CDEC     DEC      0        5f
 

@@ -50,8 +50,8 @@ Rstb     STBS     STROBE   100
 * ----------------------------------------------------------------------------
 * Detector and comparator
 * ----------------------------------------------------------------------------
-Xdet     OUTP OUTN VCM_REF RST HOLD NBIAS VDD 0 peak_detector
-Xcomp    HOLD VPK_REF STROBE DEC NBIAS VDD 0 comparator
+Xdet     OUTP OUTN VCM_REF RST HOLD VDD NBIAS VDD 0 peak_detector
+Xcomp    HOLD VPK_REF STROBE DEC VDD NBIAS VDD 0 comparator
 * wire estimate and logic input
 CDEC     DEC      0        5f
 

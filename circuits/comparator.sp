@@ -2,21 +2,23 @@
 * comparator.sp    Replica follower and StrongARM comparator with latch
 * ============================================================================
 
-.subckt comparator HOLD VPK_REF STROBE DEC NBIAS VDD VSS
+.subckt comparator HOLD VPK_REF STROBE DEC EN NBIAS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Replica follower
 * ----------------------------------------------------------------------------
-* drop, sink, filter and follower copy the detector's
+* drop, sink, filter, follower and enable switches copy the detector's
 XRD   VPK_REF  VRG    VSS  sky130_fd_pr__res_high_po W=1 L=77
-XMD   VRG      NBIAS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD   SD       NBIAS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDE  VRG      EN     SD   VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCD   VRG      VSS    sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XRB   VRG      RG     VSS  sky130_fd_pr__res_high_po W=0.35 L=7.5
 XCG   RG       VSS    sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1
 XMF   VDD      RG     REPL VSS  sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * equal to the hold capacitor, so kickback is common to both inputs
 XCH   REPL     VSS    sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
-XMS   REPL     NBIAS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS   SS       NBIAS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSE  REPL     EN     SS   VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Strobe inverter

@@ -2,7 +2,7 @@
 * out_buffer.sp    LO output buffer, resistor-loaded NMOS pair
 * ============================================================================
 
-.subckt out_buffer OUTP OUTN LOP LON NBIAS VDD VSS
+.subckt out_buffer OUTP OUTN LOP LON EN NBIAS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -15,7 +15,10 @@ XM2  LOP   OUTN   TAIL  VSS  sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as
 * Tail
 * ----------------------------------------------------------------------------
 * 140 um at 5 uA/um gives 0.7 mA
-XM3  TAIL  NBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 W=140 L=1 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
+XM3  SINK  NBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 W=140 L=1 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
+* enable switch on the drain side, so the mirror keeps its source at VSS;
+* about 20 ohm, 14 mV of the tail's headroom at 0.7 mA
+XM4  TAIL  EN     SINK  VSS  sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * The MIM holds TAIL at RF, so each device conducts in class AB around the
 * mirror's mean current. Without it TAIL dips to 0.13 V at twice the LO
