@@ -37,10 +37,16 @@ XDUT OUTP OUTN LOP LON EN CLK B0 B1 B2 CODE0 CODE1 CODE2 CODE3 CODE4 DONE
 .tran 1n 2u 0 5n
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) i(vcms) i(vpks)
 run
 meas tran supply avg i(vdd) from=1u to=2u
+meas tran common_mode avg i(vcms) from=1u to=2u
+meas tran peak avg i(vpks) from=1u to=2u
 let i_standby_ua = -1e6*supply
+let i_vcm_ref_ua = -1e6*common_mode
+let i_vpk_ref_ua = -1e6*peak
 echo "i_standby_ua = $&i_standby_ua"
+echo "i_vcm_ref_ua = $&i_vcm_ref_ua"
+echo "i_vpk_ref_ua = $&i_vpk_ref_ua"
 .endc
 .end

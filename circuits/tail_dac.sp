@@ -2,7 +2,7 @@
 * tail_dac.sp    5-bit cascoded NMOS tail current DAC
 * ============================================================================
 
-.subckt tail_dac TAIL IREF EN D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VDD VSS
+.subckt tail_dac TAIL IREF EN D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference and bias branches
@@ -12,26 +12,22 @@ XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=
 * short link from the pin to the bias net, a few mV at 20 uA
 XRNB IREF NBIAS VSS sky130_fd_pr__res_high_po W=1 L=0.5
 XMBP PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD PBIAS PBIAS VDDB VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD DPD PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 50 uA and 100 uA: the cascode and pair gate nodes recover from code steps
 * within a few ns, not tens
-XMPC VCAS PBIAS VDDB VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMPN VBN PBIAS VDDB VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMPC DPC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMPN DPN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* While EN is low the header is open and PBIAS rests at VSS. At EN the diode
-* then pulls PBIAS up from VSS, and until it settles the mirrors charge VCAS
-* and VBN with several times their own current.
-* shared by the three branches, so its drop does not upset their ratio;
-* 160 uA for under 20 mV at ss_cold, and L = 0.18 leaks 300x less than 0.15
-* at ff_hot
-XMHD VDDB ENB VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* carries leakage only
-XMPL PBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* While EN is low PBIAS rests at VSS and the three drains are open. At EN the
+* diode pulls PBIAS up from VSS within a nanosecond.
+XMSD DPD EN PBIAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSPC DPC ENB VCAS VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMSPN DPN ENB VBN VDD sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * cascode gate: VGS of a cascode-density diode plus about 0.2 V
 XMCD VCAS VCAS SCAS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRCS SCAS SCASB VSS sky130_fd_pr__res_high_po W=1.41 L=17
-XMSC SCASB EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSC SCASB EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMKC VCAS ENB VCM_REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
@@ -39,15 +35,19 @@ XCCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * so TAIL sits near 0.4 V and the DAC keeps its compliance
 XMND VBN VBN SVBN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRBN SVBN SVBNB VSS sky130_fd_pr__res_high_po W=2.82 L=34
-XMSN SVBNB EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMKN VBN ENB VCM_REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN SVBNB EN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMKN VBN ENB VPK_REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * ----------------------------------------------------------------------------
 * Enable and code gating of the cascode gates
 * ----------------------------------------------------------------------------
-XMEI1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEI1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEI2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XMKD KD NBIAS KD VSS sky130_fd_pr__nfet_01v8 W=15 L=10 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMKI1 KD EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKI2 KD EN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * base segment, on with EN
 XMGBA GBASE EN VCAS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
