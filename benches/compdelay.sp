@@ -24,7 +24,7 @@ Rpk      VPKS     VPK_REF  1k
 * Hold input
 * ----------------------------------------------------------------------------
 * HOLD is driven like the detector's hold node, by a follower with the hold
-* sink and capacitor, so that the kickback sees the same impedance on both
+* sink, its enable switch and capacitor, so that the kickback sees the same impedance on both
 * inputs. The follower equals the replica, so HOLD lies exactly as far above
 * the replica as its gate lies above the replica's gate.
 Vgate    GATES    0        pwl(0 {level-5m} 80n {level-5m} 81n {level+5m}
@@ -34,7 +34,8 @@ Vgate    GATES    0        pwl(0 {level-5m} 80n {level-5m} 81n {level+5m}
 Rgate    GATES    GATE     8.3k
 XCgate   GATE     0        sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1
 XMfollow VDD      GATE     HOLD  0  sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMsink   HOLD     NBIAS    0     0  sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink   SINK     NBIAS    0     0  sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsinkE  HOLD     VDD      SINK  0  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XChold   HOLD     0        sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
 * ----------------------------------------------------------------------------

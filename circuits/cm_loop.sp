@@ -28,15 +28,19 @@ XMW1 VFS D1 R1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XMW2 VFS D2 R2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW3 VFS D3 R3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW4 VFS D4 R4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* enable switch, 24.5 uA at full code for about 10 mV
+* enable switch, about 1 kOhm at ss_cold, 25 mV at full code, well within
+* the headroom of the L = 5 mirrors below VFF
 XMWE VFF EN VFS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica diode at about 0.5 uA per um: its VSG is the pair's class-C bias near the
 * calibrated code; in class C the needed bias moves only 80 mV over the codes
 XMRP VFF VFF SRP VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 XCVFF VFF VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-* about 500 ohm, 12 mV at full code; L = 0.18 leaks 300x less than 0.15 at ff_hot
+* about 1 kOhm at ss_cold, 25 mV at full code; L = 0.18 leaks 300x less
+* than 0.15 at ff_hot
 XMRE SRP ENB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.18 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* 60 kOhm from the replica to VBP: the OTA trims by up to 0.9 V with loop gain to spare
+XRFF VFF VBP VSS sky130_fd_pr__res_high_po W=0.35 L=63
 
 * While EN is low the keeper alone holds VFF, and through the resistor VBP,
 * at the full-code level, so the core restarts from its working bias. Its
@@ -45,10 +49,9 @@ XMRE SRP ENB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.18 nf=2 ad=1.16 as=2.32 pd=
 XMKP VFF VFF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKS VFF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* enable inverter
 XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 60 kOhm from the replica to VBP: the OTA trims by up to 0.9 V with loop gain to spare
-XRFF VFF VBP VSS sky130_fd_pr__res_high_po W=0.35 L=63
 
 * ----------------------------------------------------------------------------
 * Trim amplifier
