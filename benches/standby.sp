@@ -33,7 +33,8 @@ XDUT OUTP OUTN LOP LON EN CLK B0 B1 B2 CODE0 CODE1 CODE2 CODE3 CODE4 DONE
 * Record
 * ----------------------------------------------------------------------------
 * The current is read from a transient. A failed operating point would turn
-* into a transient one, and its drift would then show in the window.
+* into a transient one, and its drift would then show in the window. The
+* reference pins' currents are printed too, because VCAS and VBN rest on them.
 .tran 1n 2u 0 5n
 .control
 set num_threads=1
