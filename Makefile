@@ -10,8 +10,9 @@ MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS   := build/layout/osc_core.gds
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
+REVIEW     := bandchange bandmisuse enpulse enphase
 
-.PHONY: all build typ corners mc layout layout-gds layout-png pn datasheet test signoff clean
+.PHONY: all build typ corners review mc layout layout-gds layout-png pn datasheet test signoff clean
 
 all: build
 
@@ -37,6 +38,22 @@ corners: build
 	for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) band --corner $$corner || exit 1; \
 	done
+
+# The review cases run at tt unless CORNERS is given on the command line, one
+# run at a time. A case that fails to measure does not stop the others, but
+# fails the target at the end.
+REVIEW_CORNERS := $(if $(filter command line,$(origin CORNERS)),$(CORNERS),tt)
+
+review: build
+	@failed=""; \
+	for corner in $(REVIEW_CORNERS); do \
+	    for bench in $(REVIEW); do \
+	        echo "== $$bench at $$corner"; \
+	        $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner -j 1 \
+	            --out build/review/$$bench/$$corner || failed="$$failed $$bench/$$corner"; \
+	    done; \
+	done; \
+	test -z "$$failed" || { echo "make review: failed:$$failed"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Layout of the core
