@@ -34,7 +34,7 @@ def read_case(path, names):
 
 
 def edges(time, vectors, name, half, count, rising=True):
-    """Crossings of half the supply; exactly count of them are expected."""
+    """Crossings of half the supply, which must number exactly count."""
     found = crossings(time, vectors[name], half, rising)
     if found.size != count:
         sense = "rising" if rising else "falling"
