@@ -7,7 +7,7 @@ CONFIG  := signoff/ikatank.toml
 PYTHON  ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all build typ corners mc layout pn datasheet test signoff clean
+.PHONY: all build typ corners mc settle layout pn datasheet test signoff clean
 
 all: build
 
@@ -27,15 +27,20 @@ typ: build
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
 
 corners: build
-	for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) calibrate --corner $$corner || exit 1; \
-	done
-	for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) band --corner $$corner || exit 1; \
-	done
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.corners --corners "$(CORNERS)"
+
+# ----------------------------------------------------------------------------
+# Review runs, outside CI
+# ----------------------------------------------------------------------------
+
+mc:
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.mismatch
+
+settle: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.settle
 
 # Parts that are not built yet fail, so that nothing reads as a pass.
-mc layout pn datasheet:
+layout pn datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------
