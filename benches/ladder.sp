@@ -16,9 +16,10 @@
 .include benches/fixture.sp
 .include benches/drivers.sp
 
-* Start-up at full code, then code_b from t_step on. Enable, step and record
-* follow calibrate, whose search ends near code_b from about 200 ns, so the
-* window of 483 ns to 523 ns sees the same slow bias history.
+* Start-up at full code, then code_b from t_step on. The amplitude is read
+* where calibrate reads it, 60 ns to 100 ns after its DONE at 423 ns. The
+* cascode gates of the DAC still creep at ss_cold, so a bit that calibrate
+* turns on late in its search reads a few mV lower there than here.
 .param t_en=5n t_step=200n code_b=6
 
 XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0

@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ import numpy as np
 from spicelib import RawRead
 
 from ikatank.measure import (MeasureError, crossings, emit, peak_amplitude_v, read_raw,
-                             window_mean, worst)
+                             window_mean)
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S.*)$")
 
@@ -72,9 +73,9 @@ def run_folders(out, bench, corner):
     return folders
 
 
-def simulate(config, bench, corners, out, *options, signoff=None):
+def simulate(config, bench, corners, out, *options):
     """One signoff sim call; a failed call raises."""
-    command = [signoff or os.environ.get("SIGNOFF", "signoff"), "sim", config, bench,
+    command = [os.environ.get("SIGNOFF", "signoff"), "sim", config, bench,
                "--corner", ",".join(corners), "--out", str(out), *options]
     print("$ " + " ".join(command), flush=True)
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -87,13 +88,12 @@ def simulate(config, bench, corners, out, *options, signoff=None):
 
 def child_cpu_s():
     """CPU time of every finished child process, simulators included."""
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
 # -----------------------------------------------------------------------------
-# Statistics and calibration
+# Statistics
 # -----------------------------------------------------------------------------
 
 def spread(values):
@@ -117,7 +117,6 @@ def ladder(folder):
     differential = v["v(outp)"] - v["v(outn)"]
     emit("amp_diff_v", peak_amplitude_v(time, differential, LADDER_START, LADDER_STOP))
     emit("i_supply_ma", -window_mean(time, v["i(vdd)"], LADDER_START, LADDER_STOP) * 1e3)
-
 
 
 def trace_names(path):
@@ -152,7 +151,7 @@ def settle(folder):
     path = folder / "settle.raw"
     names = trace_names(path)
     time, v = read_raw(path, names)
-    vdd = float(np.median(v["v(vdd)"] if "v(vdd)" in v else v[_find(v, "v(vdd)")]))
+    vdd = float(np.median(v[_find(v, "v(vdd)")]))
 
     done = crossings(time, v[_find(v, "v(done)")] - vdd / 2)
     if done.size == 0:

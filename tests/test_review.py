@@ -3,11 +3,9 @@
 # =============================================================================
 
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from ikatank import corners, mismatch, review, settle
@@ -207,3 +205,28 @@ def test_missing_or_cut_record_fails(record, tmp_path, post, raw):
     (tmp_path / raw).write_bytes(data[: len(data) // 2])
     with pytest.raises(MeasureError):
         post(tmp_path)
+
+
+def write_runs(out, corner, trips):
+    for number, trip in enumerate(trips, start=1):
+        folder = out / "spec" / "threshold" / f"{corner}_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"trip_v = {trip}\n")
+
+
+def test_trips_of_every_sample(tmp_path):
+    write_runs(tmp_path, "ss_cold", [0.57, 0.55, 0.56])
+    write_runs(tmp_path, "tt", [0.58])
+    assert sorted(mismatch.trips(tmp_path, "ss_cold", 3)) == [0.55, 0.56, 0.57]
+    assert list(mismatch.trips(tmp_path, "tt", 1)) == [0.58]
+
+
+def test_missing_sample_or_corner_fails(tmp_path):
+    write_runs(tmp_path, "tt", [0.58, 0.59])
+    with pytest.raises(MeasureError, match="2 runs"):
+        mismatch.trips(tmp_path, "tt", 3)
+    with pytest.raises(MeasureError, match="no runs"):
+        mismatch.trips(tmp_path, "ss_cold", 2)
+    (tmp_path / "spec" / "threshold" / "tt_sample_2" / "run.log").write_text("trip outside\n")
+    with pytest.raises(MeasureError, match="no figure trip_v"):
+        mismatch.trips(tmp_path, "tt", 2)
