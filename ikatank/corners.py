@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from ikatank.measure import MeasureError, emit, worst
-from ikatank.review import child_cpu_s, read_figures, run_folders, simulate
+from ikatank.review import child_cpu_s, read_figures, report_missed, run_folders, simulate
 
 CONFIG = "signoff/ikatank.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -50,8 +50,8 @@ def print_tables(calibrate, band):
     print("\nWhole circuit, calibrate bench, band code 3, no mismatch")
     print(f"{'corner':<8} {'code':>5} {'amp V':>7} {'I mA':>7} {'f GHz':>7} {'done ns':>8}")
     for corner, row in calibrate.items():
-        print(f"{corner:<8} {row['code']:>5.0f} {row['amp_diff_v']:>7.3f} {row['i_supply_ma']:>7.3f} "
-              f"{row['f_ghz']:>7.3f} {row['t_done_ns']:>8.1f}")
+        print(f"{corner:<8} {row['code']:>5.0f} {row['amp_diff_v']:>7.3f} "
+              f"{row['i_supply_ma']:>7.3f} {row['f_ghz']:>7.3f} {row['t_done_ns']:>8.1f}")
     print("(calibrate's 20 ps step reads frequency about 0.6 % low)")
 
     print("\nCore free-running at full tail code, band bench, frequency in GHz by band code")
@@ -75,9 +75,11 @@ def main(argv=None):
     corners = args.corners.split()
     build = Path(args.build)
 
+    missed = []
     try:
-        simulate(CONFIG, "calibrate", corners, build / "calibrate", "--samples", "0", "-j", "2")
-        simulate(CONFIG, "band", corners, build / "band", "-j", "2")
+        missed += simulate(CONFIG, "calibrate", corners, build / "calibrate",
+                           "--samples", "0", "-j", "2")
+        missed += simulate(CONFIG, "band", corners, build / "band", "-j", "2")
         calibrate = corner_figures(build / "calibrate", "calibrate", corners, CALIBRATE)
         band = corner_figures(build / "band", "band", corners, BAND)
         print_tables(calibrate, band)
@@ -85,7 +87,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     emit("cpu_s", child_cpu_s())
-    return 0
+    return report_missed(missed)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from ikatank.measure import MeasureError, emit, worst
-from ikatank.review import child_cpu_s, figure, run_folders, simulate, spread
+from ikatank.review import (child_cpu_s, figure, report_missed, run_folders, simulate,
+                            spread)
 
 CONFIG = "signoff/ikatank.toml"
 MISMATCH_CONFIG = "review/mismatch.toml"
@@ -49,9 +50,11 @@ def codes_needed(trips, ladder):
     for trip in (min(trips), max(trips)):
         if trip > amplitudes[-1]:
             # Extrapolate with the top step, at least one code further
-            slope = max((amplitudes[-1] - amplitudes[-2]) / (codes[-1] - codes[-2]), 1e-6) \
-                if len(codes) > 1 else 1e-6
-            ends.append(min(LAST_CODE, codes[-1] + max(1, int(np.ceil((trip - amplitudes[-1]) / slope)))))
+            slope = 1e-6
+            if len(codes) > 1:
+                slope = max((amplitudes[-1] - amplitudes[-2]) / (codes[-1] - codes[-2]), slope)
+            further = max(1, int(np.ceil((trip - amplitudes[-1]) / slope)))
+            ends.append(min(LAST_CODE, codes[-1] + further))
         elif trip <= amplitudes[0]:
             ends.append(max(0, codes[0] - 1))
         else:
@@ -156,9 +159,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     build = Path(args.build)
 
+    missed = []
     try:
-        simulate(MISMATCH_CONFIG, "threshold", CORNERS, build / "threshold",
-                 "--samples", str(args.samples), "-j", "2")
+        missed += simulate(MISMATCH_CONFIG, "threshold", CORNERS, build / "threshold",
+                           "--samples", str(args.samples), "-j", "2")
         spreads = {}
         for corner in CORNERS:
             trip_values = trips(build / "threshold", corner, args.samples)
@@ -173,7 +177,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     emit("cpu_s", child_cpu_s())
-    return 0
+    return report_missed(missed)
 
 
 if __name__ == "__main__":

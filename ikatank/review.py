@@ -74,7 +74,12 @@ def run_folders(out, bench, corner):
 
 
 def simulate(config, bench, corners, out, *options):
-    """One signoff sim call; a failed call raises."""
+    """One signoff sim call, and the rows that it printed as missed.
+
+    signoff sim also exits non-zero when a row is missed. The figures of such
+    a run are still read and printed, and the caller fails at the end; any
+    other failure raises here.
+    """
     command = [os.environ.get("SIGNOFF", "signoff"), "sim", config, bench,
                "--corner", ",".join(corners), "--out", str(out), *options]
     print("$ " + " ".join(command), flush=True)
@@ -82,8 +87,20 @@ def simulate(config, bench, corners, out, *options):
     log = Path(out).with_suffix(".log")
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(result.stdout)
-    if result.returncode != 0:
+    missed = [line for line in result.stdout.splitlines() if re.match(r"row \S+, missed", line)]
+    if result.returncode != 0 and not missed:
         raise MeasureError(f"signoff sim {bench} exited with {result.returncode}, see {log}")
+    return missed
+
+
+def report_missed(missed):
+    """Print the missed rows; the exit status of a review run."""
+    if not missed:
+        return 0
+    print("\nRows missed:")
+    for line in missed:
+        print("  " + line)
+    return 1
 
 
 def child_cpu_s():

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from ikatank.measure import MeasureError, emit, worst
-from ikatank.review import child_cpu_s, read_figures, run_folders, simulate
+from ikatank.review import child_cpu_s, read_figures, report_missed, run_folders, simulate
 
 CONFIG = "signoff/ikatank.toml"
 CORNERS = ("ss_cold", "ff_hot")
@@ -31,11 +31,13 @@ def main(argv=None):
     corners = args.corners.split()
     build = Path(args.build)
 
+    missed = []
     try:
-        simulate(CONFIG, "settle", corners, build, "--samples", "0", "-j", "2")
+        missed += simulate(CONFIG, "settle", corners, build, "--samples", "0", "-j", "2")
         rises = []
         for corner in corners:
-            folders = [folder for folder in run_folders(build, "settle", corner) if folder.name == corner]
+            folders = [folder for folder in run_folders(build, "settle", corner)
+                       if folder.name == corner]
             if len(folders) != 1:
                 raise MeasureError(f"{build}: no single run of settle at {corner}")
             figures = read_figures(folders[0] / "post.log")
@@ -62,7 +64,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     emit("cpu_s", child_cpu_s())
-    return 0
+    return report_missed(missed)
 
 
 if __name__ == "__main__":

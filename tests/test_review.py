@@ -100,7 +100,8 @@ def test_codes_needed_fill_the_range_of_the_trips():
     # 0.56 V lies at code 5.1 and 0.61 V at 6.6 on a straight line through
     # 0.52 V at code 4 and 0.66 V at code 8
     assert mismatch.codes_needed([0.61, 0.56], {4: 0.52, 8: 0.66}) == [5, 6, 7]
-    assert mismatch.codes_needed([0.56, 0.61], {4: 0.52, 5: 0.555, 6: 0.59, 7: 0.625, 8: 0.66}) == []
+    filled = {4: 0.52, 5: 0.555, 6: 0.59, 7: 0.625, 8: 0.66}
+    assert mismatch.codes_needed([0.56, 0.61], filled) == []
 
 
 def test_codes_needed_reach_beyond_the_ladder():
@@ -197,7 +198,8 @@ def test_ladder_of_a_known_record(record, capsys):
     assert figures["i_supply_ma"] == pytest.approx(1.8, rel=1e-6)
 
 
-@pytest.mark.parametrize("post, raw", [(review.settle, "settle.raw"), (review.ladder, "ladder.raw")])
+@pytest.mark.parametrize("post, raw", [(review.settle, "settle.raw"),
+                                       (review.ladder, "ladder.raw")])
 def test_missing_or_cut_record_fails(record, tmp_path, post, raw):
     with pytest.raises(MeasureError):
         post(tmp_path)
@@ -230,3 +232,29 @@ def test_missing_sample_or_corner_fails(tmp_path):
     (tmp_path / "spec" / "threshold" / "tt_sample_2" / "run.log").write_text("trip outside\n")
     with pytest.raises(MeasureError, match="no figure trip_v"):
         mismatch.trips(tmp_path, "tt", 2)
+
+
+# -----------------------------------------------------------------------------
+# signoff sim calls
+# -----------------------------------------------------------------------------
+
+def fake_signoff(tmp_path, monkeypatch, printed, status):
+    script = tmp_path / "signoff"
+    script.write_text(f"#!/bin/sh\nprintf '{printed}'\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("SIGNOFF", str(script))
+
+
+def test_missed_row_is_returned(tmp_path, monkeypatch, capsys):
+    line = "row band_low, missed on the schematic: 2.41 GHz (at most 2.4) at ff_cold"
+    fake_signoff(tmp_path, monkeypatch, line + "\\n", 1)
+    assert review.simulate("c.toml", "band", ["tt"], tmp_path / "out") == [line]
+    assert review.report_missed([line]) == 1
+    assert review.report_missed([]) == 0
+
+
+@pytest.mark.parametrize("printed", ["", "band tt: the post of bench band exited with 1\\n"])
+def test_failed_signoff_sim_fails(tmp_path, monkeypatch, printed):
+    fake_signoff(tmp_path, monkeypatch, printed, 1)
+    with pytest.raises(MeasureError, match="exited with 1"):
+        review.simulate("c.toml", "band", ["tt"], tmp_path / "out")
