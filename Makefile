@@ -12,7 +12,7 @@ CORE_GDS   := build/layout/osc_core.gds
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 REVIEW     := bandchange bandmisuse enpulse enphase
 
-.PHONY: all build typ corners review mc layout layout-gds layout-png pn datasheet test signoff clean
+.PHONY: all build typ corners review mc settle layout layout-gds layout-png pn datasheet test signoff clean
 
 all: build
 
@@ -32,12 +32,17 @@ typ: build
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
 
 corners: build
-	for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) calibrate --corner $$corner || exit 1; \
-	done
-	for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) band --corner $$corner || exit 1; \
-	done
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.corners --corners "$(CORNERS)"
+
+# ----------------------------------------------------------------------------
+# Review runs, outside CI
+# ----------------------------------------------------------------------------
+
+mc: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.mismatch
+
+settle: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.settle
 
 # The review cases run at tt unless CORNERS is given on the command line, one
 # run at a time. A case that fails to measure does not stop the others, but
@@ -76,7 +81,7 @@ layout-png: layout-gds
 	$(PYTHON_EXE) layout/png.py $(CORE_GDS) doc/osc_core_layout.png
 
 # Parts that are not built yet fail, so that nothing reads as a pass.
-mc pn datasheet:
+pn datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------
