@@ -66,7 +66,9 @@ review: build
 
 # Magic leaves its batch run without an error code when the script fails, so
 # the GDS is removed first and must be there afterwards.
-layout-gds:
+layout-gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/osc_core.tcl
 	mkdir -p build/layout
 	rm -f $(CORE_GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl > build/layout/draw.log 2>&1

@@ -56,16 +56,19 @@ XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * ----------------------------------------------------------------------------
 * Trim amplifier
 * ----------------------------------------------------------------------------
-* 32 uA tail, off while EN is low, so VBP rests at the replica value
-XMTL OTAT NBIAS TS VSS sky130_fd_pr__nfet_01v8 W=6.4 L=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-XMTE TS EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 128 uA tail, off while EN is low. At EN the outputs fall from VDD to
+* VCM_REF and the PMOS coupling capacitors hand about 2 pC to VBP, which a
+* 32 uA tail took some 100 ns to restore, long enough to hold the start-up
+* envelope 6 % to 9 % away from its final value.
+XMTL OTAT NBIAS TS VSS sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=4 ad=3.712 as=5.568 pd=26.76 ps=40.14
+XMTE TS EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sensed common mode on the diode side, so a high common mode pushes VBP up
-XMI1 OD CMS OTAT VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMI2 VBP VCM_REF OTAT VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMI1 OD CMS OTAT VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMI2 VBP VCM_REF OTAT VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * wide loads at 2 uA per um, so OD stays above the input pair's source at
 * ss_cold and 1.62 V; at W = 2 the diode took 1.4 V and the OTA latched
-XML1 OD OD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XML2 VBP OD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+XML1 OD OD VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XML2 VBP OD VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * the PMOS gate network behind the gate resistors sets the dominant pole;
 * this capacitor only holds VBP against the 2f0 current of those resistors

@@ -36,9 +36,10 @@ XMSPN DPN ENB VBN VDD sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=4 ad=5.8 as=8.7 pd=
 * carry leakage only. VBN then restarts within about 0.1 V of its level
 * instead of charging its 3 pF from VSS at 100 uA.
 
-* cascode gate: VGS of a cascode-density diode plus about 0.2 V
+* cascode gate: VGS of a cascode-density diode plus about 0.23 V, so the
+* mirrors keep some 60 mV above their 0.16 V saturation voltage at ss_cold
 XMCD VCAS VCAS SCAS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRCS SCAS SCASB VSS sky130_fd_pr__res_high_po W=1.41 L=17
+XRCS SCAS SCASB VSS sky130_fd_pr__res_high_po W=1.41 L=21
 * wide, so it adds 2 mV to VCAS; a few mV of VBN moves the calibrated amplitude
 XMSC SCASB EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * leakage only
@@ -72,17 +73,25 @@ XMKI2 KD EN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8
 * ----------------------------------------------------------------------------
 * Enable and code gating of the cascode gates
 * ----------------------------------------------------------------------------
+* Transmission gates from VCAS. VCAS sits near 0.95 V, where an NMOS pass
+* with its gate at 1.62 V ends 0.26 V below threshold at ss_cold and leaves
+* the last 50 mV of a cascode gate to creep for microseconds. The NMOS
+* charges the gate fast from VSS, and a PMOS in a well tied to VCAS, free of
+* body effect, finishes it. L = 0.18 for leakage while EN is low.
 * base segment, on with EN
 XMGBA GBASE EN VCAS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGBE GBASE ENB VCAS VCAS sky130_fd_pr__pfet_01v8 W=8 L=0.18 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMGBD GBASE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit k: series pass on D and EN, parallel pull-down on either low; the
+* bit k: series gates on D and EN, parallel pull-down on either low; the
 * inverter's PMOS at L = 0.18, since the code is held at 31 while EN is low
 * and L = 0.15 leaks 44 nA per um at ff_hot
 XMI0N D0B D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI0P D0B D0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG0A G0 D0 P0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG0B P0 EN VCAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG0E G0 D0B Q0 VCAS sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG0F Q0 ENB VCAS VCAS sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG0C G0 D0B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG0D G0 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -90,6 +99,8 @@ XMI1N D1B D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XMI1P D1B D1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG1A G1 D1 P1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG1B P1 EN VCAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG1E G1 D1B Q1 VCAS sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG1F Q1 ENB VCAS VCAS sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG1C G1 D1B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG1D G1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -97,6 +108,8 @@ XMI2N D2B D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XMI2P D2B D2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG2A G2 D2 P2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG2B P2 EN VCAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG2E G2 D2B Q2 VCAS sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG2F Q2 ENB VCAS VCAS sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG2C G2 D2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG2D G2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -104,6 +117,8 @@ XMI3N D3B D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XMI3P D3B D3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG3A G3 D3 P3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG3B P3 EN VCAS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG3E G3 D3B Q3 VCAS sky130_fd_pr__pfet_01v8 W=8 L=0.18 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMG3F Q3 ENB VCAS VCAS sky130_fd_pr__pfet_01v8 W=8 L=0.18 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMG3C G3 D3B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG3D G3 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -111,6 +126,8 @@ XMI4N D4B D4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XMI4P D4B D4 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG4A G4 D4 P4 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG4B P4 EN VCAS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG4E G4 D4B Q4 VCAS sky130_fd_pr__pfet_01v8 W=8 L=0.18 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMG4F Q4 ENB VCAS VCAS sky130_fd_pr__pfet_01v8 W=8 L=0.18 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMG4C G4 D4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG4D G4 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -57,8 +57,9 @@ def main(argv=None):
             rises.append(figures["amp_rise_pct"])
 
         print()
-        rise, index = worst(rises, "max")
-        emit("amp_rise_worst_pct", rise)
+        # The drift is judged on its size, whichever way it goes.
+        _, index = worst([abs(rise) for rise in rises], "max")
+        emit("amp_drift_worst_pct", rises[index])
         print(f"  at {corners[index]}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
