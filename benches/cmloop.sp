@@ -9,7 +9,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/fixture.sp
 .include benches/drivers.sp
-.param t_en=1n en0=1 code_a=6 code_b=6
+.param t_en=1n en0=1 code_a=5 code_b=5
 
 * blocks wired as in ikatank_analog, with VBP split into VBPA (amplifier) and VBPB (core)
 XDAC  TAIL IREF EN D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac

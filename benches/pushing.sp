@@ -16,13 +16,13 @@ XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF
 + ikatank_analog
 
 * The core starts at full code and steps to the code under test, so that code 0
-* need not start on its own. 6 is the calibrated code at tt.
+* need not start on its own. 5 is the calibrated code at tt.
 .tran 5p 250n
 .control
 set num_threads=1
 set filetype=binary
 save v(outp) v(outn)
-foreach code 0 6 31
+foreach code 0 5 31
   alterparam code_b=$code
   alterparam dvdd=-0.05
   reset

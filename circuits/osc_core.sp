@@ -8,16 +8,17 @@
 * NMOS cross-coupled pair
 * ----------------------------------------------------------------------------
 * 128 um in 8 um fingers: at 0.25 V of gate swing the pair conducts for
-* about 146 deg at tt; twice the width of the first cut, which ran 158 deg
+* about 147 deg at tt; twice the width of the first cut, which ran 158 deg
 XMN1 OUTP GNP TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 XMN2 OUTN GNN TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-* 1.6 pF, about 6x the gate: coupling ratio near 0.85, which narrows the
-* angle more than width does
-XCN1 OUTN GNP sky130_fd_pr__cap_mim_m3_1 W=28 L=28
-XCN2 OUTP GNN sky130_fd_pr__cap_mim_m3_1 W=28 L=28
-* 10 kOhm bias feed, 0.35 um wide
-XRN1 GNP VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10
-XRN2 GNN VBN VSS sky130_fd_pr__res_high_po W=0.35 L=10
+* 1.27 pF, coupling ratio near 0.8. More coupling narrows the angle, but
+* drags the gates further below VBN when the outputs fall from VDD at EN
+XCN1 OUTN GNP sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCN2 OUTP GNN sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+* 5 kOhm: the gates recover from that fall within about 8 ns, so the DAC
+* does not sit in triode while the output common mode settles
+XRN1 GNP VBN VSS sky130_fd_pr__res_high_po W=0.35 L=5
+XRN2 GNN VBN VSS sky130_fd_pr__res_high_po W=0.35 L=5
 
 * ----------------------------------------------------------------------------
 * PMOS cross-coupled pair

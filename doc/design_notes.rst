@@ -223,6 +223,68 @@ ran at 2.381 GHz at ss_hot and 2.449 GHz after a first trim, against the
 units were enlarged so that band code 0 rises while band code 7 stays low
 enough at ff_cold.
 
+2.10 Calibrated amplitude crept for microseconds at ss_cold
+-----------------------------------------------------------
+
+A 2 us record at ss_cold (make settle) gave 0.600 V in calibrate's window
+and 0.636 V at 2 us, 6.1 % more, with the supply current up by 71 uA, while
+ff_hot moved by 0.08 %. The cascode gates of the tail DAC were the slow
+nodes (GBASE up 21 mV, G0 up 46 mV). They were fed from VCAS, near 0.92 V,
+through NMOS passes whose gates sat at 1.62 V, 0.26 V to 0.29 V below their
+body-raised threshold, so the last tens of mV came through a few nA. The
+mirrors below them sat in triode (drains near 0.12 V against a saturation
+voltage of 0.16 V), so the tail current followed the gates. The same creep
+made the search at ss_cold end one code high.
+
+Each cascode gate is now fed through a transmission gate, and VCAS is about
+40 mV higher (XRCS 21 um long instead of 17 um). A first fix with PMOS
+passes alone failed twice: with their wells at VDD the body effect held them
+near threshold and the search at ss_cold ended at code 25 with 0.99 V, and
+with their wells at VCAS the MSB cascode gate still took 60 ns to charge at
+ss_cold, late enough to disturb start-up. The NMOS half charges the gate
+from VSS and the PMOS half, in a well tied to VCAS, finishes it.
+
+2.11 Start-up envelope after the new rest state
+-----------------------------------------------
+
+With the rest state that gates every bias branch (outputs at VDD, VBP held
+at its full-code level) and the wider NMOS coupling of note 2.6, the
+start-up envelope deviated by 6.0 % at tt and up to 8.8 % at ff_cold,
+against 5 %. At EN the outputs fall from VDD to VCM_REF, and both pairs'
+coupling capacitors drag their gates down with them. The PMOS gates hand
+about 2 pC to VBP, which the 32 uA common-mode OTA took some 100 ns to
+restore, and the amplitude at full code, limited by headroom, followed the
+common mode. The OTA now runs at 128 uA, which cut the settling to about
+50 ns and left 52 deg to 56 deg of phase margin.
+
+ss_cold still gave 8.1 %. There the NMOS gates fell about 0.5 V below VBN
+through the 1.6 pF coupling capacitors and came back through 10 kOhm, so the
+pair could not carry the tail current, TAIL fell to 30 mV and the DAC
+mirrors sat in triode for 40 ns. When they left triode they kicked NBIAS up
+by 20 mV, and the amplitude overshot and decayed with NBIAS. Three
+variants were run at ss_cold and ss_hot on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS coupling side, gate resistor
+     - Envelope ss_cold, ss_hot
+     - NMOS angle at tt
+   * - 28 um, 10 kOhm
+     - 8.1 %, 5.3 %
+     - 146.6 deg
+   * - 28 um, 5 kOhm
+     - 4.2 %, 3.4 %
+     - 145.0 deg
+   * - 22 um, 5 kOhm
+     - 1.5 %, 1.2 %
+     - 150.5 deg
+   * - 17 um, 10 kOhm
+     - 0.8 %, 0.5 %
+     - not run
+
+The core uses 25 um and 5 kOhm, between the second and third rows.
+
 3. Benches
 ==========
 
@@ -267,3 +329,86 @@ record. It now starts EN at 5 ns, stops 100 ns after DONE and caps the step
 at 20 ps, and takes 27 s. The trapezoidal rule lowers the frequency of that
 run by about 0.6 %, so the frequencies in the results come from the band
 bench (5 ps), and calibrate's frequency is only a check that the LO runs.
+
+3.6 Logic state carried into a second transient
+-----------------------------------------------
+
+The first EN-pulse and EN-phase review decks ran two transients in one
+ngspice process with a reset between them. In the second one the logic's
+outputs started from the first run's state instead of code 31, with bits at
+in-between voltages until the first trial. Each of those cases now runs one
+record with EN low between its two calibrations.
+
+4. Standby
+==========
+
+4.1 Outputs sagged while VBP rested at VDD
+------------------------------------------
+
+With every bias branch off and VBP pulled to VDD, the outputs were left to
+leakage (0.42 V to 0.76 V at ss_cold), and t90 reached 196 ns while the OTA
+slewed 4 pF back. A keeper of 0.42 um at the replica's full-code density
+(0.4 uA to 0.6 uA) now holds VFF, and through its resistor VBP, at the
+full-code level while EN is low, so the outputs rest at VDD with no current
+in the pair.
+
+4.2 Bias stacks restarted from VSS
+----------------------------------
+
+VCAS and VBN charging from VSS took 40 ns to 60 ns, because the diode and
+resistor stacks settle with about 17 ns. The stacks are opened at their
+bottom while EN is low, and VCAS and VBN are parked on VCM_REF and VPK_REF,
+the reference pins closest to their working levels.
+
+4.3 Current flowed between the reference pins
+---------------------------------------------
+
+With a shared PMOS header and PBIAS at VSS, the mirrors joined VBN and VCAS,
+so 1.7 uA flowed from VPK_REF to VCM_REF at ff_hot without showing in
+i(VDD). The mirror drains are switched instead, and the standby bench
+prints the currents of both pins (below 1 nA at every corner).
+
+4.4 NBIAS kicked at EN
+----------------------
+
+The gated sinks leaving triode at EN lifted NBIAS by about 50 mV for some
+100 ns, and the start-up envelope at ss_hot reached 4.75 %. A dummy of
+150 um2 of gate on NBIAS, switched by its own inverter, takes that charge
+back. Twice that area overshoots.
+
+4.5 Leakage of short PMOS devices
+---------------------------------
+
+pfet_01v8 at L = 0.15 leaks 44 nA per um at ff_hot, against 0.14 nA per um
+at L = 0.18. Every PMOS that is off with a voltage across it while EN is low
+is drawn at L = 0.18, and the standby current is at most 0.75 uA (ff_hot).
+
+5. Layout
+=========
+
+5.1 GNP shorted to OUTN
+-----------------------
+
+The metal 3 tab to XCN1 sat at the height of the OUTN bus under the NMOS
+row. GNP now leaves from its resistor's upper pad in metal 2, mirroring GNN,
+and GPP does the same.
+
+5.2 Nets opened with no DRC error
+---------------------------------
+
+Magic writes no cut into a contact area below its minimum size, so small
+vias left nets open without a DRC error. Vias are drawn at least 0.3 um
+(via1) or 0.4 um (via2, via3) across with 0.1 um of both metals around.
+
+5.3 Buses too close to the MIM plates
+-------------------------------------
+
+Magic asks 1.34 um from a MIM to unrelated metal 3, and KLayout's deck
+1.2 um from the bottom plate. The buses stop 1.75 um short of the plates,
+and the trunks are 7 um wide.
+
+5.4 Halves of a pair lost
+-------------------------
+
+Magic drops a new instance generated on top of an identical one, so the
+halves of each pair transistor are generated apart before they are placed.

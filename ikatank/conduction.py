@@ -168,7 +168,7 @@ def run(folder, header, netlist, code, start, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Conduction angle of both pairs at a held code")
-    parser.add_argument("--code", type=int, default=6)
+    parser.add_argument("--code", type=int, default=5)
     parser.add_argument("--start", type=float, default=140e-9)
     parser.add_argument("--stop", type=float, default=180e-9)
     args = parser.parse_args(argv)

@@ -151,7 +151,7 @@ def main(argv=None):
         elif args.bench == "code0":
             code0(folder, start=250e-9, stop=300e-9)
         elif args.bench == "pushing":
-            pushing(folder, codes=(0, 6, 31), start=170e-9, stop=250e-9, span=0.1)
+            pushing(folder, codes=(0, 5, 31), start=170e-9, stop=250e-9, span=0.1)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -10,12 +10,12 @@ set nmos_pair_nf      16
 set pmos_pair_w       192      ;# XMP1, XMP2 total width
 set pmos_pair_nf      48
 set pair_l            0.15
-set couple_n          28       ;# XCN1, XCN2 side
+set couple_n          25       ;# XCN1, XCN2 side
 set couple_p          27       ;# XCP1, XCP2 side
 set tail_cap          30       ;# XCT1, XCT2 side
 set fixed_cap         26.1     ;# XCF1, XCF2 side
 set bias_w            0.35     ;# every res_high_po of the core
-set bias_n_l          10       ;# XRN1, XRN2
+set bias_n_l          5        ;# XRN1, XRN2
 set bias_p_l          6        ;# XRP1, XRP2
 set band_cap          {8.53 12.1 17.05}   ;# XCB0 to XCB2 side
 set band_w            {16 32 64}           ;# XMB0 to XMB2 total width
