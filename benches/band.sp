@@ -15,7 +15,7 @@
 XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
 
-.tran 5p 120n
+.tran 5p 100n
 .control
 set num_threads=1
 set filetype=binary

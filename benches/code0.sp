@@ -10,12 +10,12 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/fixture.sp
 .include benches/drivers.sp
-.param t_en=2n code_a=31 code_b=0 t_step=100n
+.param t_en=2n code_a=31 code_b=0 t_step=60n
 
 XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
 
-.tran 5p 300n
+.tran 5p 260n
 .control
 set num_threads=1
 set filetype=binary

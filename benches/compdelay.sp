@@ -6,7 +6,7 @@
 
 .include circuits/comparator.sp
 
-.param vpk = 1.151
+.param vpk = 1.142
 .param level = 0.2
 
 * ----------------------------------------------------------------------------

@@ -2,8 +2,8 @@
 * fixture.sp    Bench sources, references, coil and LO loads
 * ============================================================================
 
-* VPK_REF from the threshold bench at tt: trip 0.58 V, half a step below 0.600 V
-.param b0=1 b1=1 b2=0 vpk_ref=1.151 t_en=20n dvdd=0 en0=0 kick=6u
+* VPK_REF centres the calibrated amplitude at tt on 0.60 V (trip near 0.56 V)
+.param b0=1 b1=1 b2=0 vpk_ref=1.142 t_en=20n dvdd=0 en0=0 kick=6u
 
 * ----------------------------------------------------------------------------
 * Supply and references

@@ -10,14 +10,14 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/fixture.sp
 .include benches/drivers.sp
-.param t_en=2n code_a=31 code_b=31 t_step=80n
+.param t_en=2n code_a=31 code_b=31 t_step=60n
 
 XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
 
 * The core starts at full code and steps to the code under test, so that code 0
 * need not start on its own. 5 is the calibrated code at tt.
-.tran 5p 250n
+.tran 5p 200n
 .control
 set num_threads=1
 set filetype=binary

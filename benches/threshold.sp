@@ -9,7 +9,7 @@
 .include benches/coil.sp
 
 .param amp = 0.6
-.param vpk = 1.151
+.param vpk = 1.142
 
 * ----------------------------------------------------------------------------
 * Supply and references

@@ -145,13 +145,13 @@ def main(argv=None):
         elif args.bench == "codestep":
             codestep(folder, t_step=150e-9, t_settled=400e-9, period=31.25e-9)
         elif args.bench == "band":
-            band(folder, start=80e-9, stop=120e-9)
+            band(folder, start=60e-9, stop=100e-9)
         elif args.bench == "core":
             core(folder, start=80e-9, stop=120e-9)
         elif args.bench == "code0":
-            code0(folder, start=250e-9, stop=300e-9)
+            code0(folder, start=210e-9, stop=260e-9)
         elif args.bench == "pushing":
-            pushing(folder, codes=(0, 5, 31), start=170e-9, stop=250e-9, span=0.1)
+            pushing(folder, codes=(0, 5, 31), start=130e-9, stop=200e-9, span=0.1)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -68,21 +68,31 @@ A whole-circuit calibrate run (600 ns, with the logic in d_cosim) took 84 s of o
 ## 3. Set-up
 
 ```
-make build      # the d_cosim library of the logic (Verilator through ngspice's vlnggen)
+make build      # the d_cosim library of the logic and the GDS of the drawn core
 make test       # measurement tests (pytest) and the logic benches (Verilator, Icarus)
 ```
 
-The project needs ngspice 45, Verilator, Icarus Verilog, Python 3.11 with numpy and
-spicelib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this project
-(`signoff help`). `signoff run signoff/ikatank.toml` runs every bench at every corner and holds
-each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that all that failed is listed in signoff/pending.
+The project needs ngspice 45, Verilator, Icarus Verilog, Magic with the sky130A PDK under
+`$PDK_ROOT`, Python 3.11 with numpy and spicelib, and `signoff`, the sign-off tool of this project
+(`signoff help`). `signoff run signoff/ikatank.toml` runs every bench of the whole circuit at every
+corner and holds each figure to the specification, and `signoff run signoff/osc_core.toml` judges
+the drawn core (DRC, LVS, extraction and its band row). Only a run whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
+
+The targets below run the benches outside CI. Each prints its figures, and the review targets
+print a table at the end.
 
 | Target | What it runs |
 |---|---|
 | `make typ` | the whole oscillator at tt from EN to DONE: frequency, amplitude, final tail code, supply current |
-| `make corners` | calibrate and band at the five corners (schematic until the core is drawn) |
-| `make mc`, `make layout`, `make pn`, `make datasheet` | not built yet, and they fail |
+| `make corners` | calibrate at band code 3 at the five corners, then the core (extracted) free-running at full code on all eight band codes at the same corners, with a table of frequencies |
+| `make mc` | the threshold bench with 100 fixed-seed mismatch samples at tt and at ss_cold, and the calibrated amplitude that the trips imply, with the step per LSB from held-code runs |
+| `make settle` | calibrate with a 2 us record at ss_cold and ff_hot, and the drift of the amplitude and of every bias node after DONE |
+| `make review` | the band change with and without an EN pulse, a 22 ns EN pulse in the MSB window, and EN just before and after a CLK edge (`CORNERS="tt ss_cold ff_hot"` for more corners) |
+| `make crossings`, `make blocks` | each block's shortest bench at the crossings of the ranges, and codestep, threshold and held codes at ss_cold and ff_hot |
+| `make layout` | draws the core in Magic, runs `signoff run signoff/osc_core.toml`, then typ on the extracted core |
+| `make layout-png` | doc/osc_core_layout.png from the GDS, through KLayout |
+| `make pn`, `make datasheet` | not built yet, and they fail |
 | `make signoff` | `signoff run signoff/ikatank.toml` |
 
 ## 4. Ports
@@ -92,16 +102,21 @@ The table below lists the pins of `ikatank` in circuits/ikatank.sp.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V nominal, 1.62 V to 1.98 V |
-| EN | input | high runs the oscillator; every rising edge restarts the calibration, a low level resets the logic at once |
-| CLK | input | 32 MHz calibration clock |
+| EN | input | high runs the oscillator; every rising edge restarts the calibration, a low level resets the logic and puts the IP in standby at once |
+| CLK | input | 32 MHz calibration clock; it may keep running in standby |
 | B[2:0] | input | band code, 0 highest frequency; it must change only while EN is low, so that every band change is calibrated |
-| VCM_REF | input | output common-mode reference, 0.95 V |
-| VPK_REF | input | amplitude reference; the trip lies at A_diff = 2 (VPK_REF - VCM_REF) plus the detector's error. 1.151 V, chosen with the threshold bench at tt, puts the trip at 0.581 V, half of a 38 mV step per LSB below 0.600 V |
-| IREF | input | 20 uA reference current into the IP |
-| OUTP, OUTN | inout | tank nodes, to the 3 nH differential coil |
+| VCM_REF | input | output common-mode reference, 0.95 V; it must stay driven while EN is low, because VCAS rests on it |
+| VPK_REF | input | amplitude reference, 1.142 V; the trip lies at A_diff = 2 (VPK_REF - VCM_REF) plus the detector's error. It must stay driven while EN is low, because VBN rests on it |
+| IREF | input | 20 uA reference current into the IP; it keeps NBIAS up in standby and is not counted in the standby current |
+| OUTP, OUTN | inout | tank nodes, to the 3 nH differential coil; they rest at VDD while EN is low |
 | LOP, LON | output | LO outputs, up to 50 fF a side |
 | CODE[4:0] | output | tail code, 31 while EN is low, final after DONE |
 | DONE | output | calibration finished; the code then stays fixed until EN falls |
+
+While EN is low every bias branch, the tail DAC, the common-mode OTA, the detector, the replica,
+the comparator's sinks and the buffer are off. A keeper of about 0.5 uA holds VBP at its full-code
+level, so the PMOS pair restarts from its working bias, and VCAS and VBN are parked on VCM_REF and
+VPK_REF, which carry leakage only.
 
 The logic reaches ngspice through d_cosim with one input vector and one output vector, whose bit
 order is given below (most significant bit first).
@@ -116,9 +131,11 @@ order is given below (most significant bit first).
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, the logic interface and the top level |
+| layout/ | the Magic script that draws osc_core, and the script that writes its PNG |
 | benches/ | plain ngspice decks, the coil model and the bench fixture |
 | logic/ | the search logic, its d_cosim wrapper and its testbenches |
-| ikatank/ | measurement code and the bench post-processing |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
-| tests/ | pytest tests; tests/cases/ holds inputs written for them |
+| ikatank/ | measurement code, the bench post-processing and the review-run tables |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| review/ | configurations of review runs outside CI (mismatch samples, crossings) |
+| doc/ | design review, design notes and the layout plot |
+| tests/ | pytest tests; tests/cases/ holds inputs written for them, tests/faults/ the planted faults |
