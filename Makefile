@@ -12,7 +12,7 @@ CORE_GDS   := build/layout/osc_core.gds
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 REVIEW     := bandchange bandmisuse enpulse enphase
 
-.PHONY: all build typ corners review mc settle layout layout-gds layout-png pn datasheet test signoff clean
+.PHONY: all build typ corners review mc settle crossings blocks layout layout-gds layout-png pn datasheet test signoff clean
 
 all: build
 
@@ -43,6 +43,12 @@ mc: build
 
 settle: build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.settle
+
+crossings: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.crossings
+
+blocks: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.blocks
 
 # The review cases run at tt unless CORNERS is given on the command line, one
 # run at a time. A case that fails to measure does not stop the others, but
