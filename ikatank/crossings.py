@@ -130,7 +130,8 @@ def collect(build, benches, corners):
 def table(values, benches, corners, rows=None):
     """Text table of every figure, a mark on each miss; and the misses."""
     width = max(11, *(len(corner) for corner in corners))
-    header = f"{'bench':<10} {'figure':<17} " + " ".join(f"{c:>{width}}" for c in corners)
+    column = max(len(name) for _, names, _ in benches for name in names)
+    header = f"{'bench':<10} {'figure':<{column}} " + " ".join(f"{c:>{width}}" for c in corners)
     lines = [header + ("  limit" if rows is not None else "")]
     missed = []
     for bench, names, _ in benches:
@@ -147,7 +148,7 @@ def table(values, benches, corners, rows=None):
                 if mark == "*":
                     missed.append(f"{bench}.{name} = {value:.4g} at {corner}, "
                                   f"{limit_text(row)}")
-            line = f"{bench:<10} {name:<17} " + " ".join(cells)
+            line = f"{bench:<10} {name:<{column}} " + " ".join(cells)
             lines.append(line + ("  " + limit_text(row) if rows is not None else ""))
     return "\n".join(lines), missed
 
