@@ -187,10 +187,11 @@ with the gate overdrive, and its drain-induced barrier lowering compresses
 the pulse, since it conducts hardest when its drain is highest. The coupling
 ratio is the stronger lever. The fundamental current gains only 2 % to 4 %.
 
-The NMOS pair is now 128 um with 1.6 pF coupling capacitors (ratio near
-0.85), and the PMOS pair keeps 192 um and 1.46 pF, for the reason of note
-2.7. The PMOS angle stays above the 150 deg that the project's row asks
-(figures in the README).
+The NMOS pair is now 128 um, with coupling capacitors of 1.27 pF after
+note 2.11, and the PMOS pair keeps 192 um and 1.46 pF, for the reason of
+note 2.7. The PMOS angle stays above the 150 deg that the project's row
+asks at every corner, and the NMOS angle above it at ss_hot and ff_hot
+(figures in the README). Both rows are listed as unmet.
 
 2.7 Wide PMOS coupling slowed the common-mode loop
 --------------------------------------------------
@@ -283,7 +284,23 @@ variants were run at ss_cold and ss_hot on the extracted core.
      - 0.8 %, 0.5 %
      - not run
 
-The core uses 25 um and 5 kOhm, between the second and third rows.
+The core uses 25 um and 5 kOhm, between the second and third rows. In the
+CI run of commit 37441af the start-up envelope is at most 2.69 % (ss_cold)
+and the NMOS angle at tt is 149.0 deg.
+
+2.12 Calibrated amplitude out of its window with mismatch at ff_hot
+-------------------------------------------------------------------
+
+After the changes above, the mismatch row gave 0.728 V at ff_hot (mean
+plus three sigma of 10 samples), against 0.72 V. Two of the ten seeds
+ended three codes above the nominal code. The mean of the ten samples at
+tt was 0.619 V, because the new core's step per LSB and the search's
+dynamic error both differ from the first cut, so the trip that VPK_REF set
+half a step below 0.600 V no longer centred the result. Larger
+latch devices in the comparator (8 um by 0.5 um and 4 um by 0.5 um) moved
+the trip's sigma over 40 samples at tt only from 14.7 mV to 14.0 mV, so the
+comparator was left as it is. VPK_REF is now 1.142 V, which moves the trip
+down by about 18 mV and gives 0.502 V to 0.694 V over the corners.
 
 3. Benches
 ==========
@@ -326,7 +343,8 @@ benches now start from rest and push in 60 aC across the tank 3 ns after EN
 
 A calibrate run took 134 s of one core with an 8 ps step cap and a 600 ns
 record. It now starts EN at 5 ns, stops 100 ns after DONE and caps the step
-at 20 ps, and takes 27 s. The trapezoidal rule lowers the frequency of that
+at 20 ps, and took 27 s on the same circuit (61 s once the core is simulated
+from its extraction). The trapezoidal rule lowers the frequency of that
 run by about 0.6 %, so the frequencies in the results come from the band
 bench (5 ps), and calibrate's frequency is only a check that the LO runs.
 

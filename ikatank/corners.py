@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from ikatank.measure import MeasureError, emit, worst
-from ikatank.runs import child_cpu_s, read_figures, report_missed, run_folders, simulate
+from ikatank.runs import finish, read_figures, run_folders, simulate
 
 CONFIG = "signoff/ikatank.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -75,19 +75,17 @@ def main(argv=None):
     corners = args.corners.split()
     build = Path(args.build)
 
-    missed = []
-    try:
+    def work():
+        missed = []
         missed += simulate(CONFIG, "calibrate", corners, build / "calibrate",
                            "--samples", "0", "-j", "2")
         missed += simulate(CONFIG, "band", corners, build / "band", "-j", "2")
         calibrate = corner_figures(build / "calibrate", "calibrate", corners, CALIBRATE)
         band = corner_figures(build / "band", "band", corners, BAND)
         print_tables(calibrate, band)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    emit("cpu_s", child_cpu_s())
-    return report_missed(missed)
+        return missed
+
+    return finish(work)
 
 
 if __name__ == "__main__":

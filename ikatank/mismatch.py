@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ikatank.measure import MeasureError, emit, worst
-from ikatank.runs import (child_cpu_s, figure, report_missed, run_folders, simulate,
+from ikatank.runs import (finish, figure, run_folders, simulate,
                             spread)
 
 CONFIG = "signoff/ikatank.toml"
@@ -159,9 +159,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     build = Path(args.build)
 
-    missed = []
-    try:
-        missed += simulate(MISMATCH_CONFIG, "threshold", CORNERS, build / "threshold",
+    def work():
+        missed = simulate(MISMATCH_CONFIG, "threshold", CORNERS, build / "threshold",
                            "--samples", str(args.samples), "-j", "2")
         spreads = {}
         for corner in CORNERS:
@@ -173,11 +172,9 @@ def main(argv=None):
         emit("amp_3sigma_lowest_v", low)
         emit("amp_3sigma_highest_v", high)
         print(f"lowest at {low_corner}, highest at {high_corner}")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    emit("cpu_s", child_cpu_s())
-    return report_missed(missed)
+        return missed
+
+    return finish(work)
 
 
 if __name__ == "__main__":

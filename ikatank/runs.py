@@ -103,6 +103,17 @@ def report_missed(missed):
     return 1
 
 
+def finish(work):
+    """Exit status of a review target whose work returns the rows that its runs missed."""
+    try:
+        missed = work()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    emit("cpu_s", child_cpu_s())
+    return report_missed(missed)
+
+
 def child_cpu_s():
     """CPU time of every finished child process, simulators included."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

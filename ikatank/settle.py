@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from ikatank.measure import MeasureError, emit, worst
-from ikatank.runs import child_cpu_s, read_figures, report_missed, run_folders, simulate
+from ikatank.runs import finish, read_figures, run_folders, simulate
 
 CONFIG = "signoff/ikatank.toml"
 CORNERS = ("ss_cold", "ff_hot")
@@ -31,9 +31,8 @@ def main(argv=None):
     corners = args.corners.split()
     build = Path(args.build)
 
-    missed = []
-    try:
-        missed += simulate(CONFIG, "settle", corners, build, "--samples", "0", "-j", "2")
+    def work():
+        missed = simulate(CONFIG, "settle", corners, build, "--samples", "0", "-j", "2")
         rises = []
         for corner in corners:
             folders = [folder for folder in run_folders(build, "settle", corner)
@@ -61,11 +60,9 @@ def main(argv=None):
         _, index = worst([abs(rise) for rise in rises], "max")
         emit("amp_drift_worst_pct", rises[index])
         print(f"  at {corners[index]}")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    emit("cpu_s", child_cpu_s())
-    return report_missed(missed)
+        return missed
+
+    return finish(work)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,12 @@ a 3.6 pF MIM holds the NMOS common source. At every rising edge of EN the core s
 code, and a binary search then finds the lowest tail code whose differential peak amplitude
 reaches the target, using a peak detector, a replica follower and a StrongARM comparator. The
 search logic is synthesisable SystemVerilog and runs inside the ngspice transient through d_cosim
-and Verilator. A resistor-loaded differential buffer drives the LO outputs.
+and Verilator. A resistor-loaded differential buffer drives the LO outputs. While EN is low every
+bias branch is off and the IP draws less than 1 uA. The core (pairs, coupling capacitors, bias
+resistors, tail capacitor and band bank) is drawn by a Magic script, and every bench of the whole
+circuit simulates it from its extracted layout.
+
+![Layout of osc_core](doc/osc_core_layout.png)
 
 ## 1. Block diagram
 
@@ -32,38 +37,79 @@ and Verilator. A resistor-loaded differential buffer drives the LO outputs.
 ## 2. Results
 
 The table below gives each figure with the run and bench that made it and its source. Every
-figure comes from one run of `signoff run signoff/ikatank.toml` on the schematic of this commit,
-with estimated wire loads, at the five corners and with 10 fixed mismatch samples at each corner
-(report in build/signoff/ikatank/report.json). No block is drawn yet, so the rows that the
-specification states on the extracted core (start-up, envelope, band and pushing) are met on the
-schematic only. The logic rows come from the RTL benches. The model and the flow of the logic are
-not built, and their rows are listed in signoff/pending with every other open item.
+figure comes from the CI run of commit 37441af on a clean clone, which ran `signoff run
+signoff/ikatank.toml` at the five corners with 10 fixed mismatch samples at each corner for the
+calibrated amplitude, and `signoff run signoff/osc_core.toml` on the drawn core. osc_core is
+simulated from its extracted layout (capacitance only) in every bench of the whole circuit, and
+the other blocks from their schematics with junction areas, with wire estimates in the detector,
+the comparator and the buffer but none yet in the tail DAC and the common-mode loop. The model and the flow of the
+logic are not built, and their rows are listed in signoff/pending with every other open item.
 
-| Figure | Limit | tt | Five corners, worst | Run | Source |
+| Figure | Limit | tt | Five corners, worst | Bench | Source |
 |---|---|---|---|---|---|
-| Start-up, EN to 90 % of final amplitude, full code | at most 100 ns | 19.7 ns | 55.5 ns (ss_cold) | signoff run, bench startup | schematic |
-| Envelope after t90, full code | at most 5 % | 1.7 % | 3.9 % (ss_hot) | signoff run, bench startup | schematic |
-| Amplitude at tail code 0 | at least 0.1 V | 0.388 V | 0.293 V (ss_hot) | signoff run, bench code0 | schematic |
-| Calibrated differential peak amplitude | 0.48 V to 0.72 V | 0.582 V (code 6) | 0.582 V to 0.640 V | signoff run, bench calibrate | schematic |
-| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.550 V to 0.627 V | 0.543 V to 0.693 V (ff_hot) | signoff run, bench calibrate | schematic |
-| EN to DONE | at most 500 ns | 417.9 ns | 418.0 ns (ss_hot) | signoff run, bench calibrate | schematic |
-| Supply power after DONE | at most 8 mW | 3.73 mW (2.07 mA) | tt only | signoff run, bench calibrate | schematic |
-| Frequency at band code 3, calibrated | no limit | 2.457 GHz | 2.333 GHz to 2.597 GHz | signoff run, bench calibrate | schematic |
-| Frequency at band code 7, full code | at most 2.4 GHz | 2.243 GHz | 2.378 GHz (ff_cold) | signoff run, bench band | schematic |
-| Frequency at band code 0, full code | at least 2.48 GHz | 2.659 GHz | 2.512 GHz (ss_hot) | signoff run, bench band | schematic |
-| Largest step between adjacent band codes | at most 80 MHz | 72.9 MHz | 77.4 MHz (ff_cold) | signoff run, bench band | schematic |
-| Supply pushing | at most 40 MHz/V | 7.9 MHz/V | tt only | signoff run, bench pushing | schematic |
-| Common-mode loop phase margin | at least 45 deg | 77.6 deg | 76.0 deg (ss_cold) | signoff run, bench cmloop | schematic |
-| LO differential peak into 50 fF a side | at least 0.42 V | 0.726 V | 0.718 V (ss_hot) | signoff run, bench calibrate | schematic |
-| Envelope after DONE at the calibrated code | at most 5 % | 0.43 % | 0.60 % (ss_cold) | signoff run, bench calibrate | schematic |
-| Failed checks of the logic bench | 0 | 0 | RTL, no corner | signoff run, bench logic | RTL |
-| Outputs unknown after reset (Icarus) | 0 | 0 | RTL, no corner | signoff run, bench logic | RTL |
+| Start-up, EN to 90 % of final amplitude, full code | at most 100 ns | 9.0 ns | 24.1 ns (ss_cold) | startup | extracted core |
+| Envelope after the start-up allowance, full code | at most 5 % | 0.81 % | 2.69 % (ss_cold) | startup | extracted core |
+| Amplitude at tail code 0 | at least 0.1 V | 0.426 V | 0.346 V (ss_hot) | code0 | extracted core |
+| Calibrated differential peak amplitude | 0.48 V to 0.72 V | 0.598 V (code 5) | 0.579 V to 0.621 V | calibrate | extracted core |
+| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.502 V to 0.678 V | 0.502 V (tt) to 0.694 V (ss_hot) | calibrate | extracted core |
+| EN to DONE | at most 500 ns | 417.9 ns | 418.0 ns (ss_cold) | calibrate | extracted core |
+| Supply power after DONE | at most 8 mW | 3.88 mW (2.15 mA) | tt only | calibrate | extracted core |
+| Frequency at band code 3, full code | no limit | 2.425 GHz | 2.324 GHz to 2.542 GHz | band | extracted core |
+| Frequency at band code 7, full code | at most 2.40 GHz | 2.234 GHz | 2.346 GHz (ff_hot) | band | extracted core |
+| Frequency at band code 0, full code | at least 2.48 GHz | 2.601 GHz | 2.497 GHz (ss_hot) | band | extracted core |
+| Frequency at band code 0, core with its loads (core_band_high) | at least 2.48 GHz | 2.600 GHz | 2.496 GHz (ss_hot) | core | extracted core |
+| Largest step between adjacent band codes | at most 80 MHz | 61.4 MHz | 62.6 MHz (ff_hot) | band | extracted core |
+| Supply pushing, worst of codes 0, 5 and 31 | at most 40 MHz/V | 17.6 MHz/V (code 31) | tt only | pushing | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 52.4 deg | 50.3 deg (ss_cold) | cmloop | extracted core |
+| Common-mode loop sign at 10 kHz (negative feedback) | at least 1 | 1 | 1 | cmloop | extracted core |
+| LO differential peak into 50 fF a side | at least 0.42 V | 0.728 V | 0.701 V (ss_hot) | calibrate | extracted core |
+| Envelope after DONE at the calibrated code | at most 5 % | 0.10 % | 0.30 % (ff_hot) | calibrate | extracted core |
+| Supply current with EN low (IREF excluded) | at most 5 uA | 0.53 uA | 0.75 uA (ff_hot) | standby | extracted core |
+| NMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 149.0 deg | 166.6 deg (ff_hot), unmet | conduction | extracted core |
+| PMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 176.9 deg | 209.4 deg (ff_hot), unmet | conduction | extracted core |
+| Failed checks of the logic bench | 0 | 0 | RTL, no corner | logic | RTL |
+| Outputs unknown after reset (Icarus) | 0 | 0 | RTL, no corner | logic | RTL |
+| DRC errors, LVS of the core | 0, match | 0, 31 devices and 10 ports | | signoff/osc_core.toml | layout |
 | Phase noise at 1 MHz offset | at most -110 dBc/Hz | not built | not built | none | not built |
 | Model against the whole circuit | at most 10 % | not built | not built | none | not built |
 | Flow routing, setup and hold of the logic | 0 violations, slack at least 0 | not built | not built | none | not built |
 
-A whole-circuit calibrate run (600 ns, with the logic in d_cosim) took 84 s of one core at tt
-(ngspice 45 run alone on the deck that `signoff sim` prepares).
+The calibrate bench caps its step at 20 ps, which lowers the frequency that it prints by about
+0.6 %, so frequencies come from the band bench (5 ps). The conduction angles are held at code 5,
+the calibrated code of tt, at every corner. The drawn core measures 140.5 um by 150.6 um
+(21172 um2), and extraction adds 1194 fF of wiring and MIM fringe.
+
+The planted faults are the common-mode OTA's inputs exchanged (caught by cm_loop_feedback) and a
+band switch's drain bands cut short in the layout script (caught by LVS). Both were caught in the
+same CI run.
+
+The review runs below are make targets outside CI. Each figure names its target and commit.
+
+| Review run | Result |
+|---|---|
+| `make settle` (commit 37441af) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.05 % at ss_cold (code 5, 0.579 V) and -0.48 % at ff_hot (code 6, 0.606 V), within 1 % |
+| `make mc` (commit 37441af) | trip over 100 samples: mean 0.557 V and sigma 15.2 mV at tt, 0.547 V and 14.6 mV at ss_cold; implied calibrated amplitude (lowest held-code amplitude at or above each trip, step 33.1 mV and 30.0 mV per LSB): mean 0.572 V and 0.563 V, three sigma 0.519 V to 0.624 V at tt and 0.513 V to 0.613 V at ss_cold. The whole-circuit search ends one code higher at tt (code 5) than this ideal search (code 4); that difference was not traced on this commit |
+| `make review` (commit 37441af, tt) | band 0 then EN pulse and band 7: codes 1 and 10, 0.616 V and 0.584 V; band 7 without the pulse: code kept at 1 and 0.322 V, out of the window as expected; a 22 ns EN pulse in the MSB window: the search restarts and ends at code 5 as undisturbed; EN 0.4 ns before and 0.6 ns after a CLK edge: code 5 both times |
+| `make crossings` (commit b44e53c, VPK_REF 1.151 V) | every block within its row at the four crossings; the thinnest figure is the common-mode margin, 48.4 deg at ss, 1.98 V, -20 C (table in doc/design_review.rst) |
+| `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot) |
+
+.ci/run on a clean clone with an empty HOME (commit 37441af) took 19 min 6 s of wall time and
+129 min 17 s of user CPU on this 8-core machine. Of that, `signoff run signoff/ikatank.toml` took
+18 min of wall time. The table below gives the CPU time of each bench run alone at tt with
+`signoff sim` on the same commit. calibrate runs 55 times in CI (five corners, each with ten
+mismatch samples), pushing at tt only, and the others once a corner.
+
+| Bench | Runs in one call | CPU time at tt |
+|---|---|---|
+| calibrate | 1 | 61 s |
+| startup | 1 | 105 s |
+| code0 | 1 | 94 s |
+| band | 8 | 255 s |
+| pushing | 6 | 383 s |
+| conduction | 1 | 92 s |
+| cmloop | 1 (AC) | 3 s |
+| standby | 1 | 5 s |
+| core (signoff/osc_core.toml) | 1 | 41 s |
 
 ## 3. Set-up
 
