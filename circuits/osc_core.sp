@@ -8,7 +8,7 @@
 * NMOS cross-coupled pair
 * ----------------------------------------------------------------------------
 * 128 um in 8 um fingers: at 0.25 V of gate swing the pair conducts for
-* about 147 deg at tt; twice the width of the first cut, which ran 158 deg
+* about 149 deg at tt; twice the width of the first cut, which ran 158 deg
 XMN1 OUTP GNP TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 XMN2 OUTN GNN TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 * 1.27 pF, coupling ratio near 0.8. More coupling narrows the angle, but
@@ -45,7 +45,7 @@ XCT2 TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* sets band code 3 near 2.45 GHz with device, load and parasitic capacitance
+* sets band code 3 near 2.43 GHz with device, load and drawn parasitics
 XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1
 XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1
 

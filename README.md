@@ -95,7 +95,9 @@ The review runs below are make targets outside CI. Each figure names its target 
 
 .ci/run on a clean clone with an empty HOME (commit 37441af) took 19 min 6 s of wall time and
 129 min 17 s of user CPU on this 8-core machine. Of that, `signoff run signoff/ikatank.toml` took
-18 min of wall time. The table below gives the CPU time of each bench run alone at tt with
+18 min of wall time. A second run at commit b0e83a5, after changes to the review scripts and the
+documents only, gave the same figures in 18 min 40 s of wall time and 125 min 6 s of user CPU.
+The table below gives the CPU time of each bench run alone at tt with
 `signoff sim` on the same commit. calibrate runs 55 times in CI (five corners, each with ten
 mismatch samples), pushing at tt only, and the others once a corner.
 
