@@ -74,4 +74,17 @@ XML2 VBP OD VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=3
 * this capacitor only holds VBP against the 2f0 current of those resistors
 XCVBP VBP VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+* VBP runs some 80 um to the core's gate resistors
+C1    OUTP     VSS    1f
+C2    OUTN     VSS    1f
+C3    CMS      VSS    3f
+C4    VBP      VSS    15f
+C5    OD       VSS    2f
+C6    OTAT     VSS    2f
+C7    VFF      VSS    3f
+C8    VFS      VSS    1f
+
 .ends cm_loop

@@ -150,4 +150,20 @@ XMC2 TAIL G2 X2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41
 XMC3 TAIL G3 X3 VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMC4 TAIL G4 X4 VSS sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+* TAIL and VBN run some 100 um to the core, NBIAS to every block
+C1    TAIL     VSS    20f
+C2    VBN      VSS    10f
+C3    NBIAS    VSS    10f
+C4    VCAS     VSS    5f
+C5    GBASE    VSS    2f
+C6    G0       VSS    1f
+C7    G1       VSS    1f
+C8    G2       VSS    1f
+C9    G3       VSS    1f
+C10   G4       VSS    1f
+C11   PBIAS    VSS    2f
+
 .ends tail_dac
