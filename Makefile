@@ -12,7 +12,7 @@ CORE_GDS   := build/layout/osc_core.gds
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 REVIEW     := bandchange bandmisuse enpulse enphase
 
-.PHONY: all build typ corners review mc settle crossings blocks layout layout-gds layout-png pn datasheet test signoff clean
+.PHONY: all install build typ corners review mc settle crossings blocks layout layout-gds layout-png pn datasheet test signoff clean
 
 all: build
 
@@ -22,7 +22,13 @@ include logic/logic.mk
 # Build
 # ----------------------------------------------------------------------------
 
-build: logic-cosim layout-gds
+# Python packages that the project imports
+PACKAGES := numpy scipy spicelib matplotlib pytest
+
+install:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+
+build: install logic-cosim layout-gds
 
 # ----------------------------------------------------------------------------
 # Benches
@@ -88,8 +94,18 @@ layout: build
 layout-png: layout-gds
 	$(PYTHON_EXE) layout/png.py $(CORE_GDS) doc/osc_core_layout.png
 
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+CORNER ?= ss_hot
+
+pn: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/pn/$(CORNER)
+	$(PYTHON) -m ikatank.model build/pn/$(CORNER)/spec/model/$(CORNER)/parameters.json --inputs
+
 # Parts that are not built yet fail, so that nothing reads as a pass.
-pn datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------

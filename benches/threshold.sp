@@ -57,7 +57,7 @@ CDEC     DEC      0        5f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(dec)
+save v(outp) v(outn) v(dec) v(hold) v(xcomp.repl)
 
 * ----------------------------------------------------------------------------
 * Bisection on the drive amplitude
@@ -80,15 +80,19 @@ repeat 10
   meas tran diff_max max diff from=40n to=47.8n
   meas tran diff_min min diff from=40n to=47.8n
   meas tran dec_sample find v(dec) at=63.4n
+  let inputs = v(hold) - v(xcomp.repl)
+  meas tran input_sample find inputs at=47.8n
   let amplitude = (diff_max - diff_min) / 2
   * DEC threshold below half of the lowest supply
   if dec_sample gt 0.7
     set low = "$drive"
     set amp_below = "$&amplitude"
+    set input_below = "$&input_sample"
     set seen_below = 1
   else
     set high = "$drive"
     set amp_above = "$&amplitude"
+    set input_above = "$&input_sample"
     set seen_above = 1
   end
   destroy all
@@ -102,6 +106,9 @@ if $seen_below * $seen_above > 0
   let resolution = $amp_above - $amp_below
   echo "trip_v = $&trip"
   echo "resolution_v = $&resolution"
+  * comparator input, hold less replica, as the strobe rises at the trip
+  let comparator_input = ($input_below + $input_above) / 2
+  echo "comparator_input_v = $&comparator_input"
 else
   echo "trip outside the drive bracket of $low to $high V"
 end

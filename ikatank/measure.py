@@ -158,6 +158,15 @@ def peak_amplitude_v(t, v, start, stop):
     return float(np.mean(cycle_peaks(t, v, start, stop)[1]))
 
 
+def half_swing_v(t, v, start, stop):
+    """Half the peak-to-peak value in the window; a stopped oscillator reads near 0."""
+    t, v = _window(t, v, start, stop)
+    inside = v[(t >= start) & (t <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two points between {start:g} s and {stop:g} s")
+    return float((inside.max() - inside.min()) / 2)
+
+
 def t90_s(t, v, t0, final_start, final_stop):
     """Time from t0 until the envelope reaches and keeps 90% of its final value."""
     target = 0.9 * peak_amplitude_v(t, v, final_start, final_stop)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from ikatank.measure import (MeasureError, crossings, emit, envelope_deviation_pct, frequency_hz,
-                             peak_amplitude_v, read_raw, t90_s, window_mean, worst)
+                             half_swing_v, peak_amplitude_v, read_raw, t90_s, window_mean, worst)
 
 EN_DELAY = 0.1e-9
 BAND_CODES = range(8)
@@ -25,7 +25,7 @@ def differential(path, plus="v(outp)", minus="v(outn)"):
 # Benches
 # -----------------------------------------------------------------------------
 
-def calibrate(folder, t_en, settle, stop):
+def calibrate(folder, t_en, settle, stop, report=True):
     names = ["v(outp)", "v(outn)", "v(lop)", "v(lon)", "v(done)", "v(vdd)", "i(vdd)"]
     names += [f"v(code{bit})" for bit in range(5)]
     time, v = read_raw(folder / "calibrate.raw", names)
@@ -40,20 +40,22 @@ def calibrate(folder, t_en, settle, stop):
 
     vd = v["v(outp)"] - v["v(outn)"]
     vlo = v["v(lop)"] - v["v(lon)"]
-    code = sum(2 ** bit for bit in range(5) if v[f"v(code{bit})"][-1] > vdd / 2)
-    current = -window_mean(time, v["i(vdd)"], start, stop)
-    power = -window_mean(time, v["i(vdd)"] * v["v(vdd)"], start, stop)
     amplitude = peak_amplitude_v(time, vd, start, stop)
-
-    emit("t_done_ns", (done[0] - t_en - EN_DELAY) * 1e9)
-    emit("code", code)
-    emit("f_ghz", frequency_hz(time, vd, start, stop) / 1e9)
-    emit("amp_diff_v", amplitude)
-    emit("envelope_dev_pct", envelope_deviation_pct(time, vd, start, stop, amplitude))
-    emit("i_supply_ma", current * 1e3)
-    emit("power_mw", power * 1e3)
-    emit("lo_swing_v", peak_amplitude_v(time, vlo, start, stop))
-    emit("lo_f_ghz", frequency_hz(time, vlo, start, stop) / 1e9)
+    figures = {
+        "t_done_ns": (done[0] - t_en - EN_DELAY) * 1e9,
+        "code": sum(2 ** bit for bit in range(5) if v[f"v(code{bit})"][-1] > vdd / 2),
+        "f_ghz": frequency_hz(time, vd, start, stop) / 1e9,
+        "amp_diff_v": amplitude,
+        "envelope_dev_pct": envelope_deviation_pct(time, vd, start, stop, amplitude),
+        "i_supply_ma": -window_mean(time, v["i(vdd)"], start, stop) * 1e3,
+        "power_mw": -window_mean(time, v["i(vdd)"] * v["v(vdd)"], start, stop) * 1e3,
+        "lo_swing_v": peak_amplitude_v(time, vlo, start, stop),
+        "lo_f_ghz": frequency_hz(time, vlo, start, stop) / 1e9,
+    }
+    if report:
+        for name, value in figures.items():
+            emit(name, value)
+    return figures
 
 
 def startup(folder, t_en, stop, codes=(31,), allowance=100e-9):
@@ -108,8 +110,10 @@ def core(folder, start, stop):
 
 
 def code0(folder, start, stop):
+    # Half the swing rather than the mean of cycle peaks, so an oscillation
+    # that dies at code 0 reads as its residue instead of voiding the run.
     time, vd = differential(folder / "code0.raw")
-    emit("amp_diff_v", peak_amplitude_v(time, vd, start, stop))
+    emit("amp_diff_v", half_swing_v(time, vd, start, stop))
 
 
 def pushing(folder, codes, start, stop, span):

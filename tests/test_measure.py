@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from ikatank.measure import (MeasureError, crossings, cycle_peaks, emit,
-                             envelope_deviation_pct, frequency_hz,
+                             envelope_deviation_pct, frequency_hz, half_swing_v,
                              peak_amplitude_v, read_raw, t90_s, window_mean, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -39,6 +39,14 @@ def test_frequency_and_amplitude_of_a_sine():
     v = sine(t)
     assert frequency_hz(t, v, 2e-9, 18e-9) == pytest.approx(F0, rel=1e-3)
     assert peak_amplitude_v(t, v, 2e-9, 18e-9) == pytest.approx(AMPLITUDE, rel=1e-3)
+
+
+def test_half_swing_of_a_sine_and_of_a_stopped_oscillator():
+    t = uneven_time(20e-9)
+    assert half_swing_v(t, sine(t), 2e-9, 18e-9) == pytest.approx(AMPLITUDE, rel=1e-3)
+    assert half_swing_v(t, sine(t) * 0 + 0.3, 2e-9, 18e-9) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        half_swing_v(t, sine(t), 18e-9, 2e-9)
 
 
 def test_frequency_over_a_window_of_partial_cycles():
