@@ -12,7 +12,7 @@ CORE_GDS   := build/layout/osc_core.gds
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 REVIEW     := bandchange bandmisuse enpulse enphase
 
-.PHONY: all build typ corners review mc settle crossings blocks layout layout-gds layout-png pn datasheet test signoff clean
+.PHONY: all build typ corners review mc settle crossings blocks layout layout-gds layout-png flow pn datasheet test signoff clean
 
 all: build
 
@@ -87,6 +87,13 @@ layout: build
 
 layout-png: layout-gds
 	$(PYTHON_EXE) layout/png.py $(CORE_GDS) doc/osc_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Flow of the calibration logic
+# ----------------------------------------------------------------------------
+
+flow:
+	bash flow/run.sh
 
 # Parts that are not built yet fail, so that nothing reads as a pass.
 pn datasheet:
