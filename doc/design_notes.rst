@@ -430,3 +430,16 @@ and the trunks are 7 um wide.
 
 Magic drops a new instance generated on top of an identical one, so the
 halves of each pair transistor are generated apart before they are placed.
+
+6. Logic flow
+=============
+
+6.1 Core area off the site grid
+-------------------------------
+
+The first floorplan of cal_fsm gave the core as 5 um to 65 um on both axes,
+and the floorplan moved its lower-left corner to (5.06 um, 5.44 um) with a
+warning (IFP-0028). The core is now given on the unithd grid (0.46 um by
+2.72 um), from (5.52 um, 5.44 um) to (64.40 um, 62.56 um), and the warning
+is gone. Both floorplans routed with no violation, and the worst slack
+moved by 12 ps at most.

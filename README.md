@@ -42,8 +42,9 @@ signoff/ikatank.toml` at the five corners with 10 fixed mismatch samples at each
 calibrated amplitude, and `signoff run signoff/osc_core.toml` on the drawn core. osc_core is
 simulated from its extracted layout (capacitance only) in every bench of the whole circuit, and
 the other blocks from their schematics with junction areas, with wire estimates in the detector,
-the comparator and the buffer but none yet in the tail DAC and the common-mode loop. The model and the flow of the
-logic are not built, and their rows are listed in signoff/pending with every other open item.
+the comparator and the buffer but none yet in the tail DAC and the common-mode loop. The model is
+not built, and its rows are listed in signoff/pending with every other open item. The figures of
+the logic's flow come from a later run, named below the table.
 
 | Figure | Limit | tt | Five corners, worst | Bench | Source |
 |---|---|---|---|---|---|
@@ -72,12 +73,24 @@ logic are not built, and their rows are listed in signoff/pending with every oth
 | DRC errors, LVS of the core | 0, match | 0, 31 devices and 10 ports | | signoff/osc_core.toml | layout |
 | Phase noise at 1 MHz offset | at most -110 dBc/Hz | not built | not built | none | not built |
 | Model against the whole circuit | at most 10 % | not built | not built | none | not built |
-| Flow routing, setup and hold of the logic | 0 violations, slack at least 0 | not built | not built | none | not built |
+| Detailed-routing violations of the logic | 0 | 0 | flow's slow and fast corners | flow | routed cal_fsm |
+| Worst setup slack of the logic, 5 % derate | at least 0 ns | 2.843 ns (slow) | flow's slow and fast corners | flow | routed cal_fsm |
+| Worst hold slack of the logic, 5 % derate | at least 0 ns | 0.163 ns (fast) | flow's slow and fast corners | flow | routed cal_fsm |
 
 The calibrate bench caps its step at 20 ps, which lowers the frequency that it prints by about
 0.6 %, so frequencies come from the band bench (5 ps). The conduction angles are held at code 5,
 the calibrated code of tt, at every corner. The drawn core measures 140.5 um by 150.6 um
 (21172 um2), and extraction adds 1194 fF of wiring and MIM fringe.
+
+`make flow` takes cal_fsm through the stock OpenROAD flow (ORFS) on sky130hd, from synthesis to
+detailed routing and the final report, with timing repaired at the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) corners. It then prints three figures. route_violations is the detailed router's
+count on the final route. setup_slack_ns and hold_slack_ns are the worst slack of the routed
+design with the flow's extracted parasitics, timed in OpenSTA with one corner loaded at a time
+and 5 % derates on cell and net delays. `signoff sim signoff/ikatank.toml flow` at commit 60becc7
+gave 0 violations, 2.843 ns of setup slack (slow, from dec into code_n) and 0.163 ns of hold slack
+(fast, between the two synchroniser stages). That run took 66 s of wall time and 80 s of CPU
+(user and system).
 
 The planted faults are the common-mode OTA's inputs exchanged (caught by cm_loop_feedback) and a
 band switch's drain bands cut short in the layout script (caught by LVS). Both were caught in the
@@ -121,7 +134,8 @@ make test       # measurement tests (pytest) and the logic benches (Verilator, I
 ```
 
 The project needs ngspice 45, Verilator, Icarus Verilog, Magic with the sky130A PDK under
-`$PDK_ROOT`, Python 3.11 with numpy and spicelib, and `signoff`, the sign-off tool of this project
+`$PDK_ROOT`, Yosys, OpenROAD and KLayout with ORFS under `$FLOW_HOME`, Python 3.11 with numpy and
+spicelib, and `signoff`, the sign-off tool of this project
 (`signoff help`). `signoff run signoff/ikatank.toml` runs every bench of the whole circuit at every
 corner and holds each figure to the specification, and `signoff run signoff/osc_core.toml` judges
 the drawn core (DRC, LVS, extraction and its band row). Only a run whose last line reads SIGNOFF
@@ -140,6 +154,7 @@ print a table at the end.
 | `make crossings`, `make blocks` | each block's shortest bench at the crossings of the ranges, and codestep, threshold and held codes at ss_cold and ff_hot |
 | `make layout` | draws the core in Magic, runs `signoff run signoff/osc_core.toml`, then typ on the extracted core |
 | `make layout-png` | doc/osc_core_layout.png from the GDS, through KLayout |
+| `make flow` | cal_fsm through ORFS to a routed design, then its routing violations and worst setup and hold slack |
 | `make pn`, `make datasheet` | not built yet, and they fail |
 | `make signoff` | `signoff run signoff/ikatank.toml` |
 
@@ -182,6 +197,7 @@ order is given below (most significant bit first).
 | layout/ | the Magic script that draws osc_core, and the script that writes its PNG |
 | benches/ | plain ngspice decks, the coil model and the bench fixture |
 | logic/ | the search logic, its d_cosim wrapper and its testbenches |
+| flow/ | the ORFS configuration and constraints of cal_fsm, its run script and its slack script |
 | ikatank/ | measurement code, the bench post-processing and the review-run tables |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | review/ | configurations of review runs outside CI (mismatch samples, crossings) |
