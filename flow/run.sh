@@ -69,7 +69,7 @@ print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])
 ' "$metrics")" || fail "no DRC count in $metrics"
 [[ "$violations" =~ ^[0-9]+$ ]] || fail "DRC count '$violations' is not a number"
 
-reported="$(grep -c "^violation type" "$drc_report" || true)"
+reported="$(grep -c "^ *violation type:" "$drc_report" || true)"
 [[ "$reported" == "$violations" ]] ||
     fail "metrics give $violations routing violations, the DRC report $reported"
 
