@@ -87,9 +87,9 @@ detailed routing and the final report, with timing repaired at the slow (ss_100C
 (ff_n40C_1v95) corners. It then prints three figures. route_violations is the detailed router's
 count on the final route. setup_slack_ns and hold_slack_ns are the worst slack of the routed
 design with the flow's extracted parasitics, timed in OpenSTA with one corner loaded at a time
-and 5 % derates on cell and net delays. `signoff sim signoff/ikatank.toml flow` at commit 60becc7
+and 5 % derates on cell and net delays. `signoff sim signoff/ikatank.toml flow` at commit f013f82
 gave 0 violations, 2.843 ns of setup slack (slow, from dec into code_n) and 0.163 ns of hold slack
-(fast, between the two synchroniser stages). That run took 66 s of wall time and 80 s of CPU
+(fast, between the two synchroniser stages). That run took 62 s of wall time and 75 s of CPU
 (user and system).
 
 The planted faults are the common-mode OTA's inputs exchanged (caught by cm_loop_feedback) and a
