@@ -12,7 +12,8 @@ CORE_GDS   := build/layout/osc_core.gds
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 REVIEW     := bandchange bandmisuse enpulse enphase
 
-.PHONY: all install build typ corners review mc settle crossings blocks layout layout-gds layout-png pn datasheet test signoff clean
+.PHONY: all install build typ corners review mc settle crossings blocks layout layout-gds layout-png flow pn datasheet test
+.PHONY: signoff clean
 
 all: build
 
@@ -103,6 +104,13 @@ CORNER ?= ss_hot
 pn: build
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/pn/$(CORNER)
 	$(PYTHON) -m ikatank.model build/pn/$(CORNER)/spec/model/$(CORNER)/parameters.json --inputs
+
+# ----------------------------------------------------------------------------
+# Flow of the calibration logic
+# ----------------------------------------------------------------------------
+
+flow:
+	bash flow/run.sh
 
 # Parts that are not built yet fail, so that nothing reads as a pass.
 datasheet:
