@@ -443,3 +443,43 @@ warning (IFP-0028). The core is now given on the unithd grid (0.46 um by
 2.72 um), from (5.52 um, 5.44 um) to (64.40 um, 62.56 um), and the warning
 is gone. Both floorplans routed with no violation, and the worst slack
 moved by 12 ps at most.
+
+7. Model
+========
+
+7.1 Device flicker corner taken as Leeson's corner
+--------------------------------------------------
+
+The first model bench gave -98.8 dBc/Hz at 1 MHz at tt, because it put the
+NMOS pair's own flicker corner at its conduction point (50 MHz in .noise)
+into Leeson's equation as the 1/f^3 corner of the phase noise. That corner
+is far lower in a symmetric oscillator, since device flicker noise reaches
+the phase only through the DC part of the effective impulse sensitivity
+function. The bench now derives the ISF from the slope of the held
+differential waveform and the noise modulation from each pair's drain
+current (density following gm, about the square root of the current), and
+the model takes the 1/f^3 corner as the device corner times c0^2 / (2
+Gamma_rms^2). At tt this gives 16 kHz and -116.7 dBc/Hz. The same weights
+replace the rectangular conduction window of the first cut in the noise
+factor, which fell from 4.5 to 3.7 at tt.
+
+7.2 Noise analyses of one point
+-------------------------------
+
+A .noise run over a single frequency writes no integrated-noise plot, so
+the plot numbers that the bench reads after each run shifted and the run
+stopped. Every noise run now sweeps 1 kHz to 10 f0 by decades, and the
+bench interpolates the density at f0 and 2 f0.
+
+8. Planted faults
+=================
+
+8.1 A stopped oscillator voided the code 0 run
+----------------------------------------------
+
+With the base segment of the tail DAC at a tenth of its width, the
+oscillation died after the step to code 0, and the code0 bench found no
+cycle in its window and exited with an error, which is no catch. code0 now
+reads half the peak-to-peak differential voltage of the window, which is
+the amplitude for a running oscillator and its residue (75 nV at tt) for a
+stopped one.
