@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -18,6 +19,7 @@ CORNERS = ("tt", "ss_cold")
 FIRST_CODES = (4, 8, 12, 16)
 LAST_CODE = 31
 ROUNDS = 5
+SAMPLES_FILE = "samples.csv"
 
 
 # -----------------------------------------------------------------------------
@@ -100,6 +102,11 @@ def trips(out, corner, samples):
     return np.array([figure(folder / "run.log", "trip_v") for folder in folders])
 
 
+def sample_names(out, corner):
+    """Run folder of each trip, in the order that trips() reads them."""
+    return [folder.name for folder in run_folders(out, "threshold", corner)]
+
+
 def ladder_runs(out, corner, codes):
     simulate(CONFIG, "ladder", [corner], out, "--samples", "0", "-j", "2",
              "--at", "code_b=" + ",".join(str(code) for code in codes))
@@ -152,6 +159,17 @@ def report(corner, trip_values, ladder):
     return spread(amplitudes)
 
 
+def write_samples(path, samples):
+    """One line a sample: corner, run folder, trip, calibrated code and amplitude."""
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(("corner", "sample", "trip_v", "code", "amp_v"))
+        for corner, (names, trip_values, ladder) in samples.items():
+            for name, trip in zip(names, trip_values):
+                code, amplitude_v = calibrated(trip, ladder)
+                writer.writerow((corner, name, f"{trip:.6g}", code, f"{amplitude_v:.6g}"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Mismatch spread of trip and calibrated amplitude")
     parser.add_argument("--samples", type=int, default=100)
@@ -160,13 +178,17 @@ def main(argv=None):
     build = Path(args.build)
 
     def work():
+        # A run that stops early must not leave the table of an older one
+        (build / SAMPLES_FILE).unlink(missing_ok=True)
         missed = simulate(MISMATCH_CONFIG, "threshold", CORNERS, build / "threshold",
                            "--samples", str(args.samples), "-j", "2")
-        spreads = {}
+        spreads, samples = {}, {}
         for corner in CORNERS:
             trip_values = trips(build / "threshold", corner, args.samples)
             ladder = corner_ladder(build, corner, trip_values)
             spreads[corner] = report(corner, trip_values, ladder)
+            samples[corner] = (sample_names(build / "threshold", corner), trip_values, ladder)
+        write_samples(build / SAMPLES_FILE, samples)
         (low_corner, low), (high_corner, high) = widest(spreads)
         print()
         emit("amp_3sigma_lowest_v", low)

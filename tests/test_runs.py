@@ -117,6 +117,13 @@ def test_step_of_adjacent_codes():
         mismatch.step_v({4: 0.51, 8: 0.66}, [8])
 
 
+def test_sample_table_gives_each_trip_its_calibrated_code(tmp_path):
+    path = tmp_path / mismatch.SAMPLES_FILE
+    mismatch.write_samples(path, {"tt": (["tt_sample_1", "tt_sample_2"], [0.52, 0.58], LADDER)})
+    assert path.read_text().splitlines() == [
+        "corner,sample,trip_v,code,amp_v", "tt,tt_sample_1,0.52,5,0.55", "tt,tt_sample_2,0.58,6,0.59"]
+
+
 @pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
 def test_widest_spread_in_both_orders(order):
     spreads = {"tt": (0.60, 0.01, 0.57, 0.63), "ss_cold": (0.62, 0.02, 0.56, 0.68)}
