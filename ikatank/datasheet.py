@@ -1,0 +1,736 @@
+# =============================================================================
+# datasheet.py    Datasheet and its plots from the sign-off run
+# =============================================================================
+
+import argparse
+import csv
+import json
+import math
+import subprocess
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt
+import numpy as np
+
+from ikatank import model
+from ikatank.measure import MeasureError, crossings, cycle_peaks, read_raw
+from ikatank.post import BAND_CODES
+from ikatank.runs import figure
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = "ikatank/datasheet.py"
+RUN = "build/signoff/ikatank"
+MC_SAMPLES = "build/mc/samples.csv"
+CONFIG = "signoff/ikatank.toml"
+DOC = "doc"
+DATASHEET = "datasheet.rst"
+LAYOUT_PNG = "osc_core_layout.png"
+TYPICAL = "tt"
+
+FIGURE_SIZE = (6, 3.5)
+DPI = 100
+PN_OFFSETS = np.logspace(4, 7, 61)
+PN_LIMIT_OFFSET = 1e6
+SHORTEST_CODE_S = 0.5e-9
+WIDTH = 78
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+SAMPLES_HEADER = ["corner", "sample", "trip_v", "code", "amp_v"]
+
+# Bench conditions that the run does not record
+REFERENCE_CURRENT = "20 uA into IREF"
+COIL = "3 nH differential, Q of 8, off chip"
+LO_LOAD = "50 fF on LOP and on LON"
+CLOCK = "32 MHz on CLK"
+
+# Pin state while EN is low, by the pin names of the README's port table
+STANDBY = {
+    "VDD, VSS":   "supplied, standby current only",
+    "EN":         "low",
+    "CLK":        "may keep running",
+    "B[2:0]":     "may change",
+    "VCM_REF":    "must stay driven",
+    "VPK_REF":    "must stay driven",
+    "IREF":       "20 uA, keeps NBIAS up",
+    "OUTP, OUTN": "at VDD, no current",
+    "LOP, LON":   "at VDD through the buffer loads",
+    "CODE[4:0]":  "31",
+    "DONE":       "low",
+}
+
+UNITS = {
+    "_hz": "Hz", "_ohm": "Ohm", "_a": "A", "_v": "V", "_deg": "deg", "_a2hz": "A^2/Hz", "_c": "C",
+}
+
+
+# -----------------------------------------------------------------------------
+# Inputs
+# -----------------------------------------------------------------------------
+
+def need_file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return path
+
+
+def config_entries(config, table, root=ROOT):
+    """Entries of one table ("spec", "corner") in a configuration and its includes."""
+    path = need_file(Path(root) / config)
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    entries = []
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        entries += config_entries(include, table, root)
+    return entries + data.get(table, [])
+
+
+def row_named(rows, name):
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1:
+        raise MeasureError(f"configuration: {len(found)} rows named {name}, expected one")
+    return found[0]
+
+
+def verdict(run):
+    path = need_file(Path(run) / "report.json")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not isinstance(report, dict) or not isinstance(report.get("verdict"), str):
+        raise MeasureError(f"{path}: no verdict")
+    return report["verdict"]
+
+
+def read_values(run, rows, corners):
+    """Values of each row at each corner, from the run's values.csv."""
+    path = need_file(Path(run) / "spec" / "values.csv")
+    by_name = {row["name"]: row for row in rows}
+    values = {}
+    with open(path, newline="") as table:
+        lines = list(csv.reader(table))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise MeasureError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise MeasureError(f"{path}:{number}: {len(line)} fields, expected {len(VALUES_HEADER)}")
+        name, where, text, unit, _ = line
+        if name not in by_name:
+            raise MeasureError(f"{path}:{number}: no row named {name!r} in the configuration")
+        corner = where.split(",")[0].strip()
+        if corner not in corners:
+            raise MeasureError(f"{path}:{number}: {where!r} names no corner of the configuration")
+        if unit != by_name[name].get("unit", ""):
+            raise MeasureError(f"{path}:{number}: unit {unit!r} of {name}, "
+                               f"configuration has {by_name[name].get('unit', '')!r}")
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {text!r} is not a number") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {text} is not finite")
+        values.setdefault((name, corner), []).append(value)
+    return values
+
+
+def read_statuses(run, rows):
+    """Status of each row as the run's table.md states it, matched in order."""
+    path = need_file(Path(run) / "spec" / "table.md")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    if len(cells) != len(rows):
+        raise MeasureError(f"{path}: {len(cells)} rows, the configuration has {len(rows)}")
+    statuses = {}
+    for row, line in zip(rows, cells):
+        if len(line) != 8 or line[0] != row.get("about", row["name"]):
+            raise MeasureError(f"{path}: line {line[:1]} does not match row {row['name']}")
+        status = line[7].removesuffix(" (stretch)")
+        if status.startswith("met"):
+            statuses[row["name"]] = "met"
+        elif status.startswith("missed"):
+            statuses[row["name"]] = "**unmet**"
+        elif status.startswith("not measured"):
+            statuses[row["name"]] = "**unmet**, not measured"
+        else:
+            raise MeasureError(f"{path}: status {line[7]!r} of {row['name']} not understood")
+    return statuses
+
+
+def figures(run, bench, corner, names, log="post.log"):
+    path = need_file(Path(run) / "spec" / bench / corner / log)
+    return {name: figure(path, name) for name in names}
+
+
+def model_parameters(run, corner):
+    return model.load_parameters(need_file(Path(run) / "spec" / "model" / corner / "parameters.json"))
+
+
+def mismatch_samples(path):
+    """Calibrated amplitudes of the mismatch samples, by corner."""
+    path = need_file(path)
+    with open(path, newline="") as table:
+        lines = list(csv.reader(table))
+    if not lines or lines[0] != SAMPLES_HEADER:
+        raise MeasureError(f"{path}: header is not {','.join(SAMPLES_HEADER)}")
+    amplitudes = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(SAMPLES_HEADER):
+            raise MeasureError(f"{path}:{number}: {len(line)} fields, expected {len(SAMPLES_HEADER)}")
+        try:
+            value = float(line[4])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {line[4]!r} is not a number") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {line[4]} is not finite")
+        amplitudes.setdefault(line[0], []).append(value)
+    if not amplitudes:
+        raise MeasureError(f"{path}: no samples")
+    return {corner: np.array(values) for corner, values in amplitudes.items()}
+
+
+def readme_section(heading, root=ROOT):
+    path = need_file(Path(root) / "README.md")
+    lines = path.read_text().splitlines()
+    if heading not in lines:
+        raise MeasureError(f"{path}: no heading {heading!r}")
+    start = lines.index(heading) + 1
+    stop = next((index for index in range(start, len(lines)) if lines[index].startswith("## ")),
+                len(lines))
+    return lines[start:stop]
+
+
+def block_diagram(root=ROOT):
+    lines = readme_section("## 1. Block diagram", root)
+    fences = [index for index, line in enumerate(lines) if line.startswith("```")]
+    if len(fences) < 2:
+        raise MeasureError("README.md: the block diagram has no fenced block")
+    return lines[fences[0] + 1:fences[1]]
+
+
+def pins(root=ROOT):
+    """Pin, direction and description from the README's port table."""
+    section = readme_section("## 4. Ports", root)
+    start = next((index for index, line in enumerate(section) if line.startswith("|")), len(section))
+    stop = next((index for index in range(start, len(section)) if not section[index].startswith("|")),
+                len(section))
+    table = [[cell.strip() for cell in line.strip("|").split("|")] for line in section[start + 2:stop]]
+    if [line[0] for line in table] != list(STANDBY):
+        raise MeasureError(f"README.md: pins {[line[0] for line in table]} differ from "
+                           f"the standby table's {list(STANDBY)}")
+    return table
+
+
+def commit(root=ROOT):
+    """Short commit and whether the tree differs from it, outputs of this script aside."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise MeasureError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    head = git("rev-parse", "--short", "HEAD")
+    changes = git("status", "--porcelain", "--", ".", f":(exclude){DOC}/{DATASHEET}",
+                  f":(exclude,glob){DOC}/datasheet_*.png")
+    return head, bool(changes)
+
+
+def settled_code(time, code):
+    """Code with the glitches of bit skew merged into the code that follows.
+
+    The bits switch a few ps apart, so a code change can read as a one-sample
+    code in between (16 to 24 to 8). Runs shorter than SHORTEST_CODE_S take
+    the next run's code.
+    """
+    code = np.array(code)
+    changes = np.flatnonzero(np.diff(code)) + 1
+    starts = np.concatenate(([0], changes))
+    stops = np.concatenate((changes, [code.size]))
+    for start, stop in reversed(list(zip(starts, stops))):
+        if stop < code.size and time[stop] - time[start] < SHORTEST_CODE_S:
+            code[start:stop] = code[stop]
+    return code
+
+
+def calibration_trace(run):
+    """Envelope and tail code at tt from EN on, and the time of DONE, in ns after EN."""
+    raw = need_file(Path(run) / "spec" / "calibrate" / TYPICAL / "calibrate.raw")
+    bits = [f"v(code{bit})" for bit in range(model.CODE_BITS)]
+    time, v = read_raw(raw, ["v(outp)", "v(outn)", "v(done)", "v(en)", "v(vdd)", *bits])
+    vdd = float(np.median(v["v(vdd)"]))
+    enable = crossings(time, v["v(en)"] - vdd / 2)
+    done = crossings(time, v["v(done)"] - vdd / 2)
+    if enable.size == 0 or done.size == 0:
+        raise MeasureError(f"{raw}: EN or DONE never rises")
+    times, peaks = cycle_peaks(time, v["v(outp)"] - v["v(outn)"], enable[0], time[-1])
+    after = time >= enable[0]
+    code = sum((v[name][after] > vdd / 2) * 2 ** bit for bit, name in enumerate(bits))
+    return {
+        "envelope_ns": (times - enable[0]) * 1e9, "envelope_v": peaks,
+        "code_ns": (time[after] - enable[0]) * 1e9, "code": settled_code(time[after], code),
+        "done_ns": (done[0] - enable[0]) * 1e9,
+    }
+
+
+def amplitude_points(run):
+    """Model curve at tt and the transistor points of the same run."""
+    names = ("held_code", "held_amp_v", "transistor_code", "transistor_amp_v", "model_code",
+             "model_amp_v", "trip_v")
+    return {
+        "curve": model.amplitude_curve(model_parameters(run, TYPICAL)),
+        **figures(run, "model", TYPICAL, names, log="command.log"),
+        "code0_v": figures(run, "code0", TYPICAL, ("amp_diff_v",))["amp_diff_v"],
+        "full_v": figures(run, "startup", TYPICAL, ("amp31_v",))["amp31_v"],
+    }
+
+
+def band_frequencies(run, corners):
+    names = [f"f{code}_ghz" for code in BAND_CODES]
+    return {corner: [figures(run, "band", corner, names)[name] for name in names]
+            for corner in corners}
+
+
+def phase_noise_curves(run, corners):
+    """Estimate at 1 MHz at every corner, and the curves at tt and at the worst corner."""
+    estimates = {corner: figures(run, "model", corner, ("pn_1mhz_dbc",), log="command.log")["pn_1mhz_dbc"]
+                 for corner in corners}
+    worst = max(estimates, key=estimates.get)
+    parameters = {corner: model_parameters(run, corner) for corner in dict.fromkeys((TYPICAL, worst))}
+    return {
+        "worst": worst, "estimates": estimates, "parameters": parameters,
+        "curves": {corner: model.phase_noise_curve(values, PN_OFFSETS)
+                   for corner, values in parameters.items()},
+    }
+
+
+# -----------------------------------------------------------------------------
+# Plots
+# -----------------------------------------------------------------------------
+
+def new_figure(rows=1):
+    canvas, axes = plt.subplots(rows, 1, figsize=FIGURE_SIZE, sharex=True, squeeze=False)
+    return canvas, axes[:, 0]
+
+
+def save(canvas, path, run):
+    canvas.text(0.995, 0.005, GENERATOR, ha="right", va="bottom", fontsize=6, color="0.5")
+    canvas.tight_layout(rect=(0, 0.03, 1, 1))
+    canvas.savefig(path, dpi=DPI, metadata={"Software": GENERATOR, "Source": str(run)})
+    plt.close(canvas)
+
+
+def plot_calibration(trace, path, source):
+    canvas, (upper, lower) = new_figure(2)
+    upper.plot(trace["envelope_ns"], trace["envelope_v"], color="C0", linewidth=1)
+    upper.set_ylabel("amplitude (V)")
+    lower.step(trace["code_ns"], trace["code"], where="post", color="C1", linewidth=1)
+    lower.set_ylabel("tail code")
+    lower.set_xlabel("time after EN (ns)")
+    lower.set_ylim(-1, model.FULL_CODE + 2)
+    lower.set_yticks([0, 8, 16, 24, 31])
+    for axis in (upper, lower):
+        axis.axvline(trace["done_ns"], color="0.3", linestyle="--", linewidth=0.8)
+        axis.grid(alpha=0.3)
+    lower.annotate(f"DONE {trace['done_ns']:.0f} ns", (trace["done_ns"], 20), xytext=(-4, 0),
+                   textcoords="offset points", ha="right", fontsize=8)
+    upper.set_title("Calibration at tt, differential peak amplitude and tail code", fontsize=9)
+    save(canvas, path, source)
+
+
+def plot_amplitude(points, path, source):
+    canvas, (axis,) = new_figure()
+    axis.plot(range(model.FULL_CODE + 1), points["curve"], color="C0", linewidth=1, label="model")
+    axis.plot([points["model_code"]], [points["model_amp_v"]], "o", color="C0", fillstyle="none",
+              markersize=10, label="model, calibrated")
+    axis.plot([0, model.FULL_CODE], [points["code0_v"], points["full_v"]], "s", color="C2",
+              label="code0 and startup benches")
+    axis.plot([points["held_code"]], [points["held_amp_v"]], "D", color="C3", label="held code")
+    axis.plot([points["transistor_code"]], [points["transistor_amp_v"]], "^", color="C1",
+              label="whole circuit, calibrated")
+    axis.axhline(points["trip_v"], color="0.3", linestyle="--", linewidth=0.8)
+    axis.annotate(f"trip {points['trip_v']:.3f} V", (model.FULL_CODE, points["trip_v"]),
+                  xytext=(0, -10), textcoords="offset points", ha="right", fontsize=8)
+    axis.set_xlabel("tail code")
+    axis.set_ylabel("differential peak (V)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    axis.set_title("Amplitude against tail code at tt", fontsize=9)
+    save(canvas, path, source)
+
+
+def plot_band(frequencies, path, source, low, high):
+    markers = "os^vD<>p"
+    canvas, (axis,) = new_figure()
+    for index, (corner, values) in enumerate(frequencies.items()):
+        axis.plot(list(BAND_CODES), values, marker=markers[index % len(markers)], markersize=4,
+                  fillstyle="none", linewidth=1, label=corner)
+    axis.axhline(high, color="0.3", linestyle="--", linewidth=0.8,
+                 label=f"at least {high:.2f} at code 0")
+    axis.axhline(low, color="0.3", linestyle=":", linewidth=0.8,
+                 label=f"at most {low:.2f} at code {BAND_CODES[-1]}")
+    axis.set_xlabel("band code B[2:0]")
+    axis.set_ylabel("frequency (GHz)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+    axis.set_title("Frequency against band code, full tail code", fontsize=9)
+    save(canvas, path, source)
+
+
+def plot_phase_noise(noise, path, source, limit):
+    canvas, (axis,) = new_figure()
+    for corner, curve in noise["curves"].items():
+        axis.semilogx(PN_OFFSETS, curve, linewidth=1,
+                      label=f"{corner}, {noise['estimates'][corner]:.1f} dBc/Hz at 1 MHz")
+    axis.plot([PN_LIMIT_OFFSET], [limit], "v", color="C3", label=f"limit {limit:g} dBc/Hz")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="upper right")
+    axis.set_title("Phase noise, model estimate", fontsize=9)
+    save(canvas, path, source)
+
+
+def plot_mismatch(amplitudes, path, source, low, high):
+    everything = np.concatenate(list(amplitudes.values()))
+    edges = np.arange(everything.min() - 0.0025, everything.max() + 0.005, 0.005)
+    canvas, (axis,) = new_figure()
+    for corner, values in amplitudes.items():
+        axis.hist(values, bins=edges, alpha=0.6, label=f"{corner}, {values.size} samples")
+    for limit in (low, high):
+        axis.axvline(limit, color="0.3", linestyle="--", linewidth=0.8)
+    axis.set_xlim(min(low, edges[0]) - 0.02, max(high, edges[-1]) + 0.02)
+    axis.set_xlabel("calibrated differential peak (V)")
+    axis.set_ylabel("samples")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+    axis.set_title("Calibrated amplitude under mismatch", fontsize=9)
+    save(canvas, path, source)
+
+
+# -----------------------------------------------------------------------------
+# Text
+# -----------------------------------------------------------------------------
+
+def number(value, unit=""):
+    if not unit and value == round(value) and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:#.4g}".rstrip(".")
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
+
+
+def simple_table(header, lines):
+    """RST simple table, one line a row; the first column must never be empty."""
+    widths = [max(len(str(line[column])) for line in [header, *lines]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = lambda line: "  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
+    return [rule, text(header), rule, *(text(line) for line in lines), rule]
+
+
+def list_table(header, lines, widths):
+    text = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for line in [header, *lines]:
+        text += [f"   * - {line[0]}", *(f"     - {cell}" for cell in line[1:])]
+    return text
+
+
+def spec_table(rows, corners, values, statuses):
+    header = ["Row", "Parameter", "Limit", "Unit", *corners, "Status"]
+    lines = []
+    for row in rows:
+        cells = []
+        for corner in corners:
+            found = values.get((row["name"], corner), [])
+            unit = row.get("unit", "")
+            if len(found) > 1:
+                cells.append(f"{number(min(found), unit)} to {number(max(found), unit)}")
+            else:
+                cells.append(number(found[0], unit) if found else "")
+        status = statuses[row["name"]] + (", stretch" if row.get("stretch") else "")
+        lines.append([row["name"], row.get("about", ""), limit_text(row), row.get("unit", ""),
+                      *cells, status])
+    return simple_table(header, lines)
+
+
+def quantity_unit(name):
+    for suffix, unit in UNITS.items():
+        if name.endswith(suffix):
+            return unit
+    return ""
+
+
+def parameter_table(parameters, result):
+    lines = []
+    for name, meaning in model.PARAMETERS.items():
+        value = parameters[name]
+        shown = ", ".join(f"{item:.4g}" for item in value) if isinstance(value, list) else f"{value:.4g}"
+        lines.append([name, shown, quantity_unit(name), meaning])
+    lines += [
+        ["noise_factor", f"{result['noise_factor']:.4g}", "", "excess noise factor F, derived"],
+        ["corner_hz", f"{result['corner_hz']:.4g}", "Hz", "1/f^3 corner, derived"],
+        ["power_dbm", f"{result['power_dbm']:.4g}", "dBm", "tank signal power, derived"],
+        ["pn_1mhz_dbc", f"{result['pn_1mhz_dbc']:.4g}", "dBc/Hz", "estimate at 1 MHz offset"],
+    ]
+    return simple_table(["Input", "Value", "Unit", "Meaning"], lines)
+
+
+def shown_path(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+
+def gather(run, samples, config):
+    """Every input, read and checked ahead of any output."""
+    rows = config_entries(config, "spec")
+    corner_table = config_entries(config, "corner")
+    corners = [corner["name"] for corner in corner_table]
+    if TYPICAL not in corners:
+        raise MeasureError(f"{config}: no corner {TYPICAL}")
+    mismatch = row_named(rows, "amplitude_mismatch")
+    return {
+        "run": shown_path(run), "samples": shown_path(samples), "config": config,
+        "rows": rows, "corners": corner_table,
+        "verdict": verdict(run),
+        "values": read_values(run, rows, corners),
+        "statuses": read_statuses(run, rows),
+        "pins": pins(), "diagram": block_diagram(), "commit": commit(),
+        "typical": model_parameters(run, TYPICAL),
+        "calibration": calibration_trace(run),
+        "amplitude": amplitude_points(run),
+        "band": band_frequencies(run, corners),
+        "band_limits": (row_named(rows, "band_low")["max"], row_named(rows, "band_high")["min"]),
+        "noise": phase_noise_curves(run, corners),
+        "noise_limit": row_named(rows, "phase_noise")["max"],
+        "mismatch": mismatch_samples(samples),
+        "mismatch_limits": (mismatch["min"], mismatch["max"]),
+    }
+
+
+def draw(found, doc):
+    doc = Path(doc)
+    doc.mkdir(parents=True, exist_ok=True)
+    run, samples = found["run"], found["samples"]
+    plot_calibration(found["calibration"], doc / "datasheet_calibration.png", run)
+    plot_amplitude(found["amplitude"], doc / "datasheet_amplitude.png", run)
+    plot_band(found["band"], doc / "datasheet_band.png", run, *found["band_limits"])
+    plot_phase_noise(found["noise"], doc / "datasheet_phase_noise.png", run, found["noise_limit"])
+    plot_mismatch(found["mismatch"], doc / "datasheet_mismatch.png", samples, *found["mismatch_limits"])
+
+
+def paragraph(text, indent=""):
+    return textwrap.wrap(text, WIDTH, initial_indent=indent, subsequent_indent=indent) + [""]
+
+
+def description(found):
+    return [
+        *paragraph(
+            "ikatank is the 2.44 GHz local oscillator of a Bluetooth Low Energy radio on SKY130. "
+            "It is a complementary cross-coupled LC oscillator run in class C. The gates of both "
+            "pairs are AC-coupled through MIM capacitors and biased through resistors, so each "
+            "pair conducts only near the voltage peaks and turns more of its tail current into "
+            "fundamental tank current than a class-B core would. A 3.6 pF MIM holds the NMOS "
+            "common source."),
+        *paragraph(
+            "The amplitude is calibrated at every rising edge of EN. The core starts at full tail "
+            "code, and a binary search over the 5-bit tail DAC then finds the lowest code whose "
+            "differential peak amplitude reaches the trip set by VPK_REF. A peak detector, a "
+            "replica follower and a StrongARM comparator give each decision, and a common-mode "
+            "loop holds the outputs at VCM_REF. DONE is asserted when the code is final, and the "
+            "code then stays fixed until EN falls. A resistor-loaded buffer drives the LO "
+            "outputs. While EN is low every bias branch is off."),
+        *paragraph("The block diagram is shown below."),
+        "::",
+        "",
+        *("   " + line if line.strip() else "" for line in found["diagram"]),
+    ]
+
+
+def pin_section(found):
+    lines = [[pin, direction, text, STANDBY[pin]] for pin, direction, text in found["pins"]]
+    return [*paragraph("The pins of ikatank are listed below with the state of each while EN is low."),
+            *list_table(["Pin", "Direction", "Description", "While EN is low"], lines, (12, 10, 58, 20))]
+
+
+def conditions(found):
+    corners = found["corners"]
+    nominal = next(corner for corner in corners if corner["name"] == TYPICAL)
+    supplies = [corner["vdd"] for corner in corners]
+    temperatures = [corner["temp"] for corner in corners]
+    typical = found["typical"]
+    table = simple_table(["Parameter", "Value"], [
+        ["VDD", f"{min(supplies):g} V to {max(supplies):g} V, {nominal['vdd']:g} V nominal"],
+        ["Temperature", f"{min(temperatures):g} C to {max(temperatures):g} C, "
+                        f"{nominal['temp']:g} C nominal"],
+        ["IREF", REFERENCE_CURRENT],
+        ["VCM_REF", f"{typical['vcm_ref_v']:g} V"],
+        ["VPK_REF", f"{typical['vpk_ref_v']:g} V"],
+        ["Coil", COIL],
+        ["LO load", LO_LOAD],
+        ["Clock", CLOCK],
+    ])
+    corner_lines = [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                     corner.get("res", "typical"), corner.get("cap", "typical")] for corner in corners]
+    return [*paragraph("The IP is specified under the conditions below."), *table, "",
+            *paragraph(f"Every row is judged at the corners below, from {found['config']}."),
+            *simple_table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors",
+                           "Capacitors"], corner_lines)]
+
+
+def specification(found):
+    head, dirty = found["commit"]
+    tree = "with uncommitted changes in the working tree" if dirty else "with a clean working tree"
+    unmet = [row["name"] for row in found["rows"] if found["statuses"][row["name"]] != "met"]
+    names = [corner["name"] for corner in found["corners"]]
+    text = [
+        *paragraph(f"The sign-off verdict is {found['verdict']}. This datasheet was generated from "
+                   f"the run in {found['run']} at commit {head}, {tree}."),
+        *paragraph(
+            "The oscillator benches simulate the core from its extracted layout and the other "
+            "blocks from their schematics, and each row's parameter names its source. A row held "
+            "to fewer corners is blank at the others. A mismatch row gives the mean less and plus "
+            "three sigma of its samples at each corner, and a stretch row is a goal beyond the "
+            "specification."),
+        *paragraph("The table below gives every row with its limit and its result at each corner."),
+        *spec_table(found["rows"], names, found["values"], found["statuses"]),
+    ]
+    if unmet:
+        text += ["", *paragraph(f"Unmet rows: {', '.join(unmet)}.")]
+    return text
+
+
+def figure_block(name, caption):
+    return [f".. figure:: {name}", "   :width: 90%", "", *paragraph(caption, "   ")]
+
+
+def plots(found):
+    run, samples = found["run"], found["samples"]
+    trace, bench, worst = found["calibration"], found["amplitude"], found["noise"]["worst"]
+    return [
+        *figure_block("datasheet_calibration.png",
+            f"Calibration at tt from EN to DONE ({trace['done_ns']:.0f} ns) and after, ending at "
+            f"code {trace['code'][-1]}. Calibrate bench of the run in {run}, simulating the extracted core and the "
+            "other blocks from their schematics."),
+        *figure_block("datasheet_amplitude.png",
+            "Differential peak amplitude against tail code at tt. The line is the model's "
+            f"estimate from the model bench of the run in {run}. The points are transistor "
+            "runs of the same run on the extracted core: code 0 (code0 bench), code 31 (startup "
+            f"bench), the held code {number(bench['held_code'])} and the whole circuit's "
+            f"calibrated code {number(bench['transistor_code'])} (model bench). The dashed line "
+            "is the trip amplitude of the detector and comparator, from their schematics."),
+        *figure_block("datasheet_band.png",
+            "Frequency at each band code at full tail code and every corner, with the band "
+            f"limits. Band bench of the run in {run}, extracted core."),
+        *figure_block("datasheet_phase_noise.png",
+            f"Phase noise against offset at tt and at {worst}, the corner of the "
+            "highest estimate at 1 MHz, with the limit at 1 MHz. Model estimate from the model "
+            f"bench of the run in {run} (section 6)."),
+        *figure_block("datasheet_mismatch.png",
+            "Calibrated amplitude of each mismatch sample, with the amplitude limits dashed. "
+            f"make mc run in {Path(samples).parent}. The trips come from the threshold bench "
+            "with mismatch in the detector, replica and comparator (schematics), and each is "
+            "mapped to the lowest held code that reaches it in the whole circuit on the "
+            "extracted core."),
+        *figure_block(LAYOUT_PNG,
+            "Layout of osc_core, drawn by the Magic script and plotted from its GDS by "
+            "make layout-png."),
+    ]
+
+
+def phase_noise(found):
+    worst = found["noise"]["worst"]
+    parameters = found["noise"]["parameters"][worst]
+    return [
+        *paragraph(
+            "ngspice has no periodic steady-state or periodic noise analysis, so the phase noise "
+            "is an estimate. Leeson's equation is evaluated at the calibrated amplitude A across "
+            "the tank resistance R (signal power Ps = A^2 / 2R):"),
+        "::",
+        "",
+        "   L(df) = 10 log[ 2FkT/Ps (1 + (f0 / 2 Q df)^2) (1 + fc / df) ]",
+        "",
+        *paragraph(
+            "The noise factor F adds to the tank's own noise the drain noise of the pairs, "
+            "weighted by their effective impulse sensitivity functions, the tail DAC's noise "
+            "near twice the carrier and the excess noise of the bias resistors. The densities "
+            "come from .noise runs of the devices at their conduction points, and the waveforms "
+            "from a transient at a held tail code. The 1/f^3 corner fc follows from the flicker "
+            "corners and the DC coefficients of the sensitivity functions."),
+        *paragraph(
+            f"The inputs at {worst}, the corner of the highest estimate at 1 MHz, are given below "
+            f"from {found['run']}/spec/model/{worst}/parameters.json."),
+        *parameter_table(parameters, model.evaluate(parameters)),
+    ]
+
+
+def datasheet(found):
+    sections = [
+        ("1. Description", description(found)),
+        ("2. Pins", pin_section(found)),
+        ("3. Operating conditions", conditions(found)),
+        ("4. Specification", specification(found)),
+        ("5. Plots", plots(found)),
+        ("6. Phase-noise estimate", phase_noise(found)),
+    ]
+    text = [
+        ".. " + "=" * 74,
+        f".. {DATASHEET}    Generated by {GENERATOR}, do not edit",
+        ".. " + "=" * 74,
+        f".. From the sign-off run in {found['run']}. Run make datasheet to write it again.",
+        "",
+        "=" * 17,
+        "ikatank datasheet",
+        "=" * 17,
+        "",
+        *paragraph("2.44 GHz LO of a Bluetooth Low Energy radio, class-C LC oscillator with "
+                   "amplitude calibration, SKY130."),
+    ]
+    for title, body in sections:
+        text += [title, "=" * len(title), "", *body]
+        if text[-1] != "":
+            text.append("")
+    return "\n".join(text).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet of ikatank from the sign-off run")
+    parser.add_argument("--run", default=RUN, help="signoff run folder")
+    parser.add_argument("--samples", default=MC_SAMPLES, help="per-sample table of make mc")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--doc", default=DOC, help="folder of the datasheet and its plots")
+    args = parser.parse_args(argv)
+    try:
+        run = Path(args.run)
+        if not run.is_dir():
+            raise MeasureError(f"{run}: no such run folder")
+        found = gather(run, Path(args.samples), args.config)
+        text = datasheet(found)
+    except (MeasureError, model.ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    draw(found, args.doc)
+    (Path(args.doc) / DATASHEET).write_text(text)
+    print(f"wrote {Path(args.doc) / DATASHEET}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
