@@ -104,9 +104,24 @@ pn: build
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/pn/$(CORNER)
 	$(PYTHON) -m ikatank.model build/pn/$(CORNER)/spec/model/$(CORNER)/parameters.json --inputs
 
-# Parts that are not built yet fail, so that nothing reads as a pass.
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# ----------------------------------------------------------------------------
+# Datasheet, a review target outside CI
+# ----------------------------------------------------------------------------
+
+REPORT     := build/signoff/ikatank/report.json
+MC_SAMPLES := build/mc/samples.csv
+
+# Each run is made only when its results are absent, so an existing sign-off
+# run is reused. Both commands exit non-zero when a row is missed. Such a run
+# is kept, because the datasheet states the verdict and marks every unmet row.
+$(REPORT):
+	$(SIGNOFF) run $(CONFIG) || test -f $@
+
+$(MC_SAMPLES):
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.mismatch || test -f $@
+
+datasheet: $(REPORT) $(MC_SAMPLES)
+	$(PYTHON) -m ikatank.datasheet
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

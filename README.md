@@ -134,13 +134,14 @@ print a table at the end.
 |---|---|
 | `make typ` | the whole oscillator at tt from EN to DONE: frequency, amplitude, final tail code, supply current |
 | `make corners` | calibrate at band code 3 at the five corners, then the core (extracted) free-running at full code on all eight band codes at the same corners, with a table of frequencies |
-| `make mc` | the threshold bench with 100 fixed-seed mismatch samples at tt and at ss_cold, and the calibrated amplitude that the trips imply, with the step per LSB from held-code runs |
+| `make mc` | the threshold bench with 100 fixed-seed mismatch samples at tt and at ss_cold, and the calibrated amplitude that the trips imply, with the step per LSB from held-code runs, and each sample's trip, code and amplitude in build/mc/samples.csv |
 | `make settle` | calibrate with a 2 us record at ss_cold and ff_hot, and the drift of the amplitude and of every bias node after DONE |
 | `make review` | the band change with and without an EN pulse, a 22 ns EN pulse in the MSB window, and EN just before and after a CLK edge (`CORNERS="tt ss_cold ff_hot"` for more corners) |
 | `make crossings`, `make blocks` | each block's shortest bench at the crossings of the ranges, and codestep, threshold and held codes at ss_cold and ff_hot |
 | `make layout` | draws the core in Magic, runs `signoff run signoff/osc_core.toml`, then typ on the extracted core |
 | `make layout-png` | doc/osc_core_layout.png from the GDS, through KLayout |
-| `make pn`, `make datasheet` | not built yet, and they fail |
+| `make pn` | the model bench at one corner (`CORNER=ss_hot` unless given), then the model's inputs and estimate |
+| `make datasheet` | doc/datasheet.rst and its plots from the sign-off run and the `make mc` samples, running either only when its results are absent |
 | `make signoff` | `signoff run signoff/ikatank.toml` |
 
 ## 4. Ports
@@ -185,5 +186,5 @@ order is given below (most significant bit first).
 | ikatank/ | measurement code, the bench post-processing and the review-run tables |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | review/ | configurations of review runs outside CI (mismatch samples, crossings) |
-| doc/ | design review, design notes and the layout plot |
+| doc/ | design review, design notes, the layout plot and the generated datasheet |
 | tests/ | pytest tests; tests/cases/ holds inputs written for them, tests/faults/ the planted faults |
