@@ -128,14 +128,18 @@ mismatch samples), pushing at tt only, and the others once a corner.
 
 ## 3. Set-up
 
+On a fresh clone two commands set the project up and check it:
+
 ```
-make build      # the d_cosim library of the logic and the GDS of the drawn core
-make test       # measurement tests (pytest) and the logic benches (Verilator, Icarus)
+make typ        # installs the Python packages, builds, then runs the whole oscillator at tt
+make test       # model and measurement tests (pytest) and the logic benches (Verilator, Icarus)
 ```
 
-The project needs ngspice 45, Verilator, Icarus Verilog, Magic with the sky130A PDK under
-`$PDK_ROOT`, Yosys, OpenROAD and KLayout with ORFS under `$FLOW_HOME`, Python 3.11 with numpy and
-spicelib, and `signoff`, the sign-off tool of this project
+`make typ` first runs `make build`, the step that CI calls too: `make install` (numpy, scipy,
+spicelib, matplotlib and pytest through pip), the d_cosim library of the logic, and the GDS of the
+drawn core. The project needs ngspice 45, Verilator, Icarus Verilog, Magic with the sky130A PDK
+under `$PDK_ROOT`, Yosys, OpenROAD and KLayout with ORFS under `$FLOW_HOME`, Python 3.11, and
+`signoff`, the sign-off tool of this project
 (`signoff help`). `signoff run signoff/ikatank.toml` runs every bench of the whole circuit at every
 corner and holds each figure to the specification, and `signoff run signoff/osc_core.toml` judges
 the drawn core (DRC, LVS, extraction and its band row). Only a run whose last line reads SIGNOFF
