@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from ikatank import model
-from ikatank.measure import MeasureError, crossings, cycle_peaks, read_raw
+from ikatank.measure import MeasureError, crossings, cycle_peaks, finite_number, read_raw
 from ikatank.post import BAND_CODES
 from ikatank.runs import figure
 
@@ -133,12 +133,7 @@ def read_values(run, rows, corners):
         if unit != by_name[name].get("unit", ""):
             raise MeasureError(f"{path}:{number}: unit {unit!r} of {name}, "
                                f"configuration has {by_name[name].get('unit', '')!r}")
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {text!r} is not a number") from error
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {text} is not finite")
+        value = finite_number(text, f"{path}:{number}")
         values.setdefault((name, corner), []).append(value)
     return values
 

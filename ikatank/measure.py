@@ -215,6 +215,17 @@ def worst(values, sense):
     return float(values[index]), index
 
 
+def finite_number(text, what):
+    """A printed figure as a finite float, or an error naming where it was read."""
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasureError(f"{what}: {text!r} is not a number") from error
+    if not math.isfinite(value):
+        raise MeasureError(f"{what}: {text} is not finite")
+    return value
+
+
 def emit(name, value):
     """Print one figure as 'name = value' for the signoff tool."""
     if not isinstance(name, str) or not NAME_PATTERN.fullmatch(name):

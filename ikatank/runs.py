@@ -3,7 +3,6 @@
 # =============================================================================
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -15,7 +14,7 @@ import numpy as np
 
 from spicelib import RawRead
 
-from ikatank.measure import (MeasureError, crossings, emit, peak_amplitude_v, read_raw,
+from ikatank.measure import (MeasureError, crossings, emit, finite_number, peak_amplitude_v, read_raw,
                              window_mean)
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S.*)$")
@@ -47,13 +46,7 @@ def read_figures(path):
         if not match:
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise MeasureError(f"{path}: {name} = {text!r} is not a number") from error
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {name} = {text} is not finite")
-        figures[name] = value
+        figures[name] = finite_number(text, f"{path}: {name}")
     return figures
 
 
