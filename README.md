@@ -37,42 +37,42 @@ circuit simulates it from its extracted layout.
 ## 2. Results
 
 The table below gives each figure with the run and bench that made it and its source. Every
-figure comes from the CI run of commit 37441af on a clean clone, which ran `signoff run
-signoff/ikatank.toml` at the five corners with 10 fixed mismatch samples at each corner for the
-calibrated amplitude, and `signoff run signoff/osc_core.toml` on the drawn core. osc_core is
-simulated from its extracted layout (capacitance only) in every bench of the whole circuit, and
-the other blocks from their schematics with junction areas, with wire estimates in the detector,
-the comparator and the buffer but none yet in the tail DAC and the common-mode loop. The model is
-not built, and its rows are listed in signoff/pending with every other open item. The figures of
-the logic's flow come from a later run, named below the table.
+figure comes from the CI run of commit 4a17aed on a clean clone with an empty HOME, which ran
+`signoff run signoff/ikatank.toml` at the five corners with 10 fixed mismatch samples at each
+corner for the calibrated amplitude, and `signoff run signoff/osc_core.toml` on the drawn core.
+osc_core is simulated from its extracted layout (capacitance only) in every bench of the whole
+circuit, and the other blocks from their schematics with junction areas and wire estimates. The
+model's figures are estimates from ikatank/model.py with parameters that the model bench
+simulated at the same corner. The two conduction rows are the only rows not met, and they stay
+in signoff/pending with their figures.
 
 | Figure | Limit | tt | Five corners, worst | Bench | Source |
 |---|---|---|---|---|---|
 | Start-up, EN to 90 % of final amplitude, full code | at most 100 ns | 9.0 ns | 24.1 ns (ss_cold) | startup | extracted core |
 | Envelope after the start-up allowance, full code | at most 5 % | 0.81 % | 2.69 % (ss_cold) | startup | extracted core |
-| Amplitude at tail code 0 | at least 0.1 V | 0.426 V | 0.346 V (ss_hot) | code0 | extracted core |
+| Amplitude at tail code 0, half the peak-to-peak swing | at least 0.1 V | 0.427 V | 0.349 V (ss_hot) | code0 | extracted core |
 | Calibrated differential peak amplitude | 0.48 V to 0.72 V | 0.598 V (code 5) | 0.579 V to 0.621 V | calibrate | extracted core |
-| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.502 V to 0.678 V | 0.502 V (tt) to 0.694 V (ss_hot) | calibrate | extracted core |
+| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.502 V to 0.678 V | 0.502 V (ff_cold) to 0.703 V (ss_hot) | calibrate | extracted core |
 | EN to DONE | at most 500 ns | 417.9 ns | 418.0 ns (ss_cold) | calibrate | extracted core |
-| Supply power after DONE | at most 8 mW | 3.88 mW (2.15 mA) | tt only | calibrate | extracted core |
+| Supply power after DONE | at most 8 mW | 3.88 mW | tt only | calibrate | extracted core |
 | Frequency at band code 3, full code | no limit | 2.425 GHz | 2.324 GHz to 2.542 GHz | band | extracted core |
 | Frequency at band code 7, full code | at most 2.40 GHz | 2.234 GHz | 2.346 GHz (ff_hot) | band | extracted core |
-| Frequency at band code 0, full code | at least 2.48 GHz | 2.601 GHz | 2.497 GHz (ss_hot) | band | extracted core |
+| Frequency at band code 0, full code | at least 2.48 GHz | 2.600 GHz | 2.497 GHz (ss_hot) | band | extracted core |
 | Frequency at band code 0, core with its loads (core_band_high) | at least 2.48 GHz | 2.600 GHz | 2.496 GHz (ss_hot) | core | extracted core |
 | Largest step between adjacent band codes | at most 80 MHz | 61.4 MHz | 62.6 MHz (ff_hot) | band | extracted core |
 | Supply pushing, worst of codes 0, 5 and 31 | at most 40 MHz/V | 17.6 MHz/V (code 31) | tt only | pushing | extracted core |
-| Common-mode loop phase margin | at least 45 deg | 52.4 deg | 50.3 deg (ss_cold) | cmloop | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 51.4 deg | 49.3 deg (ss_cold) | cmloop | extracted core |
 | Common-mode loop sign at 10 kHz (negative feedback) | at least 1 | 1 | 1 | cmloop | extracted core |
 | LO differential peak into 50 fF a side | at least 0.42 V | 0.728 V | 0.701 V (ss_hot) | calibrate | extracted core |
-| Envelope after DONE at the calibrated code | at most 5 % | 0.10 % | 0.30 % (ff_hot) | calibrate | extracted core |
+| Envelope after DONE at the calibrated code | at most 5 % | 0.15 % | 0.28 % (ff_hot) | calibrate | extracted core |
 | Supply current with EN low (IREF excluded) | at most 5 uA | 0.53 uA | 0.75 uA (ff_hot) | standby | extracted core |
 | NMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 149.0 deg | 166.6 deg (ff_hot), unmet | conduction | extracted core |
 | PMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 176.9 deg | 209.4 deg (ff_hot), unmet | conduction | extracted core |
 | Failed checks of the logic bench | 0 | 0 | RTL, no corner | logic | RTL |
 | Outputs unknown after reset (Icarus) | 0 | 0 | RTL, no corner | logic | RTL |
 | DRC errors, LVS of the core | 0, match | 0, 31 devices and 10 ports | | signoff/osc_core.toml | layout |
-| Phase noise at 1 MHz offset | at most -110 dBc/Hz | not built | not built | none | not built |
-| Model against the whole circuit | at most 10 % | not built | not built | none | not built |
+| Phase noise at 1 MHz offset, estimate | at most -110 dBc/Hz (stretch -116 at tt) | -116.7 dBc/Hz | -115.5 dBc/Hz (ff_hot) | model | model, parameters from the extracted core |
+| Model against the whole circuit, calibrated amplitude | at most 10 % | 6.2 % | 6.7 % (ff_cold) | model | model and extracted core |
 | Detailed-routing violations of the logic | 0 | 0 | flow's slow and fast corners | flow | routed cal_fsm |
 | Worst setup slack of the logic, 5 % derate | at least 0 ns | 2.843 ns (slow) | flow's slow and fast corners | flow | routed cal_fsm |
 | Worst hold slack of the logic, 5 % derate | at least 0 ns | 0.163 ns (fast) | flow's slow and fast corners | flow | routed cal_fsm |
@@ -92,9 +92,40 @@ gave 0 violations, 2.843 ns of setup slack (slow, from dec into code_n) and 0.16
 (fast, between the two synchroniser stages). That run took 62 s of wall time and 75 s of CPU
 (user and system).
 
-The planted faults are the common-mode OTA's inputs exchanged (caught by cm_loop_feedback) and a
-band switch's drain bands cut short in the layout script (caught by LVS). Both were caught in the
-same CI run.
+The model (ikatank/model.py) predicts the calibrated code and amplitude and estimates the phase
+noise. Its class-C amplitude is A = alpha_I I_tail R_tank, where R_tank and the loaded Q come
+from an AC run of the extracted core with its loads and both pairs held off, I_tail from DC
+sweeps of the tail DAC (code 0 and each bit), and the current efficiency alpha_I from a held-code
+run of the whole analog part. The trip is 2 (VPK_REF - VCM_REF) plus the detector's error and
+twice the comparator's offset, both read from the threshold bench at the trip, and the search
+of the logic is repeated on the model's amplitude against code. Phase noise is Leeson's equation
+at the calibrated amplitude. Its noise factor adds to the tank's 4kT/R_tank the drain noise of
+each pair at its conduction point (.noise at the voltages of the peak drain current), weighted
+by an impulse sensitivity function taken from the held waveform, the tail DAC's noise near 2 f0
+behind the tail capacitors, and any excess of the bias resistors over their thermal noise (none
+in .noise). The 1/f^3 corner is the pairs' flicker corner scaled by the ISF's DC part. ngspice
+has no periodic noise analysis, so the figure is an estimate. `make pn CORNER=ss_hot` prints it
+with every input. The model bench gave, in the same CI run:
+
+| Corner | f0 | R_tank | Q | alpha_I | F | Model code and amplitude | Whole circuit | Error | Phase noise at 1 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.507 GHz | 331.8 ohm | 6.96 | 1.54 | 3.75 | 4, 0.560 V | 5, 0.598 V | 6.2 % | -116.7 dBc/Hz |
+| ss_cold | 2.402 GHz | 304.4 ohm | 6.66 | 1.60 | 3.47 | 4, 0.548 V | 5, 0.579 V | 5.3 % | -117.9 dBc/Hz |
+| ss_hot | 2.402 GHz | 297.6 ohm | 6.51 | 1.48 | 3.53 | 8, 0.580 V | 9, 0.621 V | 6.6 % | -116.7 dBc/Hz |
+| ff_cold | 2.621 GHz | 364.5 ohm | 7.33 | 1.59 | 4.08 | 2, 0.564 V | 3, 0.605 V | 6.7 % | -116.6 dBc/Hz |
+| ff_hot | 2.616 GHz | 359.8 ohm | 7.24 | 1.37 | 4.05 | 7, 0.580 V | 6, 0.606 V | 4.2 % | -115.5 dBc/Hz |
+
+The tank's resonance is that of band code 3 with both pairs off, so it lies above the running
+frequency. At four corners the whole circuit ends one code above the model, as it did against
+the ideal search of `make mc`; the search in the transient decides on an amplitude that has not
+fully settled after each trial step, which the model leaves out.
+
+Four planted faults are in place, each a patch applied to a copy by `signoff run`, and each was
+caught in the same CI run: the common-mode OTA's inputs exchanged (caught by cm_loop_feedback),
+the tail DAC's base segment drawn at a tenth of its width (code 0 stops, caught by
+code0_oscillates, and the model's amplitude against code moves with it), the logic's final code
+left at the search result instead of one LSB above it (caught by the logic bench), and a band
+switch's drain bands cut short in the layout script (caught by LVS in signoff/osc_core.toml).
 
 The review runs below are make targets outside CI. Each figure names its target and commit.
 
@@ -106,13 +137,12 @@ The review runs below are make targets outside CI. Each figure names its target 
 | `make crossings` (commit b44e53c, VPK_REF 1.151 V) | every block within its row at the four crossings; the thinnest figure is the common-mode margin, 48.4 deg at ss, 1.98 V, -20 C (table in doc/design_review.rst) |
 | `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot) |
 
-.ci/run on a clean clone with an empty HOME (commit 37441af) took 19 min 6 s of wall time and
-129 min 17 s of user CPU on this 8-core machine. Of that, `signoff run signoff/ikatank.toml` took
-18 min of wall time. A second run at commit b0e83a5, after changes to the review scripts and the
-documents only, gave the same figures in 18 min 40 s of wall time and 125 min 6 s of user CPU.
-The table below gives the CPU time of each bench run alone at tt with
-`signoff sim` on the same commit. calibrate runs 55 times in CI (five corners, each with ten
-mismatch samples), pushing at tt only, and the others once a corner.
+.ci/run on a clean clone with an empty HOME (commit 4a17aed) took 22 min 18 s of wall time and
+145 min 25 s of user CPU on this 8-core machine, and ended with exit code 0. Of that, `signoff
+run signoff/ikatank.toml` took about 21 min of wall time, 199 s of it for the faults. The table
+below gives the CPU time of each bench run alone at tt with `signoff sim`. calibrate runs 55
+times in CI (five corners, each with ten mismatch samples), pushing at tt only, logic and flow
+once, and the others once a corner. The times of the older benches were taken at commit 37441af.
 
 | Bench | Runs in one call | CPU time at tt |
 |---|---|---|
@@ -125,6 +155,8 @@ mismatch samples), pushing at tt only, and the others once a corner.
 | cmloop | 1 (AC) | 3 s |
 | standby | 1 | 5 s |
 | core (signoff/osc_core.toml) | 1 | 41 s |
+| model (tank, DAC, trip, held code, noise, calibrate) | 6 decks | 134 s at ss_hot (`make pn`, commit 4102c4d) |
+| flow (ORFS, two cores) | 1 | 75 s (commit f013f82) |
 
 ## 3. Set-up
 
@@ -203,7 +235,7 @@ order is given below (most significant bit first).
 | benches/ | plain ngspice decks, the coil model and the bench fixture |
 | logic/ | the search logic, its d_cosim wrapper and its testbenches |
 | flow/ | the ORFS configuration and constraints of cal_fsm, its run script and its slack script |
-| ikatank/ | measurement code, the bench post-processing and the review-run tables |
+| ikatank/ | measurement code, the bench post-processing, the model and its bench, the review-run tables and the datasheet generator |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | review/ | configurations of review runs outside CI (mismatch samples, crossings) |
 | doc/ | design review, design notes, the layout plot and the generated datasheet |
