@@ -127,6 +127,13 @@ code0_oscillates, and the model's amplitude against code moves with it), the log
 left at the search result instead of one LSB above it (caught by the logic bench), and a band
 switch's drain bands cut short in the layout script (caught by LVS in signoff/osc_core.toml).
 
+`signoff run signoff/ikatank.toml --release` on a clean clone of commit 4a17aed ended with the
+line `SIGNOFF FAIL ikatank (not signed off): 1 passed; failed: spec; not applicable: lock, logic,
+liberty, arcs, reference, rebuilt, goals`. 24 of the 26 items of spec passed, and the two that
+failed are conduction_nmos and conduction_pmos, which a release does not accept while they stand
+in signoff/pending. The IP is therefore not released. That run took 26 min 22 s of wall time and
+148 min 26 s of user CPU, beside a `make mc` run on the same machine.
+
 The review runs below are make targets outside CI. Each figure names its target and commit.
 
 | Review run | Result |
