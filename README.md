@@ -134,12 +134,16 @@ failed are conduction_nmos and conduction_pmos, which a release does not accept 
 in signoff/pending. The IP is therefore not released. That run took 26 min 22 s of wall time and
 148 min 26 s of user CPU, beside a `make mc` run on the same machine.
 
+doc/datasheet.rst and its five plots were written by `make datasheet` (ikatank/datasheet.py) on
+a clean clone of commit 4a17aed, from the CI run's sign-off results and a `make mc` run. That
+`make mc` took 49 min of wall time with two runs at a time.
+
 The review runs below are make targets outside CI. Each figure names its target and commit.
 
 | Review run | Result |
 |---|---|
 | `make settle` (commit 37441af) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.05 % at ss_cold (code 5, 0.579 V) and -0.48 % at ff_hot (code 6, 0.606 V), within 1 % |
-| `make mc` (commit 37441af) | trip over 100 samples: mean 0.557 V and sigma 15.2 mV at tt, 0.547 V and 14.6 mV at ss_cold; implied calibrated amplitude (lowest held-code amplitude at or above each trip, step 33.1 mV and 30.0 mV per LSB): mean 0.572 V and 0.563 V, three sigma 0.519 V to 0.624 V at tt and 0.513 V to 0.613 V at ss_cold. The whole-circuit search ends one code higher at tt (code 5) than this ideal search (code 4); that difference was not traced on this commit |
+| `make mc` (commit 4a17aed, run by `make datasheet`) | trip over 100 samples: mean 0.557 V and sigma 15.2 mV at tt, 0.547 V and 14.6 mV at ss_cold; implied calibrated amplitude (lowest held-code amplitude at or above each trip, step 33.1 mV and 30.0 mV per LSB): mean 0.571 V and 0.563 V, three sigma 0.519 V to 0.623 V at tt and 0.513 V to 0.612 V at ss_cold. The whole-circuit search ends one code higher at tt (code 5) than this ideal search (code 4), as it does against the model |
 | `make review` (commit 37441af, tt) | band 0 then EN pulse and band 7: codes 1 and 10, 0.616 V and 0.584 V; band 7 without the pulse: code kept at 1 and 0.322 V, out of the window as expected; a 22 ns EN pulse in the MSB window: the search restarts and ends at code 5 as undisturbed; EN 0.4 ns before and 0.6 ns after a CLK edge: code 5 both times |
 | `make crossings` (commit b44e53c, VPK_REF 1.151 V) | every block within its row at the four crossings; the thinnest figure is the common-mode margin, 48.4 deg at ss, 1.98 V, -20 C (table in doc/design_review.rst) |
 | `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot) |
