@@ -136,7 +136,8 @@ in signoff/pending. The IP is therefore not released. That run took 26 min 22 s 
 
 doc/datasheet.rst and its five plots were written by `make datasheet` (ikatank/datasheet.py) on
 a clean clone of commit 4a17aed, from the CI run's sign-off results and a `make mc` run. That
-`make mc` took 49 min of wall time with two runs at a time.
+`make datasheet` took 49 min of wall time, nearly all of it in `make mc`, which runs two
+simulations at a time.
 
 The review runs below are make targets outside CI. Each figure names its target and commit.
 
