@@ -150,7 +150,9 @@ The review runs below are make targets outside CI. Each figure names its target 
 | `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot) |
 
 .ci/run on a clean clone with an empty HOME (commit 4a17aed) took 22 min 18 s of wall time and
-145 min 25 s of user CPU on this 8-core machine, and ended with exit code 0. Of that, `signoff
+145 min 25 s of user CPU on this 8-core machine, and ended with exit code 0. A second run at
+commit 3116bfc, after changes to the review scripts, the datasheet and the documents, gave the
+same specification table in 21 min 52 s of wall time and 142 min 43 s of user CPU. Of that, `signoff
 run signoff/ikatank.toml` took about 21 min of wall time, 199 s of it for the faults. The table
 below gives the CPU time of each bench run alone at tt with `signoff sim`. calibrate runs 55
 times in CI (five corners, each with ten mismatch samples), pushing at tt only, logic and flow
