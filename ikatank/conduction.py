@@ -75,6 +75,12 @@ def current_vector(instance, kind):
 # Angle and harmonic ratio
 # -----------------------------------------------------------------------------
 
+def cycle_grid(edges, points=720):
+    """Even time grid over the whole cycles between the first and last edge."""
+    cycles = edges.size - 1
+    return np.linspace(edges[0], edges[-1], points * cycles + 1)[:-1]
+
+
 def conduction(t, current, edges, threshold=THRESHOLD):
     """Mean angle above threshold times each cycle's peak, and I1/I0, over whole cycles."""
     if edges.size < 4:
@@ -90,7 +96,7 @@ def conduction(t, current, edges, threshold=THRESHOLD):
 
     span = edges[-1] - edges[0]
     cycles = edges.size - 1
-    grid = np.linspace(edges[0], edges[-1], 720 * cycles + 1)[:-1]
+    grid = cycle_grid(edges)
     values = np.interp(grid, t, current)
     phase = 2 * np.pi * cycles * (grid - edges[0]) / span
     mean = values.mean()

@@ -208,8 +208,8 @@ def load_parameters(path):
     return data
 
 
-def evaluate(p):
-    """Calibrated code and amplitude, and the phase-noise estimate at 1 MHz."""
+def amplitude_against_code(p):
+    """Current efficiency from the held code, and amplitude as a function of code."""
     base, bits, r_tank = p["tail_base_a"], p["tail_bits_a"], p["r_tank_ohm"]
     held_tail = tail_current(int(p["held_code"]), base, bits)
     efficiency = current_efficiency(p["held_amplitude_v"], held_tail, r_tank)
@@ -217,6 +217,13 @@ def evaluate(p):
     def amplitude_of(code):
         return amplitude(code, efficiency, r_tank, base, bits)
 
+    return efficiency, amplitude_of
+
+
+def evaluate(p):
+    """Calibrated code and amplitude, and the phase-noise estimate at 1 MHz."""
+    r_tank = p["r_tank_ohm"]
+    efficiency, amplitude_of = amplitude_against_code(p)
     trip = trip_amplitude(p["vpk_ref_v"], p["vcm_ref_v"], p["detector_error_v"], p["comparator_offset_v"])
     result, code = search(amplitude_of, trip)
     calibrated = amplitude_of(code)
@@ -244,10 +251,8 @@ def evaluate(p):
 
 def amplitude_curve(p):
     """Amplitude at every code, for plots."""
-    base, bits, r_tank = p["tail_base_a"], p["tail_bits_a"], p["r_tank_ohm"]
-    efficiency = current_efficiency(p["held_amplitude_v"],
-                                    tail_current(int(p["held_code"]), base, bits), r_tank)
-    return [amplitude(code, efficiency, r_tank, base, bits) for code in range(FULL_CODE + 1)]
+    amplitude_of = amplitude_against_code(p)[1]
+    return [amplitude_of(code) for code in range(FULL_CODE + 1)]
 
 
 def phase_noise_curve(p, offsets):

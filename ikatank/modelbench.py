@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from ikatank import model, post
-from ikatank.conduction import SPICEINIT, conduction, current_vector, pair_devices, subckt_lines
+from ikatank.conduction import SPICEINIT, conduction, current_vector, cycle_grid, pair_devices, subckt_lines
 from ikatank.measure import MeasureError, crossings, emit, peak_amplitude_v, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,6 @@ VPK_REF = 1.142
 FIRST_EFFICIENCY = 1.6
 TAIL_SWEEP = (0.1, 1.0, 0.02)
 HELD_WINDOW = (110e-9, 150e-9)
-MIM_FARAD_PER_UM2 = 2e-15
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -159,16 +158,28 @@ def dac_currents(folder, v_tail):
 # Trip of detector, replica and comparator
 # -----------------------------------------------------------------------------
 
-def trip_deck(header, netlist):
-    """The threshold bench with the cells of this corner."""
+def bench_deck(bench, header, netlist, folder):
+    """A project bench with the cells of this corner and the project's paths resolved.
+
+    The cells come from the netlist, so the bench's own circuit includes are
+    dropped, except the top level and the logic, whose d_cosim library is
+    named from $ROOT and is copied here with that path filled in.
+    """
     lines = []
-    for line in (ROOT / "benches/threshold.sp").read_text().splitlines():
+    for line in (ROOT / bench).read_text().splitlines():
         words = line.split()
         if words[:1] == [".include"]:
             target = words[1]
-            if target.startswith("circuits/"):
+            if target == "circuits/cal_logic.sp":
+                logic = (ROOT / target).read_text().replace("$ROOT", str(ROOT))
+                (folder / "cal_logic.sp").write_text(logic)
+                line = f".include {folder / 'cal_logic.sp'}"
+            elif target.startswith("circuits/") and target != "circuits/ikatank.sp":
                 continue
-            line = f".include {ROOT / target}"
+            elif target.startswith("$PDK_ROOT"):
+                line = f".include {target.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}"
+            else:
+                line = f".include {ROOT / target}"
         lines.append(line)
     lines[1:1] = includes(header, netlist)
     return "\n".join(lines) + "\n"
@@ -178,13 +189,13 @@ def trip_deck(header, netlist):
 # Held transient: amplitude and conduction point
 # -----------------------------------------------------------------------------
 
-def held_deck(header, netlist, vdd_files, devices, gates, code):
+def held_deck(header, netlist, files, devices, gates, code):
     saves = " ".join(current_vector(name, kind) for kind, name, _ in devices)
     nodes = " ".join(f"v(xdut.xcore.{gate})" for gate in gates)
     vectors = f"v(outp) v(outn) v(xdut.tail) {nodes} {saves}"
     return "\n".join([
         "* model: whole analog part at a held tail code",
-        *includes(header, netlist, *vdd_files),
+        *includes(header, netlist, *files),
         f".param t_en=2n code_a={code} code_b={code}",
         "XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0",
         "+ ikatank_analog",
@@ -209,11 +220,6 @@ def conduction_point(time, current, edges, voltages):
         for name, values in voltages.items():
             points[name].append(values[index])
     return {name: float(np.mean(values)) for name, values in points.items()}
-
-
-def cycle_grid(edges, points=720):
-    cycles = edges.size - 1
-    return np.linspace(edges[0], edges[-1], points * cycles + 1)[:-1]
 
 
 def held(folder, devices, gates):
@@ -375,35 +381,10 @@ def flicker_corner(path, white_at):
 
 
 # -----------------------------------------------------------------------------
-# Whole circuit on transistors
-# -----------------------------------------------------------------------------
-
-def calibrate_deck(header, netlist, folder):
-    logic = (ROOT / "circuits/cal_logic.sp").read_text().replace("$ROOT", str(ROOT))
-    (folder / "cal_logic.sp").write_text(logic)
-    lines = []
-    for line in (ROOT / "benches/calibrate.sp").read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".include"]:
-            target = words[1]
-            if target == "circuits/cal_logic.sp":
-                line = f".include {folder / 'cal_logic.sp'}"
-            elif target.startswith("circuits/") and target != "circuits/ikatank.sp":
-                continue
-            elif target.startswith("$PDK_ROOT"):
-                line = f".include {target.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}"
-            else:
-                line = f".include {ROOT / target}"
-        lines.append(line)
-    lines[1:1] = includes(header, netlist)
-    return "\n".join(lines) + "\n"
-
-
-# -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
 
-def run(folder, header, netlist, corner, vdd, temperature):
+def run(folder, header, netlist, vdd, temperature):
     folder = Path(folder)
     core = subckt_lines(netlist, "osc_core")
     devices = [(kind, name, side) for side, kind, source in (("n", "nfet", "TAIL"), ("p", "pfet", "VDD"))
@@ -417,7 +398,7 @@ def run(folder, header, netlist, corner, vdd, temperature):
     # tank, DAC and trip
     ngspice(folder, "tank", tank_deck(header, netlist, vdd))
     f0, r_tank, q_loaded = tank(folder)
-    trip = ngspice(folder, "trip", trip_deck(header, netlist))
+    trip = ngspice(folder, "trip", bench_deck("benches/threshold.sp", header, netlist, folder))
     trip_v = need(trip, "trip_v", "trip")
     comparator_offset = need(trip, "comparator_input_v", "trip")
     detector_error = trip_v - 2 * (VPK_REF - VCM_REF) - 2 * comparator_offset
@@ -462,7 +443,7 @@ def run(folder, header, netlist, corner, vdd, temperature):
     estimate = model.evaluate(model.load_parameters(folder / "parameters.json"))
 
     # whole circuit on transistors
-    ngspice(folder, "calibrate", calibrate_deck(header, netlist, folder))
+    ngspice(folder, "calibrate", bench_deck("benches/calibrate.sp", header, netlist, folder))
     measured = post.calibrate(folder, t_en=5e-9, settle=60e-9, stop=525e-9, report=False)
 
     emit("f0_ghz", f0 / 1e9)
@@ -494,8 +475,8 @@ def main(argv=None):
     argparse.ArgumentParser(description="Model parameters, estimate and check at one corner").parse_args(argv)
     try:
         run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except (MeasureError, model.ModelError, KeyError, OSError, ValueError, StopIteration) as error:
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (MeasureError, model.ModelError, KeyError, OSError, ValueError) as error:
         print(f"error: {error!r}", file=sys.stderr)
         return 1
     return 0
