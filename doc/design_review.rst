@@ -65,12 +65,12 @@ target, and the commit of the run where it differs.
      - The search returns the lowest code at or above the trip, so quantisation is one-sided and the step per LSB can reach 44 mV.
      - serious
      - LSB 50 uA; VPK_REF set so that the calibrated amplitude at tt centres on 0.600 V (1.142 V).
-     - calibrate: 0.598 V at tt (code 5), 0.579 V to 0.621 V over the corners. make mc (commit 37441af): trip sigma 15.2 mV (tt) and 14.6 mV (ss_cold) over 100 samples, implied amplitude 0.513 V to 0.624 V at three sigma with 30 mV to 33 mV per LSB.
+     - calibrate: 0.598 V at tt (code 5), 0.579 V to 0.621 V over the corners. make mc (commit 37441af): trip sigma 15.2 mV (tt) and 14.6 mV (ss_cold) over 100 samples, implied amplitude 0.513 V to 0.624 V at three sigma with 30 mV to 33 mV per LSB. Run again at commit 4a17aed: the same trip means and sigmas, and 0.513 V to 0.623 V.
    * - R9
      - Ten mismatch samples give a noisy sigma, so the three-sigma row fails by chance.
      - moderate
      - Mismatch budget 14 mV sigma; comparator inputs 16 um by 1 um.
-     - calibrate with 10 samples at every corner: mean less and plus three sigma 0.502 V (tt) to 0.694 V (ss_hot) over the corners. make mc (commit 37441af): trip sigma 15.2 mV (tt) and 14.6 mV (ss_cold) over 100 samples, implied amplitude 0.513 V to 0.624 V at three sigma with 30 mV to 33 mV per LSB.
+     - calibrate with 10 samples at every corner: mean less and plus three sigma 0.502 V (ff_cold) to 0.703 V (ss_hot) over the corners (CI run of commit 4a17aed, after the wire estimates of the tail DAC and the common-mode loop). make mc (commit 37441af): trip sigma 15.2 mV (tt) and 14.6 mV (ss_cold) over 100 samples, implied amplitude 0.513 V to 0.624 V at three sigma with 30 mV to 33 mV per LSB. Run again at commit 4a17aed: the same trip means and sigmas, and 0.513 V to 0.623 V.
    * - R10
      - The PMOS-input StrongARM has almost no overdrive at ss_cold and decides slowly.
      - moderate
