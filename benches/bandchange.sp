@@ -1,5 +1,6 @@
 * bandchange: calibration at band code 0, then at band code 7 after an EN low pulse
 .include circuits/osc_core.sp
+.include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
@@ -21,7 +22,7 @@ RCLKS CLKS CLK 50
 * seed as the first, 3 ns after EN rises again.
 IKICK2 OUTN OUTP pulse(0 {kick} 608n 1p 1p 10p 1)
 
-XDUT OUTP OUTN LOP LON EN CLK B0 B1 B2 CODE0 CODE1 CODE2 CODE3 CODE4 DONE
+XDUT OUTP OUTN LOP LON EN CLK B0 B1 B2 VTUNE CODE0 CODE1 CODE2 CODE3 CODE4 DONE
 + VCM_REF VPK_REF IREF VDD 0 ikatank
 
 .tran 20p 1120n

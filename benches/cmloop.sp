@@ -1,5 +1,6 @@
 * cmloop: common-mode loop gain, broken at VBP by voltage and current injection
 .include circuits/osc_core.sp
+.include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
@@ -13,7 +14,8 @@
 
 * blocks wired as in ikatank_analog, with VBP split into VBPA (amplifier) and VBPB (core)
 XDAC  TAIL IREF EN D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac
-XCORE OUTP OUTN TAIL VBPB VBN B0 B1 B2 VDD 0 osc_core
+XCORE OUTP OUTN TAIL VBPB VBN TUNE TUNED B0 B1 B2 VDD 0 osc_core
+XTUNE VTUNE TUNE TUNED VCM_REF DONE EN NBIAS VDD 0 tune_bias
 XCM   OUTP OUTN VCM_REF VBPA EN D0 D1 D2 D3 D4 NBIAS VDD 0 cm_loop
 XDET  OUTP OUTN VCM_REF RST HOLD EN NBIAS VDD 0 peak_detector
 XCMP  HOLD VPK_REF STROBE DEC EN NBIAS VDD 0 comparator
@@ -24,7 +26,7 @@ VINJ VBPB VBPA DC 0 AC 1
 IINJ 0 VBPB DC 0 AC 0
 
 * start the operating point at the regulated common mode, not the latched state near VDD
-.nodeset v(outp)=0.95 v(outn)=0.95
+.param vrest=0.95
 
 .ac dec 40 10k 1g
 .control

@@ -1,5 +1,6 @@
 * code0: amplitude after a step from full tail code to code 0
 .include circuits/osc_core.sp
+.include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
@@ -12,7 +13,7 @@
 .include benches/drivers.sp
 .param t_en=2n code_a=31 code_b=0 t_step=60n
 
-XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
+XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 VTUNE RST STROBE DEC DONE VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
 
 .tran 5p 260n

@@ -31,3 +31,9 @@ VSTBS STBS 0 pwl(0 0 {t_decide+1.5*t_period} 0 {t_decide+1.5*t_period+0.1n} {vdd
 + {t_settled+1.5*t_period} 0 {t_settled+1.5*t_period+0.1n} {vdd}
 + {t_settled+2*t_period} {vdd} {t_settled+2*t_period+0.1n} 0)
 XBSTB STBS 0 0 VDD VDD STROBE sky130_fd_sc_hd__buf_2
+
+* DONE rises at t_done and hands the tuning node to VTUNE, as the logic does
+* after its search. By default it stays low, so the node rests on VCM_REF.
+.param t_done=1
+VDONES DONES 0 pwl(0 0 {t_done} 0 {t_done+0.1n} {vdd})
+XBDONE DONES 0 0 VDD VDD DONE sky130_fd_sc_hd__buf_2

@@ -19,6 +19,16 @@ VPKS VPKS 0 {vpk_ref}
 RPKS VPKS VPK_REF 1k
 
 * ----------------------------------------------------------------------------
+* Tuning voltage
+* ----------------------------------------------------------------------------
+* An unfiltered loop-filter resistor of 10 kOhm. VTUNE holds vtune, moves to
+* vtune_low at t_low and to vtune_high at t_high, each over t_ramp.
+.param vtune=0.95 vtune_low=0.2 vtune_high=1.6 t_low=1 t_high=2 t_ramp=1n
+VTUNES VTUNES 0 pwl(0 {vtune} {t_low} {vtune} {t_low+t_ramp} {vtune_low} {t_high} {vtune_low}
++ {t_high+t_ramp} {vtune_high})
+XRTUNE VTUNES VTUNE 0 sky130_fd_pr__res_high_po W=0.35 L=9.3
+
+* ----------------------------------------------------------------------------
 * Enable and band code
 * ----------------------------------------------------------------------------
 VENS ENS 0 pwl(0 {en0*(vdd+dvdd)} {t_en} {en0*(vdd+dvdd)} {t_en+0.2n} {vdd+dvdd})
@@ -29,6 +39,11 @@ VB1S B1S 0 {b1*(vdd+dvdd)}
 RB1S B1S B1 1k
 VB2S B2S 0 {b2*(vdd+dvdd)}
 RB2S B2S B2 1k
+
+* The outputs rest at VDD while EN is low. Starting the operating point there
+* keeps the varactors' charge expressions in range on the first iteration.
+.param vrest={vdd+dvdd}
+.nodeset v(outp)={vrest} v(outn)={vrest}
 
 * ----------------------------------------------------------------------------
 * Start-up seed

@@ -1,5 +1,6 @@
 * held: envelope with the tail code held at 16 and at 13 from enable
 .include circuits/osc_core.sp
+.include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
@@ -12,7 +13,7 @@
 .include benches/drivers.sp
 .param t_en=2n
 
-XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
+XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 VTUNE RST STROBE DEC DONE VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
 
 .tran 5p 300n

@@ -5,6 +5,7 @@
 * ============================================================================
 
 .include circuits/osc_core.sp
+.include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
@@ -22,7 +23,7 @@
 * turns on late in its search reads a few mV lower there than here.
 .param t_en=5n t_step=200n code_b=6
 
-XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0
+XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 VTUNE RST STROBE DEC DONE VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
 
 .tran 20p 525n

@@ -5,6 +5,7 @@
 * ============================================================================
 
 .include circuits/osc_core.sp
+.include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
@@ -25,7 +26,7 @@
 VCLKS CLKS 0 pulse(0 {vdd+dvdd} {t_en+11.25n} 0.2n 0.2n 15.425n 31.25n)
 RCLKS CLKS CLK 50
 
-XDUT OUTP OUTN LOP LON EN CLK B0 B1 B2 CODE0 CODE1 CODE2 CODE3 CODE4 DONE
+XDUT OUTP OUTN LOP LON EN CLK B0 B1 B2 VTUNE CODE0 CODE1 CODE2 CODE3 CODE4 DONE
 + VCM_REF VPK_REF IREF VDD 0 ikatank
 
 * Same 20 ps step cap as calibrate, so that the first 525 ns match it.

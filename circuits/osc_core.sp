@@ -2,7 +2,7 @@
 * osc_core.sp    Complementary class-C LC core with band bank
 * ============================================================================
 
-.subckt osc_core OUTP OUTN TAIL VBP VBN B0 B1 B2 VDD VSS
+.subckt osc_core OUTP OUTN TAIL VBP VBN VTUNE VTUNED B0 B1 B2 VDD VSS
 
 * ----------------------------------------------------------------------------
 * NMOS cross-coupled pair
@@ -43,11 +43,29 @@ XCT1 TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCT2 TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * ----------------------------------------------------------------------------
+* Tuning varactors
+* ----------------------------------------------------------------------------
+* Gates on the outputs and wells on two quiet tuning nodes: VTUNE, and
+* VTUNED one follower VGS below it, so that the C-V steps of the two groups
+* fall in turn across the tuning range and need no bias network on the tank.
+* Units of W = 5, L = 0.18, since a wider finger loses its Q in the poly.
+* m= on this kit subcircuit gives the admittance of as many copies in
+* ngspice 45 at the cost of one.
+
+* lower group, step near VTUNE = 0.65 V at tt
+XVLP OUTP VTUNE  VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=21
+XVLN OUTN VTUNE  VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=21
+
+* upper group, step near VTUNE = 1.3 V at tt
+XVUP OUTP VTUNED VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=25
+XVUN OUTN VTUNED VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=25
+
+* ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
 * sets band code 3 near 2.43 GHz with device, load and drawn parasitics
-XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1
-XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1
+XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7
+XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7
 
 * ----------------------------------------------------------------------------
 * Band bank

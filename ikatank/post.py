@@ -11,9 +11,13 @@ import numpy as np
 
 from ikatank.measure import (MeasureError, crossings, emit, envelope_deviation_pct, frequency_hz,
                              half_swing_v, peak_amplitude_v, read_raw, t90_s, window_mean, worst)
+from ikatank.tuning import coverage_margin, fit_curve, kvco_worst, overlaps, tuning_curve
 
 EN_DELAY = 0.1e-9
 BAND_CODES = range(8)
+TUNE_RANGE = (0.2, 1.6)
+TUNE_MIDDLE = 0.95
+CHANNELS_HZ = (2.390e9, 2.490e9)
 
 
 def differential(path, plus="v(outp)", minus="v(outn)"):
@@ -25,7 +29,7 @@ def differential(path, plus="v(outp)", minus="v(outn)"):
 # Benches
 # -----------------------------------------------------------------------------
 
-def calibrate(folder, t_en, settle, stop, report=True):
+def calibrate(folder, t_en, settle, stop, tuned=(), report=True):
     names = ["v(outp)", "v(outn)", "v(lop)", "v(lon)", "v(done)", "v(vdd)", "i(vdd)"]
     names += [f"v(code{bit})" for bit in range(5)]
     time, v = read_raw(folder / "calibrate.raw", names)
@@ -52,6 +56,8 @@ def calibrate(folder, t_en, settle, stop, report=True):
         "lo_swing_v": peak_amplitude_v(time, vlo, start, stop),
         "lo_f_ghz": frequency_hz(time, vlo, start, stop) / 1e9,
     }
+    for name, (first, last) in tuned:
+        figures[f"amp_tuned_{name}_v"] = peak_amplitude_v(time, vd, first, last)
     if report:
         for name, value in figures.items():
             emit(name, value)
@@ -104,6 +110,26 @@ def band(folder, start, stop):
     emit("step_max_mhz", worst(steps, "max")[0] / 1e6)
 
 
+def tune(folder, start, stop):
+    grid = np.round(np.arange(TUNE_RANGE[0], TUNE_RANGE[1] + 1e-9, 0.01), 3)
+    ranges, kvco = [], []
+    for code in BAND_CODES:
+        time, v = read_raw(folder / f"tune_{code}.raw", ["v(outp)", "v(outn)", "v(xdut.tune)"])
+        volts, frequencies = tuning_curve(time, v["v(outp)"] - v["v(outn)"], v["v(xdut.tune)"],
+                                          start, stop)
+        values, slopes = fit_curve(volts, frequencies, grid)
+        ranges.append((values.min(), values.max()))
+        kvco.append(kvco_worst(slopes)[0])
+        emit(f"f{code}_low_ghz", values[0] / 1e9)
+        emit(f"f{code}_high_ghz", values[-1] / 1e9)
+        emit(f"f{code}_middle_ghz", np.interp(TUNE_MIDDLE, grid, values) / 1e9)
+        emit(f"kvco{code}_max_mhz_per_v", kvco[-1] / 1e6)
+        emit(f"kvco{code}_min_mhz_per_v", np.min(np.abs(slopes)) / 1e6)
+    emit("overlap_min_mhz", worst(overlaps(ranges), "min")[0] / 1e6)
+    emit("cover_margin_mhz", coverage_margin(ranges, *CHANNELS_HZ) / 1e6)
+    emit("kvco_max_mhz_per_v", worst(kvco, "max")[0] / 1e6)
+
+
 def core(folder, start, stop):
     time, vd = differential(folder / "core.raw")
     emit("f_high_ghz", frequency_hz(time, vd, start, stop) / 1e9)
@@ -134,14 +160,15 @@ def pushing(folder, codes, start, stop, span):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one bench run")
     parser.add_argument("bench", choices=["calibrate", "startup", "held", "codestep", "band", "core",
-                                          "code0", "pushing"])
+                                          "code0", "pushing", "tune"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
 
     try:
         if args.bench == "calibrate":
-            calibrate(folder, t_en=5e-9, settle=60e-9, stop=525e-9)
+            calibrate(folder, t_en=5e-9, settle=60e-9, stop=525e-9,
+                      tuned=(("low", (555e-9, 575e-9)), ("high", (600e-9, 620e-9))))
         elif args.bench == "startup":
             startup(folder, t_en=2e-9, stop=250e-9)
         elif args.bench == "held":
@@ -150,6 +177,8 @@ def main(argv=None):
             codestep(folder, t_step=150e-9, t_settled=400e-9, period=31.25e-9)
         elif args.bench == "band":
             band(folder, start=60e-9, stop=100e-9)
+        elif args.bench == "tune":
+            tune(folder, start=52e-9, stop=115e-9)
         elif args.bench == "core":
             core(folder, start=80e-9, stop=120e-9)
         elif args.bench == "code0":

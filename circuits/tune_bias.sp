@@ -1,0 +1,51 @@
+* ============================================================================
+* tune_bias.sp    Tuning-node hand-over and varactor group levels
+* ============================================================================
+
+.subckt tune_bias VTUNE TUNE TUNED VCM_REF DONE EN NBIAS VDD VSS
+
+* ----------------------------------------------------------------------------
+* Tuning node hand-over
+* ----------------------------------------------------------------------------
+* TUNE sits on VCM_REF while DONE is low, so the search always calibrates at
+* the same tuning point, and follows VTUNE from DONE on.
+XMDN DONEB DONE  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP DONEB DONE  VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Low-threshold devices: a gate of nfet_01v8 and pfet_01v8 on 1.62 V at
+* ss_cold is open between 0.8 V and 1.1 V (400 kOhm at 0.9 V). These stay
+* under 1.3 kOhm over the whole range at every corner, 4.6 nV/rtHz beside the
+* loop filter's 10 kOhm.
+XMTN TUNE  DONE  VTUNE   VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMTP TUNE  DONEB VTUNE   VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMHN TUNE  DONEB VCM_REF VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMHP TUNE  DONE  VCM_REF VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+
+* ----------------------------------------------------------------------------
+* Upper group wells
+* ----------------------------------------------------------------------------
+* A follower puts the upper group's wells one VGS below TUNE and draws no
+* current from the pin. VGS rises at ss as the varactor's step does, so the
+* group's step stays near the top of the range at every corner.
+* near weak inversion, for a shift of about 0.65 V
+XMFL FD    TUNE  TUNED VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMFD FD    ENB   VDD   VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFE TUNED EN    SF    VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 uA, 5 uA per um at L = 1 as in the reference
+XMFS SF    NBIAS VSS   VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TUNED rests on VSS while EN is low, with the follower's drain open
+XMFK TUNED ENB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN ENB   EN    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP ENB   EN    VDD   VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+* TUNE and TUNED run some 60 um to the core
+C1    TUNE     VSS    8f
+C2    TUNED    VSS    8f
+C3    DONEB    VSS    1f
+C4    ENB      VSS    1f
+
+.ends tune_bias
