@@ -13,7 +13,7 @@ set pair_l            0.15
 set couple_n          25       ;# XCN1, XCN2 side
 set couple_p          27       ;# XCP1, XCP2 side
 set tail_cap          30       ;# XCT1, XCT2 side
-set fixed_cap         26.1     ;# XCF1, XCF2 side
+set fixed_cap         22.7     ;# XCF1, XCF2 side
 set bias_w            0.35     ;# every res_high_po of the core
 set bias_n_l          5        ;# XRN1, XRN2
 set bias_p_l          6        ;# XRP1, XRP2
@@ -21,6 +21,10 @@ set band_cap          {8.53 12.1 17.05}   ;# XCB0 to XCB2 side
 set band_w            {16 32 64}           ;# XMB0 to XMB2 total width
 set band_nf           {4 8 16}
 set band_res_l        20       ;# XRB*
+set var_w             5        ;# every tuning varactor unit
+set var_l             0.18
+set upper_units       25       ;# XVUP, XVUN
+set lower_units       21       ;# XVLP, XVLN
 
 # ----------------------------------------------------------------------------
 # Layout rules of this script (um)
@@ -36,6 +40,8 @@ set cap_gap           1.5
 set rail_w            0.4      ;# supply rails in metal 2
 set strap_w           2.0      ;# VSS straps in metal 2
 set band_split        0.15     ;# half the gap between drain and source bands, wide-metal spacing
+set var_pitch         2.78     ;# unit pitch of the varactor generator
+set row_units         14       ;# most varactor units in one row
 
 set gds_path          build/layout/osc_core.gds
 
@@ -525,16 +531,107 @@ foreach bit {0 1 2} {
 set rb_outer [expr {$rb_inner + 3 * $rb_pitch}]
 
 # ----------------------------------------------------------------------------
-# OUTP and OUTN trunks, buses and tabs
+# Tuning varactors below the band bank
 # ----------------------------------------------------------------------------
-set edge [expr {max($plate_inner + [lindex $cf2 2] - [lindex $cf2 0], \
-    $plate_inner + [lindex $cp1 2] - [lindex $cp1 0], $rb_outer) + 1.0}]
-set top [expr {max([lindex $cp1 3], [lindex [dict get $prow above] 1], [lindex $rp1 3])}]
-set bottom [expr {$lowest - 1.0}]
+# Rows of the upper group (wells on VTUNED) above rows of the lower group
+# (wells on VTUNE). Each row holds P units left of the axis and N units
+# mirrored on the right, and ends under the trunks. Every unit is one
+# generated finger in its own well. Gates are strapped in metal 1 above and
+# below the units, wells in metal 2 across them and on to the axis, where the
+# rows of a group meet. Note that Magic's full rules mark every varactor
+# channel as a tap without contact (licon.16), a lone generated unit too,
+# while the kit's KLayout deck passes them.
+set band_floor [expr {$lowest - 1.0}]
+set band_strap_bottom [expr {$band_floor - $strap_w}]
+set var_half [expr {$var_w / 2.0}]
+set gate_reach [expr {$var_half + 1.2}]
+set row_pitch [expr {2 * $gate_reach + 0.6}]
 set trunk_x0 $center_half
 set trunk_x1 [expr {$center_half + $trunk_w}]
+set row_end [expr {$trunk_x1 - 1.0}]
+
+# One row of a group at height yc, both sides. Returns the outer ends of its
+# guard rings. The generator's well leaves the gate contacts inside it by
+# less than varac.5 asks, so the well is grown around each gate.
+proc varactor_row {name units yc} {
+    global var_w var_l var_half gate_reach var_pitch row_end trunk_x0
+    set taps {}
+    foreach sign {-1 1} suffix {P N} {
+        set bbox [device sky130_fd_pr__cap_var_lvt XV$name$suffix 0 0 none \
+            w $var_w l $var_l nf $units sub_surround_dev 0.6 viagl 100 viagr 100]
+        set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+        set span [expr {($units - 1) / 2.0 * $var_pitch}]
+        set cx [expr {$sign * ($row_end - $span)}]
+        select cell XV$name$suffix
+        move to [grid_um [expr {$cx - $width / 2.0}]] [grid_um [expr {$yc - $height / 2.0}]]
+
+        # gate straps and their contacts up to the trunk
+        set g0 [expr {$cx - $span - 0.36}]
+        set g1 [expr {$cx + $span + 0.36}]
+        rect metal1 $g0 [expr {$yc + $var_half + 0.16}] $g1 [expr {$yc + $gate_reach}]
+        rect metal1 $g0 [expr {$yc - $gate_reach}] $g1 [expr {$yc - $var_half - 0.16}]
+        set s0 [expr {$sign * ($trunk_x0 + 0.5)}]
+        set s1 [expr {$sign * ($row_end + 0.26)}]
+        foreach side {1 -1} {
+            set y0 [expr {$yc + $side * ($var_half + 0.35)}]
+            set y1 [expr {$yc + $side * ($var_half + 1.0)}]
+            foreach contact {via1 via2 via3} {
+                cut $contact [expr {min($s0, $s1)}] [expr {min($y0, $y1)}] [expr {max($s0, $s1)}] [expr {max($y0, $y1)}]
+            }
+        }
+
+        # well strap out to the axis
+        for {set k 0} {$k < $units} {incr k} {
+            set ux [expr {$cx - $span + $k * $var_pitch}]
+            rect via1 [expr {$ux - 0.3}] [expr {$yc - $var_half + 0.5}] [expr {$ux + 0.3}] [expr {$yc + $var_half - 0.5}]
+        }
+        rect metal2 [expr {$cx + $sign * ($span + 0.4)}] [expr {$yc - $var_half + 0.4}] 0 [expr {$yc + $var_half - 0.4}]
+
+        # contact on the guard ring's outer bar
+        set bar [expr {$cx + $sign * ($width / 2.0 - 0.15)}]
+        set v0 [expr {$bar - $sign * 0.1}]
+        set v1 [expr {$bar + $sign * 0.25}]
+        cut via1 [expr {min($v0, $v1)}] [expr {$yc - 0.4}] [expr {max($v0, $v1)}] [expr {$yc + 0.4}]
+        lappend taps [expr {$bar + $sign * 0.3}]
+    }
+    return $taps
+}
+
+# groups split into rows of nearly equal length, longest first
+set ring_taps {}
+set group_y {}
+set y [expr {$band_strap_bottom - 0.5 - $gate_reach}]
+foreach group {U L} units [list $upper_units $lower_units] {
+    set rows [expr {($units + $row_units - 1) / $row_units}]
+    set first_y $y
+    for {set row 0} {$row < $rows} {incr row} {
+        set count [expr {($units - $row + $rows - 1) / $rows}]
+        foreach x [varactor_row $group[expr {$row + 1}] $count $y] {
+            lappend ring_taps [list $x $y]
+        }
+        set last_y $y
+        set y [expr {$y - $row_pitch}]
+    }
+    rect metal2 -0.5 $last_y 0.5 $first_y
+    dict set group_y $group [expr {($first_y + $last_y) / 2.0}]
+}
+set tune_bottom [expr {$last_y - $gate_reach}]
+set lowest [expr {min($lowest, $tune_bottom)}]
+
+# ----------------------------------------------------------------------------
+# OUTP and OUTN trunks, buses and tabs
+# ----------------------------------------------------------------------------
+set tune_outer 0
+foreach tap $ring_taps {
+    set tune_outer [expr {max($tune_outer, abs([lindex $tap 0]))}]
+}
+set edge [expr {max($plate_inner + [lindex $cf2 2] - [lindex $cf2 0], \
+    $plate_inner + [lindex $cp1 2] - [lindex $cp1 0], $rb_outer, $tune_outer) + 1.0}]
+set top [expr {max([lindex $cp1 3], [lindex [dict get $prow above] 1], [lindex $rp1 3])}]
+set bottom [expr {$lowest - 1.0}]
 set trunk_top [expr {max([lindex $cp1 3], [lindex [dict get $prow above] 1])}]
-set trunk_bottom [lindex [dict get $band_left 0] 1]
+set trunk_bottom $tune_bottom
 rect metal4 [expr {-$trunk_x1}] $trunk_bottom [expr {-$trunk_x0}] $trunk_top
 rect metal4 $trunk_x0 $trunk_bottom $trunk_x1 $trunk_top
 
@@ -553,7 +650,7 @@ foreach row [list $prow $nrow] {
 }
 
 # ----------------------------------------------------------------------------
-# VSS: straps outside both columns and along the bottom
+# VSS: straps outside both columns, under the band bank and along the bottom
 # ----------------------------------------------------------------------------
 set strap_x0 $edge
 set strap_x1 [expr {$edge + $strap_w}]
@@ -561,6 +658,7 @@ set vss_top [expr {$yn + [dict get $nrow rail_c] + $rail_w / 2.0}]
 set vss_bottom [expr {$bottom - $strap_w}]
 rect metal2 [expr {-$strap_x1}] $vss_bottom [expr {-$strap_x0}] $vss_top
 rect metal2 $strap_x0 $vss_bottom $strap_x1 [expr {[lindex $cf2 3]}]
+rect metal2 [expr {-$strap_x1}] $band_strap_bottom $strap_x1 $band_floor
 rect metal2 [expr {-$strap_x1}] $vss_bottom $strap_x1 $bottom
 
 # NMOS guard rails to the left strap
@@ -580,11 +678,18 @@ foreach pad $rb_bottom_pads {
     rect metal2 $px [expr {$py - 0.3}] [expr {$sign * ($strap_x0 + 0.5)}] [expr {$py + 0.3}]
 }
 
-# tail capacitors' bottom plates down to the bottom strap
+# tail capacitors' bottom plates down to the strap under the band bank
 foreach bbox [list $ct_left $ct_right] {
     set cx [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
-    rect metal3 [expr {$cx - 1.0}] $vss_bottom [expr {$cx + 1.0}] [expr {[lindex $bbox 1] + 0.5}]
-    cut via2 [expr {$cx - 0.8}] [expr {$vss_bottom + 0.3}] [expr {$cx + 0.8}] [expr {$bottom - 0.3}]
+    rect metal3 [expr {$cx - 1.0}] $band_strap_bottom [expr {$cx + 1.0}] [expr {[lindex $bbox 1] + 0.5}]
+    cut via2 [expr {$cx - 0.8}] [expr {$band_strap_bottom + 0.3}] [expr {$cx + 0.8}] [expr {$band_floor - 0.3}]
+}
+
+# varactor guard rings out to the side straps
+foreach tap $ring_taps {
+    lassign $tap x y
+    set sign [expr {$x < 0 ? -1 : 1}]
+    rect metal2 $x [expr {$y - 0.5}] [expr {$sign * ($strap_x0 + 0.5)}] [expr {$y + 0.5}]
 }
 
 # ----------------------------------------------------------------------------
@@ -603,12 +708,16 @@ pin OUTN metal4 [list [expr {$trunk_x0 + 0.5}] $mid_trunk [expr {$trunk_x1 - 0.5
 pin TAIL metal4 $tail_pad 3
 pin VBP metal1 $vbp_pad 4
 pin VBN metal1 $vbn_pad 5
-pin B0 metal1 [dict get $band_pad 0] 6
-pin B1 metal1 [dict get $band_pad 1] 7
-pin B2 metal1 [dict get $band_pad 2] 8
+set y [dict get $group_y L]
+pin VTUNE metal2 [list -0.5 [expr {$y - 0.5}] 0.5 [expr {$y + 0.5}]] 6
+set y [dict get $group_y U]
+pin VTUNED metal2 [list -0.5 [expr {$y - 0.5}] 0.5 [expr {$y + 0.5}]] 7
+pin B0 metal1 [dict get $band_pad 0] 8
+pin B1 metal1 [dict get $band_pad 1] 9
+pin B2 metal1 [dict get $band_pad 2] 10
 set rail_top [expr {[dict get $prow rail_c] }]
-pin VDD metal2 [list [expr {$vdd_x1 - 0.8}] [expr {$rail_top - 0.15}] $vdd_x1 [expr {$rail_top + 0.15}]] 9
-pin VSS metal2 [list [expr {-$strap_x1}] [expr {$vss_bottom + 0.5}] [expr {-$strap_x0}] [expr {$vss_bottom + 1.5}]] 10
+pin VDD metal2 [list [expr {$vdd_x1 - 0.8}] [expr {$rail_top - 0.15}] $vdd_x1 [expr {$rail_top + 0.15}]] 11
+pin VSS metal2 [list [expr {-$strap_x1}] [expr {$vss_bottom + 0.5}] [expr {-$strap_x0}] [expr {$vss_bottom + 1.5}]] 12
 
 # ----------------------------------------------------------------------------
 # Write
