@@ -14,8 +14,8 @@
 .param t_en=5n
 
 * After the calibrated window VTUNE steps to 0.2 V at 530 ns and to 1.6 V at
-* 575 ns, as a PLL may move it, and the amplitude is read after each step.
-.param t_low=530n t_high=575n
+* 565 ns, as a PLL may move it, and the amplitude is read after each step.
+.param t_low=530n t_high=565n
 
 * 32 MHz bench clock, 0.2 ns edges, through 50 ohm; the first rising edge
 * comes 11.25 ns after EN
@@ -27,7 +27,7 @@ XDUT OUTP OUTN LOP LON EN CLK B0 B1 B2 VTUNE CODE0 CODE1 CODE2 CODE3 CODE4 DONE
 
 * The 20 ps step cap lowers the frequency by about 0.6 %, so frequency is
 * read from the band bench; the amplitude moves by well under 1 mV.
-.tran 20p 620n
+.tran 20p 600n
 .control
 set num_threads=1
 set filetype=binary

@@ -27,12 +27,13 @@ XMHP TUNE  DONE  VCM_REF VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.3
 * A follower puts the upper group's wells one VGS below TUNE and draws no
 * current from the pin. VGS rises at ss as the varactor's step does, so the
 * group's step stays near the top of the range at every corner.
-* near weak inversion, for a shift of about 0.65 V
+* wide, for a shift of about 0.7 V
 XMFL FD    TUNE  TUNED VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMFD FD    ENB   VDD   VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFE TUNED EN    SF    VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 5 uA, 5 uA per um at L = 1 as in the reference
-XMFS SF    NBIAS VSS   VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFE TUNED EN    SF    VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 uA, 5 uA per um at L = 1 as in the reference; the wells of the upper
+* group, 0.3 pF, then follow a falling VTUNE at 65 mV/ns
+XMFS SF    NBIAS VSS   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TUNED rests on VSS while EN is low, with the follower's drain open
 XMFK TUNED ENB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -110,13 +110,16 @@ def band(folder, start, stop):
     emit("step_max_mhz", worst(steps, "max")[0] / 1e6)
 
 
-def tune(folder, start, stop):
+def tune(folder, first, segment, start, stop):
+    """Tuning curves of the band codes, one segment of the record each."""
     grid = np.round(np.arange(TUNE_RANGE[0], TUNE_RANGE[1] + 1e-9, 0.01), 3)
+    time, v = read_raw(folder / "tune.raw", ["v(outp)", "v(outn)", "v(xdut.tune)"])
+    differential = v["v(outp)"] - v["v(outn)"]
     ranges, kvco = [], []
     for code in BAND_CODES:
-        time, v = read_raw(folder / f"tune_{code}.raw", ["v(outp)", "v(outn)", "v(xdut.tune)"])
-        volts, frequencies = tuning_curve(time, v["v(outp)"] - v["v(outn)"], v["v(xdut.tune)"],
-                                          start, stop)
+        offset = first + code * segment
+        volts, frequencies = tuning_curve(time, differential, v["v(xdut.tune)"],
+                                          offset + start, offset + stop)
         values, slopes = fit_curve(volts, frequencies, grid)
         ranges.append((values.min(), values.max()))
         kvco.append(kvco_worst(slopes)[0])
@@ -168,7 +171,7 @@ def main(argv=None):
     try:
         if args.bench == "calibrate":
             calibrate(folder, t_en=5e-9, settle=60e-9, stop=525e-9,
-                      tuned=(("low", (555e-9, 575e-9)), ("high", (600e-9, 620e-9))))
+                      tuned=(("low", (550e-9, 565e-9)), ("high", (585e-9, 600e-9))))
         elif args.bench == "startup":
             startup(folder, t_en=2e-9, stop=250e-9)
         elif args.bench == "held":
@@ -178,7 +181,7 @@ def main(argv=None):
         elif args.bench == "band":
             band(folder, start=60e-9, stop=100e-9)
         elif args.bench == "tune":
-            tune(folder, start=52e-9, stop=115e-9)
+            tune(folder, first=55e-9, segment=62e-9, start=16e-9, stop=60e-9)
         elif args.bench == "core":
             core(folder, start=80e-9, stop=120e-9)
         elif args.bench == "code0":

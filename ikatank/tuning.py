@@ -6,10 +6,11 @@ import numpy as np
 
 from ikatank.measure import MeasureError, _window, crossings, worst
 
-# KVCO is the slope of a straight line fitted to the cycles within this
-# distance of each point, so that single-cycle jitter of the period read
-# from the crossings does not show as slope.
-FIT_HALF_SPAN_V = 0.05
+# KVCO is the slope at each point of a parabola fitted to the cycles within
+# this distance of it, so that single-cycle jitter of the period read from
+# the crossings does not show as slope, and the curvature of a KVCO peak
+# does not flatten it.
+FIT_HALF_SPAN_V = 0.08
 MIN_FIT_CYCLES = 5
 
 
@@ -33,7 +34,7 @@ def tuning_curve(t, vd, vtune, start, stop):
 
 
 def fit_curve(volts, frequencies, grid):
-    """Frequency and slope at each grid voltage from a local straight-line fit."""
+    """Frequency and slope at each grid voltage from a local parabola."""
     volts = np.asarray(volts, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     grid = np.asarray(grid, dtype=float)
@@ -46,7 +47,7 @@ def fit_curve(volts, frequencies, grid):
         if np.count_nonzero(near) < MIN_FIT_CYCLES:
             raise MeasureError(f"{np.count_nonzero(near)} cycles within {FIT_HALF_SPAN_V} V "
                                f"of {point:.3f} V, at least {MIN_FIT_CYCLES} needed")
-        slope, offset = np.polyfit(volts[near] - point, frequencies[near], 1)
+        _, slope, offset = np.polyfit(volts[near] - point, frequencies[near], 2)
         values.append(offset)
         slopes.append(slope)
     return np.array(values), np.array(slopes)
