@@ -14,12 +14,14 @@ XMDP DONEB DONE  VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29
 
 * Low-threshold devices: a gate of nfet_01v8 and pfet_01v8 on 1.62 V at
 * ss_cold is open between 0.8 V and 1.1 V (400 kOhm at 0.9 V). These stay
-* under 1.3 kOhm over the whole range at every corner, 4.6 nV/rtHz beside the
-* loop filter's 10 kOhm.
-XMTN TUNE  DONE  VTUNE   VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMTP TUNE  DONEB VTUNE   VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XMHN TUNE  DONEB VCM_REF VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMHP TUNE  DONE  VCM_REF VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+* under 1.7 kOhm over the whole range at every corner, 5.2 nV/rtHz beside the
+* loop filter's 10 kOhm. Long channels, because at L = 0.35 the open PMOS let
+* 1.9 uA from a pin at 1.98 V into VCM_REF at ff_hot, enough to flip a search
+* decision; at L = 1 it lets 34 nA.
+XMTN TUNE  DONE  VTUNE   VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMTP TUNE  DONEB VTUNE   VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMHN TUNE  DONEB VCM_REF VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMHP TUNE  DONE  VCM_REF VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * ----------------------------------------------------------------------------
 * Upper group wells

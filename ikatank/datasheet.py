@@ -9,7 +9,6 @@ import math
 import subprocess
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -21,13 +20,17 @@ import numpy as np
 
 from ikatank import model
 from ikatank.measure import MeasureError, crossings, cycle_peaks, finite_number, read_raw
-from ikatank.post import BAND_CODES
-from ikatank.runs import figure
+from ikatank.post import BAND_CODES, CHANNELS_HZ
+from ikatank.post import tune_grid, tuning_curves
+from ikatank.runs import CURVES_HEADER, check_printed, config_entries, figure, read_figures, tuning_summary
+from ikatank.tuning import FIT_HALF_SPAN_V
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "ikatank/datasheet.py"
 RUN = "build/signoff/ikatank"
 MC_SAMPLES = "build/mc/samples.csv"
+CURVES = "build/tune/curves.csv"
+README = "README.md"
 CONFIG = "signoff/ikatank.toml"
 DOC = "doc"
 DATASHEET = "datasheet.rst"
@@ -42,6 +45,8 @@ SHORTEST_CODE_S = 0.5e-9
 WIDTH = 78
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLES_HEADER = ["corner", "sample", "trip_v", "code", "amp_v"]
+TUNE_ROWS = ("tune_overlap", "tune_coverage", "kvco_max", "amplitude_tuned_low", "amplitude_tuned_high")
+FM_PREFIX, FM_SUFFIX = "pn_fm_", "_dbc"
 
 # Bench conditions that the run does not record
 REFERENCE_CURRENT = "20 uA into IREF"
@@ -55,6 +60,7 @@ STANDBY = {
     "EN":         "low",
     "CLK":        "may keep running",
     "B[2:0]":     "may change",
+    "VTUNE":      "leakage only, the tuning node is held at VCM_REF",
     "VCM_REF":    "must stay driven",
     "VPK_REF":    "must stay driven",
     "IREF":       "20 uA, keeps NBIAS up",
@@ -78,20 +84,6 @@ def need_file(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     return path
-
-
-def config_entries(config, table, root=ROOT):
-    """Entries of one table ("spec", "corner") in a configuration and its includes."""
-    path = need_file(Path(root) / config)
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    entries = []
-    includes = data.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        entries += config_entries(include, table, root)
-    return entries + data.get(table, [])
 
 
 def row_named(rows, name):
@@ -193,8 +185,8 @@ def mismatch_samples(path):
     return {corner: np.array(values) for corner, values in amplitudes.items()}
 
 
-def readme_section(heading, root=ROOT):
-    path = need_file(Path(root) / "README.md")
+def readme_section(heading, readme):
+    path = need_file(readme)
     lines = path.read_text().splitlines()
     if heading not in lines:
         raise MeasureError(f"{path}: no heading {heading!r}")
@@ -204,23 +196,23 @@ def readme_section(heading, root=ROOT):
     return lines[start:stop]
 
 
-def block_diagram(root=ROOT):
-    lines = readme_section("## 1. Block diagram", root)
+def block_diagram(readme):
+    lines = readme_section("## 1. Block diagram", readme)
     fences = [index for index, line in enumerate(lines) if line.startswith("```")]
     if len(fences) < 2:
-        raise MeasureError("README.md: the block diagram has no fenced block")
+        raise MeasureError(f"{readme}: the block diagram has no fenced block")
     return lines[fences[0] + 1:fences[1]]
 
 
-def pins(root=ROOT):
+def pins(readme):
     """Pin, direction and description from the README's port table."""
-    section = readme_section("## 4. Ports", root)
+    section = readme_section("## 4. Ports", readme)
     start = next((index for index, line in enumerate(section) if line.startswith("|")), len(section))
     stop = next((index for index in range(start, len(section)) if not section[index].startswith("|")),
                 len(section))
     table = [[cell.strip() for cell in line.strip("|").split("|")] for line in section[start + 2:stop]]
     if [line[0] for line in table] != list(STANDBY):
-        raise MeasureError(f"README.md: pins {[line[0] for line in table]} differ from "
+        raise MeasureError(f"{readme}: pins {[line[0] for line in table]} differ from "
                            f"the standby table's {list(STANDBY)}")
     return table
 
@@ -294,16 +286,113 @@ def band_frequencies(run, corners):
             for corner in corners}
 
 
+def fm_terms(run, corner, parameters):
+    """FM terms at 1 MHz that the model bench printed, by source group.
+
+    The model prints them exactly when its parameters hold the fine-tuning
+    table, so one without the other is an error.
+    """
+    path = need_file(Path(run) / "spec" / "model" / corner / "command.log")
+    terms = {name.removeprefix(FM_PREFIX).removesuffix(FM_SUFFIX): value
+             for name, value in read_figures(path).items()
+             if name.startswith(FM_PREFIX) and name.endswith(FM_SUFFIX)}
+    if "tuning" in parameters and not terms:
+        raise MeasureError(f"{path}: no {FM_PREFIX}*{FM_SUFFIX} figure, although the model's "
+                           "parameters hold a fine-tuning table")
+    if terms and "tuning" not in parameters:
+        raise MeasureError(f"{path}: FM terms printed, but the model's parameters hold no "
+                           "fine-tuning table")
+    return terms
+
+
+def fm_curve(terms, offsets=PN_OFFSETS):
+    """Sum of the FM terms against offset; each falls as 1/df^2 from its 1 MHz value."""
+    total = sum(10 ** (value / 10) for value in terms.values())
+    return 10 * np.log10(total) - 20 * np.log10(np.asarray(offsets) / PN_LIMIT_OFFSET)
+
+
 def phase_noise_curves(run, corners):
-    """Estimate at 1 MHz at every corner, and the curves at tt and at the worst corner."""
+    """Estimate at 1 MHz at every corner, the FM terms, and the curves at tt and at the worst corner."""
     estimates = {corner: figures(run, "model", corner, ("pn_1mhz_dbc",), log="command.log")["pn_1mhz_dbc"]
                  for corner in corners}
     worst = max(estimates, key=estimates.get)
-    parameters = {corner: model_parameters(run, corner) for corner in dict.fromkeys((TYPICAL, worst))}
+    parameters = {corner: model_parameters(run, corner) for corner in corners}
+    fm = {corner: fm_terms(run, corner, parameters[corner]) for corner in corners}
+    shown = dict.fromkeys((TYPICAL, worst))
     return {
-        "worst": worst, "estimates": estimates, "parameters": parameters,
-        "curves": {corner: model.phase_noise_curve(values, PN_OFFSETS)
-                   for corner, values in parameters.items()},
+        "worst": worst, "estimates": estimates, "fm": fm,
+        "parameters": {corner: parameters[corner] for corner in shown},
+        "curves": {corner: model.phase_noise_curve(parameters[corner], PN_OFFSETS) for corner in shown},
+        "fm_curves": {corner: fm_curve(fm[corner]) for corner in shown if fm[corner]},
+    }
+
+
+def read_curves(path):
+    """Tuning curves of make tune, by corner: the grid, and frequency and KVCO by band code."""
+    path = need_file(path)
+    with open(path, newline="") as table:
+        lines = list(csv.reader(table))
+    if not lines or lines[0] != CURVES_HEADER:
+        raise MeasureError(f"{path}: header is not {','.join(CURVES_HEADER)}")
+    points = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(CURVES_HEADER):
+            raise MeasureError(f"{path}:{number}: {len(line)} fields, expected {len(CURVES_HEADER)}")
+        corner, code, *values = line
+        if code not in {str(band) for band in BAND_CODES}:
+            raise MeasureError(f"{path}:{number}: band code {code!r}")
+        volts, frequency, kvco = (finite_number(text, f"{path}:{number}") for text in values)
+        points.setdefault(corner, {}).setdefault(int(code), []).append((volts, frequency * 1e9, kvco * 1e6))
+    grid = tune_grid()
+    curves = {}
+    for corner, codes in points.items():
+        if sorted(codes) != list(BAND_CODES):
+            raise MeasureError(f"{path}: band codes {sorted(codes)} at {corner}, expected all eight")
+        curves[corner] = {}
+        for code in BAND_CODES:
+            volts, values, slopes = np.array(codes[code]).T
+            if volts.size != grid.size or not np.allclose(volts, grid, atol=1e-6):
+                raise MeasureError(f"{path}: code {code} at {corner} is not on the "
+                                   f"{grid[0]:g} V to {grid[-1]:g} V grid")
+            curves[corner][code] = (values, slopes)
+    return grid, curves
+
+
+def worst_corner(values, name, corners, sense):
+    """Corner of the worst value of a row, over the corners that have one."""
+    found = [(values[(name, corner)][0], corner) for corner in corners if (name, corner) in values]
+    if not found:
+        raise MeasureError(f"values.csv: no value of {name}")
+    return (min if sense == "min" else max)(found)[1]
+
+
+def tuning_inputs(run, curves_path, rows, values, corners):
+    """Tune rows, and the curves at tt and at the worst corners of overlap and KVCO."""
+    chosen = [row_named(rows, name) for name in TUNE_ROWS]
+    overlap = worst_corner(values, "tune_overlap", corners, "min")
+    kvco = worst_corner(values, "kvco_max", corners, "max")
+    stored = None
+    curves, sources = {}, {}
+    for corner in dict.fromkeys((TYPICAL, overlap, kvco)):
+        folder = Path(run) / "spec" / "tune" / corner
+        if folder.is_dir():
+            grid, curves[corner] = tuning_curves(folder)
+            check_printed(tuning_summary(grid, curves[corner]), curves[corner],
+                          read_figures(need_file(folder / "post.log")), str(folder))
+            sources[corner] = f"the tune bench of the run in {shown_path(run)}"
+        else:
+            if stored is None:
+                stored = read_curves(curves_path)
+            _, table = stored
+            if corner not in table:
+                raise MeasureError(f"no tuning curves at {corner}: the run has no {folder} and "
+                                   f"{curves_path} lacks the corner")
+            curves[corner] = table[corner]
+            sources[corner] = f"make tune's curves in {shown_path(curves_path)}"
+    return {
+        "rows": chosen, "grid": tune_grid(), "curves": curves, "sources": sources,
+        "overlap_corner": overlap, "kvco_corner": kvco,
+        "kvco_limit": row_named(rows, "kvco_max")["max"],
     }
 
 
@@ -382,15 +471,67 @@ def plot_band(frequencies, path, source, low, high):
 
 def plot_phase_noise(noise, path, source, limit):
     canvas, (axis,) = new_figure()
-    for corner, curve in noise["curves"].items():
-        axis.semilogx(PN_OFFSETS, curve, linewidth=1,
+    for index, (corner, curve) in enumerate(noise["curves"].items()):
+        axis.semilogx(PN_OFFSETS, curve, linewidth=1, color=f"C{index}",
                       label=f"{corner}, {noise['estimates'][corner]:.1f} dBc/Hz at 1 MHz")
+        if corner in noise["fm_curves"]:
+            axis.semilogx(PN_OFFSETS, noise["fm_curves"][corner], linewidth=0.8, linestyle=":",
+                          color=f"C{index}", label=f"{corner}, FM terms")
     axis.plot([PN_LIMIT_OFFSET], [limit], "v", color="C3", label=f"limit {limit:g} dBc/Hz")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper right")
     axis.set_title("Phase noise, model estimate", fontsize=9)
+    save(canvas, path, source)
+
+
+def plot_tuning(tuning, path, source):
+    canvas, (axis,) = new_figure()
+    grid = tuning["grid"]
+    corners = list(dict.fromkeys((TYPICAL, tuning["overlap_corner"])))
+    # Solid lines in two colours, since dashes add a fifth to the file.
+    for index, corner in enumerate(corners):
+        for code, (values, _) in tuning["curves"][corner].items():
+            axis.plot(grid, values / 1e9, color=f"C{index}", linewidth=0.8,
+                      label=corner if code == 0 else None)
+            if index == 0:
+                axis.annotate(str(code), (grid[-1], values[-1] / 1e9), xytext=(3, 0),
+                              textcoords="offset points", va="center", fontsize=6)
+    for edge in CHANNELS_HZ:
+        axis.axhline(edge / 1e9, color="C3", linestyle=":", linewidth=0.8)
+    axis.plot([], [], ":", color="C3", linewidth=0.8,
+              label=f"{CHANNELS_HZ[0] / 1e9:.2f} and {CHANNELS_HZ[1] / 1e9:.2f} GHz")
+    axis.set_xlabel("tuning node (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    axis.set_title("Tuning curves of band codes 0 (top) to 7", fontsize=9)
+    save(canvas, path, source)
+
+
+def plot_kvco(tuning, path, source):
+    # A band for the eight codes and one line for the steepest, since sixteen
+    # wavy lines make a PNG of 100 kB.
+    canvas, (axis,) = new_figure()
+    grid, limit = tuning["grid"], tuning["kvco_limit"]
+    corners = list(dict.fromkeys((TYPICAL, tuning["kvco_corner"])))
+    highest = limit
+    for index, corner in enumerate(corners):
+        kvco = np.array([np.abs(slopes) / 1e6 for _, slopes in tuning["curves"][corner].values()])
+        steepest = int(np.argmax(kvco.max(axis=1)))
+        highest = max(highest, kvco.max())
+        axis.fill_between(grid, kvco.min(axis=0), kvco.max(axis=0), color=f"C{index}", alpha=0.25,
+                          linewidth=0, label=f"{corner}, codes 0 to 7")
+        axis.plot(grid, kvco[steepest], color=f"C{index}", linewidth=0.8,
+                  label=f"{corner}, code {list(tuning['curves'][corner])[steepest]}")
+    axis.axhline(limit, color="C3", linestyle=":", linewidth=0.8, label=f"at most {limit:g} MHz/V")
+    axis.set_xlabel("tuning node (V)")
+    axis.set_ylabel("KVCO (MHz/V)")
+    axis.set_ylim(0, highest * 1.3)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper left", ncol=3)
+    axis.set_title("KVCO against the tuning node", fontsize=9)
     save(canvas, path, source)
 
 
@@ -493,7 +634,7 @@ def shown_path(path):
 # Datasheet
 # -----------------------------------------------------------------------------
 
-def gather(run, samples, config):
+def gather(run, samples, config, curves=CURVES, readme=ROOT / README):
     """Every input, read and checked ahead of any output."""
     rows = config_entries(config, "spec")
     corner_table = config_entries(config, "corner")
@@ -501,13 +642,14 @@ def gather(run, samples, config):
     if TYPICAL not in corners:
         raise MeasureError(f"{config}: no corner {TYPICAL}")
     mismatch = row_named(rows, "amplitude_mismatch")
+    values = read_values(run, rows, corners)
     return {
         "run": shown_path(run), "samples": shown_path(samples), "config": config,
         "rows": rows, "corners": corner_table,
         "verdict": verdict(run),
-        "values": read_values(run, rows, corners),
+        "values": values,
         "statuses": read_statuses(run, rows),
-        "pins": pins(), "diagram": block_diagram(), "commit": commit(),
+        "pins": pins(readme), "diagram": block_diagram(readme), "commit": commit(),
         "typical": model_parameters(run, TYPICAL),
         "calibration": calibration_trace(run),
         "amplitude": amplitude_points(run),
@@ -517,6 +659,7 @@ def gather(run, samples, config):
         "noise_limit": row_named(rows, "phase_noise")["max"],
         "mismatch": mismatch_samples(samples),
         "mismatch_limits": (mismatch["min"], mismatch["max"]),
+        "tuning": tuning_inputs(run, Path(curves), rows, values, corners),
     }
 
 
@@ -529,6 +672,8 @@ def draw(found, doc):
     plot_band(found["band"], doc / "datasheet_band.png", run, *found["band_limits"])
     plot_phase_noise(found["noise"], doc / "datasheet_phase_noise.png", run, found["noise_limit"])
     plot_mismatch(found["mismatch"], doc / "datasheet_mismatch.png", samples, *found["mismatch_limits"])
+    plot_tuning(found["tuning"], doc / "datasheet_tuning.png", run)
+    plot_kvco(found["tuning"], doc / "datasheet_kvco.png", run)
 
 
 def paragraph(text, indent=""):
@@ -552,6 +697,9 @@ def description(found):
             "loop holds the outputs at VCM_REF. DONE is asserted when the code is final, and the "
             "code then stays fixed until EN falls. A resistor-loaded buffer drives the LO "
             "outputs. While EN is low every bias branch is off."),
+        *paragraph(
+            "B[2:0] selects one of eight bands of the tank's switched capacitance, and VTUNE then "
+            "tunes the frequency within the band through varactors (section 5)."),
         *paragraph("The block diagram is shown below."),
         "::",
         "",
@@ -612,6 +760,47 @@ def specification(found):
     return text
 
 
+def sources(tuning, worst):
+    """Where the curves of tt and of one worst corner come from, as a sentence."""
+    by_source = {}
+    for corner in dict.fromkeys((TYPICAL, tuning[worst])):
+        by_source.setdefault(tuning["sources"][corner], []).append(corner)
+    parts = [f"{' and '.join(corners)} from {source}" for source, corners in by_source.items()]
+    return "Curves at " + "; at ".join(parts) + "."
+
+
+def fine_tuning(found):
+    tuning, names = found["tuning"], [corner["name"] for corner in found["corners"]]
+    rows = tuning["rows"]
+    low, high = (number(value / 1e9) for value in CHANNELS_HZ)
+    return [
+        *paragraph(
+            "Two groups of accumulation-mode varactors (sky130_fd_pr__cap_var_lvt) on each output "
+            "tune the frequency within a band code. The wells of the lower group sit on the "
+            "tuning node, and those of the upper group on a follower one VGS below it, so the C-V "
+            "steps of the two groups fall in turn across the tuning range and KVCO stays nearly "
+            "flat. The tuning node is held at VCM_REF while DONE is low, so every calibration is "
+            "made at the same tuning point, and VTUNE then carries leakage only. At DONE the node "
+            "is switched to VTUNE, whose range is 0.2 V to 1.6 V."),
+        *paragraph(
+            f"The ranges of adjacent band codes must overlap, and together they must cover {low} GHz "
+            f"to {high} GHz at every corner, so that a phase-locked loop can reach every channel. "
+            "The amplitude is calibrated at the middle of the range and is judged again after "
+            "VTUNE has moved to either end. The tuning rows are given below at each corner."),
+        *spec_table(rows, names, found["values"], found["statuses"]),
+        "",
+        *figure_block("datasheet_tuning.png",
+            f"Frequency against the tuning node at a held tail code for every band code, at tt "
+            f"and at {tuning['overlap_corner']}, the corner of the least overlap, with the edges of "
+            f"the range that the codes must cover together. {sources(tuning, 'overlap_corner')}"),
+        *figure_block("datasheet_kvco.png",
+            f"KVCO against the tuning node at tt and at {tuning['kvco_corner']}, the corner of the "
+            "largest KVCO. Each band spans the eight band codes, and each line is the code with "
+            f"the largest KVCO. The slope is fitted to the cycles within {FIT_HALF_SPAN_V:g} V of "
+            f"each point. {sources(tuning, 'kvco_corner')}"),
+    ]
+
+
 def figure_block(name, caption):
     return [f".. figure:: {name}", "   :width: 90%", "", *paragraph(caption, "   ")]
 
@@ -637,7 +826,8 @@ def plots(found):
         *figure_block("datasheet_phase_noise.png",
             f"Phase noise against offset at tt and at {worst}, the corner of the "
             "highest estimate at 1 MHz, with the limit at 1 MHz. Model estimate from the model "
-            f"bench of the run in {run} (section 6)."),
+            f"bench of the run in {run} (section 7). Dotted lines give the FM terms, where the "
+            "model prints them."),
         *figure_block("datasheet_mismatch.png",
             "Calibrated amplitude of each mismatch sample, with the amplitude limits dashed. "
             f"make mc run in {Path(samples).parent}. The trips come from the threshold bench "
@@ -673,6 +863,27 @@ def phase_noise(found):
             f"The inputs at {worst}, the corner of the highest estimate at 1 MHz, are given below "
             f"from {found['run']}/spec/model/{worst}/parameters.json."),
         *parameter_table(parameters, model.evaluate(parameters)),
+        *fm_section(found),
+    ]
+
+
+def fm_section(found):
+    """FM terms of every corner, where the model prints them."""
+    fm, names = found["noise"]["fm"], [corner["name"] for corner in found["corners"]]
+    groups = list(dict.fromkeys(group for corner in names for group in fm[corner]))
+    if not groups:
+        return ["", *paragraph("The model bench of this run printed no FM terms.")]
+    lines = [[group, *(number(fm[corner][group], "dBc/Hz") if group in fm[corner] else "" for corner in names)]
+             for group in groups]
+    lines.append(["total", *(number(found["noise"]["estimates"][corner], "dBc/Hz") for corner in names)])
+    return [
+        "",
+        *paragraph(
+            "Noise on the varactors' terminals moves the frequency through their sensitivity, "
+            "and a frequency-noise density S_f adds S_f / (2 df^2) to the estimate. Each term is "
+            "taken from .noise at 1 MHz on the corner's own operating point. The terms at 1 MHz "
+            "are given below in dBc/Hz, by source group, with the total estimate."),
+        *simple_table(["Source", *names], lines),
     ]
 
 
@@ -682,8 +893,9 @@ def datasheet(found):
         ("2. Pins", pin_section(found)),
         ("3. Operating conditions", conditions(found)),
         ("4. Specification", specification(found)),
-        ("5. Plots", plots(found)),
-        ("6. Phase-noise estimate", phase_noise(found)),
+        ("5. Fine tuning", fine_tuning(found)),
+        ("6. Plots", plots(found)),
+        ("7. Phase-noise estimate", phase_noise(found)),
     ]
     text = [
         ".. " + "=" * 74,
@@ -710,13 +922,15 @@ def main(argv=None):
     parser.add_argument("--run", default=RUN, help="signoff run folder")
     parser.add_argument("--samples", default=MC_SAMPLES, help="per-sample table of make mc")
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--curves", default=CURVES, help="tuning curves of make tune, where the run has none")
+    parser.add_argument("--readme", default=str(ROOT / README), help="README with the block diagram and pins")
     parser.add_argument("--doc", default=DOC, help="folder of the datasheet and its plots")
     args = parser.parse_args(argv)
     try:
         run = Path(args.run)
         if not run.is_dir():
             raise MeasureError(f"{run}: no such run folder")
-        found = gather(run, Path(args.samples), args.config)
+        found = gather(run, Path(args.samples), args.config, Path(args.curves), Path(args.readme))
         text = datasheet(found)
     except (MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -16,8 +16,15 @@ from ikatank.tuning import coverage_margin, fit_curve, kvco_worst, overlaps, tun
 EN_DELAY = 0.1e-9
 BAND_CODES = range(8)
 TUNE_RANGE = (0.2, 1.6)
+TUNE_STEP_V = 0.01
 TUNE_MIDDLE = 0.95
 CHANNELS_HZ = (2.390e9, 2.490e9)
+
+# Segments of the tune record, one a band code, and the part of each that
+# holds the ramp
+TUNE_FIRST = 55e-9
+TUNE_SEGMENT = 62e-9
+TUNE_WINDOW = (16e-9, 60e-9)
 
 
 def differential(path, plus="v(outp)", minus="v(outn)"):
@@ -110,17 +117,28 @@ def band(folder, start, stop):
     emit("step_max_mhz", worst(steps, "max")[0] / 1e6)
 
 
-def tune(folder, first, segment, start, stop):
-    """Tuning curves of the band codes, one segment of the record each."""
-    grid = np.round(np.arange(TUNE_RANGE[0], TUNE_RANGE[1] + 1e-9, 0.01), 3)
-    time, v = read_raw(folder / "tune.raw", ["v(outp)", "v(outn)", "v(xdut.tune)"])
+def tune_grid():
+    return np.round(np.arange(TUNE_RANGE[0], TUNE_RANGE[1] + 1e-9, TUNE_STEP_V), 3)
+
+
+def tuning_curves(folder, window=TUNE_WINDOW):
+    """Grid, and fitted frequency and KVCO of each band code, from one tune run."""
+    grid = tune_grid()
+    time, v = read_raw(Path(folder) / "tune.raw", ["v(outp)", "v(outn)", "v(xdut.tune)"])
     differential = v["v(outp)"] - v["v(outn)"]
-    ranges, kvco = [], []
+    curves = {}
     for code in BAND_CODES:
-        offset = first + code * segment
+        offset = TUNE_FIRST + code * TUNE_SEGMENT
         volts, frequencies = tuning_curve(time, differential, v["v(xdut.tune)"],
-                                          offset + start, offset + stop)
-        values, slopes = fit_curve(volts, frequencies, grid)
+                                          offset + window[0], offset + window[1])
+        curves[code] = fit_curve(volts, frequencies, grid)
+    return grid, curves
+
+
+def tune(folder):
+    grid, curves = tuning_curves(folder)
+    ranges, kvco = [], []
+    for code, (values, slopes) in curves.items():
         ranges.append((values.min(), values.max()))
         kvco.append(kvco_worst(slopes)[0])
         emit(f"f{code}_low_ghz", values[0] / 1e9)
@@ -181,7 +199,7 @@ def main(argv=None):
         elif args.bench == "band":
             band(folder, start=60e-9, stop=100e-9)
         elif args.bench == "tune":
-            tune(folder, first=55e-9, segment=62e-9, start=16e-9, stop=60e-9)
+            tune(folder)
         elif args.bench == "core":
             core(folder, start=80e-9, stop=120e-9)
         elif args.bench == "code0":

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ikatank.measure import MeasureError, crossings, emit, frequency_hz, peak_amplitude_v, read_raw
+from ikatank.measure import (MeasureError, crossings, emit, envelope_deviation_pct, frequency_hz,
+                             peak_amplitude_v, read_raw, t90_s, window_mean)
 
 SETTLE = 60e-9
 GUARD = 2e-9
@@ -18,6 +19,13 @@ AMPLITUDE_LIMITS = (0.48, 0.72)
 ALL_ONES = 31
 CODE_BITS = [f"v(code{bit})" for bit in range(5)]
 BANDS = (0, 7)
+BAND_NAMES = ["v(outp)", "v(outn)", "v(en)", "v(done)"] + CODE_BITS
+TUNE_NAMES = ["v(vtune)", "v(xdut.xana.tune)"]
+
+# t90 is judged against the full-code amplitude of the 30 ns that end 5 ns
+# before the first trial code.
+FULL_WINDOW = 30e-9
+TRIAL_GUARD = 5e-9
 
 
 # -----------------------------------------------------------------------------
@@ -70,13 +78,20 @@ def in_limits(amplitude):
     return AMPLITUDE_LIMITS[0] <= amplitude <= AMPLITUDE_LIMITS[1]
 
 
+def first_trial(time, v, half, after):
+    """Instant of the first code off 31 after the given instant."""
+    trials = np.flatnonzero((time > after) & (code_trace(v, half) != ALL_ONES))
+    if trials.size == 0:
+        raise MeasureError("no trial code after EN")
+    return time[trials[0]]
+
+
 # -----------------------------------------------------------------------------
 # Cases
 # -----------------------------------------------------------------------------
 
-def bandchange(folder):
-    names = ["v(outp)", "v(outn)", "v(en)", "v(done)"] + CODE_BITS
-    time, v, half = read_case(folder / "bandchange.raw", names)
+def band_calibrations(time, v, half):
+    """Figures of both calibrations around the EN pulse, and their instants."""
     rises = edges(time, v, "v(en)", half, 2)
     fall = edges(time, v, "v(en)", half, 1, rising=False)[0]
     dones = edges(time, v, "v(done)", half, 2)
@@ -92,6 +107,26 @@ def bandchange(folder):
         emit(f"amp_band{band}_v", amplitude)
         emit(f"f_band{band}_ghz", frequency / 1e9)
     emit("amp_in_limits", all(in_limits(amplitude) for amplitude in amplitudes))
+    return rises, dones, windows
+
+
+def bandchange(folder):
+    time, v, half = read_case(folder / "bandchange.raw", BAND_NAMES)
+    band_calibrations(time, v, half)
+
+
+def railband(folder):
+    time, v, half = read_case(folder / "railband.raw", BAND_NAMES + TUNE_NAMES)
+    rises, dones, windows = band_calibrations(time, v, half)
+    tune = v["v(xdut.xana.tune)"]
+
+    # The pin is read before the first DONE, since the tuning node pulls it
+    # through the loop-filter resistor when the two are joined.
+    emit("vtune_pin_v", window_mean(time, v["v(vtune)"], rises[0], dones[0]))
+    for band, rise, done, window in zip(BANDS, rises, dones, windows):
+        emit(f"tune_en_band{band}_v", float(np.interp(rise, time, tune)))
+        emit(f"tune_search_band{band}_v", window_mean(time, tune, rise, done))
+        emit(f"tune_band{band}_v", window_mean(time, tune, *window))
 
 
 def bandmisuse(folder):
@@ -131,11 +166,7 @@ def enpulse(folder):
 
     # The first trial is the first code off 31 after the second rise of EN,
     # and the MSB is sampled on the second clock edge after it.
-    code = code_trace(v, half)
-    trials = np.flatnonzero((time > rises[1]) & (code != ALL_ONES))
-    if trials.size == 0:
-        raise MeasureError("no trial code after EN")
-    trial = time[trials[0]]
+    trial = first_trial(time, v, half, rises[1])
     clock = crossings(time, v["v(clk)"], half)
     clock = clock[clock > trial]
     if clock.size < 2:
@@ -181,8 +212,39 @@ def enphase(folder):
     emit("codes_equal", codes[0] == codes[1])
 
 
+def railtune(folder):
+    names = BAND_NAMES + TUNE_NAMES + ["v(xdut.xana.tuned)"]
+    time, v, half = read_case(folder / "railtune.raw", names)
+    rise = edges(time, v, "v(en)", half, 1)[0]
+    edges(time, v, "v(en)", half, 0, rising=False)
+    done = edges(time, v, "v(done)", half, 1)[0]
+    trial = first_trial(time, v, half, rise)
+    full = (trial - TRIAL_GUARD - FULL_WINDOW, trial - TRIAL_GUARD)
+    in_order(rise, full[0], trial, done)
+
+    differential = v["v(outp)"] - v["v(outn)"]
+    tune = v["v(xdut.xana.tune)"]
+    emit("vtune_pin_v", window_mean(time, v["v(vtune)"], rise, trial))
+    emit("t90_ns", t90_s(time, differential, rise, *full) * 1e9)
+    emit("amp_full_v", peak_amplitude_v(time, differential, *full))
+    emit("t_done_ns", (done - rise) * 1e9)
+    emit("code", code_at(time, v, done + CODE_DELAY, half))
+    emit("tune_search_v", window_mean(time, tune, rise, done))
+
+    # After DONE the tuning node follows the pin, and the amplitude is read
+    # from calibrate's settling time on to the end of the record.
+    start, stop = done + SETTLE, time[-1]
+    amplitude, frequency = settled(time, v, start, stop)
+    emit("amp_after_v", amplitude)
+    emit("f_after_ghz", frequency / 1e9)
+    emit("envelope_after_pct", envelope_deviation_pct(time, differential, start, stop, amplitude))
+    emit("tune_after_v", window_mean(time, tune, start, stop))
+    emit("tuned_after_v", window_mean(time, v["v(xdut.xana.tuned)"], start, stop))
+    emit("amp_in_limits", in_limits(amplitude))
+
+
 CASES = {"bandchange": bandchange, "bandmisuse": bandmisuse, "enpulse": enpulse,
-         "enphase": enphase}
+         "enphase": enphase, "railtune": railtune, "railband": railband}
 
 
 # -----------------------------------------------------------------------------

@@ -3,15 +3,18 @@
 # =============================================================================
 
 import json
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ikatank import datasheet
+from ikatank import datasheet, model, post, runs
+from test_tune_runs import linear_curve, printed_figures, write_tune_run
 
 CASES = Path(__file__).parent / "cases"
 CONFIG = "tests/cases/datasheet_spec.toml"
+README = CASES / "datasheet_readme.md"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 BAND = {"tt": 2.60, "ss_hot": 2.50, "ff_cold": 2.70}
 PHASE_NOISE = {"tt": -116.7, "ss_hot": -115.2, "ff_cold": -117.1}
@@ -38,7 +41,24 @@ VALUES = [
     ("phase_noise",        "ss_hot",                      -115.2,    "dBc/Hz", "-115.2"),
     ("phase_noise",        "ff_cold",                     -117.1,    "dBc/Hz", "-117.1"),
     ("logic_bench",        "tt",                          0.0,       "",       "0"),
+    ("tune_overlap",       "tt",                          46.87606,  "MHz",    "46.88"),
+    ("tune_overlap",       "ss_hot",                      18.2,      "MHz",    "18.20"),
+    ("tune_overlap",       "ff_cold",                     30.5,      "MHz",    "30.50"),
+    ("tune_coverage",      "tt",                          60.21656,  "MHz",    "60.22"),
+    ("tune_coverage",      "ss_hot",                      5.0,       "MHz",    "5.000"),
+    ("tune_coverage",      "ff_cold",                     20.0,      "MHz",    "20.00"),
+    ("kvco_max",           "tt",                          148.3010,  "MHz/V",  "148.3"),
+    ("kvco_max",           "ss_hot",                      120.0,     "MHz/V",  "120.0"),
+    ("kvco_max",           "ff_cold",                     160.4,     "MHz/V",  "160.4"),
+    ("amplitude_tuned_low",  "tt, 3sigma of 10 samples",      0.51,  "V",      None),
+    ("amplitude_tuned_low",  "tt, 3sigma of 10 samples",      0.66,  "V",      "0.5100 to 0.6600"),
+    ("amplitude_tuned_low",  "ss_hot, 3sigma of 10 samples",  0.49,  "V",      None),
+    ("amplitude_tuned_low",  "ss_hot, 3sigma of 10 samples",  0.64,  "V",      "0.4900 to 0.6400"),
+    ("amplitude_tuned_high", "tt, 3sigma of 10 samples",      0.53,  "V",      None),
+    ("amplitude_tuned_high", "tt, 3sigma of 10 samples",      0.70,  "V",      "0.5300 to 0.7000"),
 ]
+# Corners of the least overlap and of the largest KVCO in VALUES
+OVERLAP_CORNER, KVCO_CORNER = "ss_hot", "ff_cold"
 STATUSES = {
     "startup_time": ("met on the schematic", "met"),
     "amplitude_mismatch": ("missed on the schematic", "**unmet**"),
@@ -48,7 +68,14 @@ STATUSES = {
     "phase_noise": ("met on the schematic", "met"),
     "phase_noise_typ": ("not measured (stretch)", "**unmet**, not measured, stretch"),
     "logic_bench": ("met", "met"),
+    "tune_overlap": ("met on the schematic", "met"),
+    "tune_coverage": ("met on the schematic", "met"),
+    "kvco_max": ("missed on the schematic", "**unmet**"),
+    "amplitude_tuned_low": ("met on the schematic", "met"),
+    "amplitude_tuned_high": ("met on the schematic", "met"),
 }
+# Tuning curves of each corner, as band-code middle, step and KVCO
+CURVES = {"tt": (2.60, 40.0, 100.0), "ss_hot": (2.50, 35.0, 90.0), "ff_cold": (2.70, 45.0, 130.0)}
 
 
 # -----------------------------------------------------------------------------
@@ -91,10 +118,34 @@ def write_values(run, order):
     (run / "spec" / "values.csv").write_text(text)
 
 
+def corner_curve(corner):
+    middle, step, kvco = CURVES[corner]
+    return lambda code: linear_curve(code, middle, step, kvco)
+
+
+@pytest.fixture(scope="module")
+def tune_runs(tmp_path_factory):
+    """Tune runs at tt and ss_hot with their post logs, and make tune's curves at ff_cold."""
+    folder = tmp_path_factory.mktemp("tune")
+    for corner in ("tt", "ss_hot"):
+        write_tune_run(folder / corner, corner_curve(corner))
+        grid, curves = post.tuning_curves(folder / corner)
+        figures = printed_figures(runs.tuning_summary(grid, curves), curves)
+        (folder / corner / "post.log").write_text("".join(f"{name} = {value:.10g}\n"
+                                                          for name, value in figures.items()))
+    grid = post.tune_grid()
+    curves = {code: (corner_curve("ff_cold")(code)(grid), np.full(grid.size, 130e6)) for code in range(8)}
+    runs.write_curves(folder / "curves.csv", runs.curve_lines("ff_cold", grid, curves))
+    return folder
+
+
 @pytest.fixture
-def run(tmp_path):
+def run(tmp_path, tune_runs):
     run = tmp_path / "run"
     spec = run / "spec"
+    for corner in ("tt", "ss_hot"):
+        shutil.copytree(tune_runs / corner, spec / "tune" / corner)
+    shutil.copy(tune_runs / "curves.csv", tmp_path / "curves.csv")
     (spec / "calibrate" / "tt").mkdir(parents=True)
     (run / "report.json").write_text(json.dumps({"verdict": "FAIL", "figures": {}}))
     write_values(run, "forward")
@@ -125,17 +176,18 @@ def run(tmp_path):
     return run
 
 
-def generate(run):
+def generate(run, readme=README):
     doc = run.parent / "doc"
     status = datasheet.main(["--run", str(run), "--samples", str(run.parent / "samples.csv"),
-                             "--config", CONFIG, "--doc", str(doc)])
+                             "--config", CONFIG, "--doc", str(doc), "--curves", str(run.parent / "curves.csv"),
+                             "--readme", str(readme)])
     return status, doc
 
 
-def spec_lines(text):
-    """Cells of the specification table, by row name and column title."""
+def spec_lines(text, table=0):
+    """Cells of a table of rows, by row name and column title; table 1 is the tuning rows'."""
     lines = text.splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith("Row "))
+    start = [index for index, line in enumerate(lines) if line.startswith("Row ")][table]
     rule = lines[start - 1]
     bounds, position = [], 0
     for width in (len(group) for group in rule.split("  ") if group):
@@ -173,8 +225,13 @@ def test_table_has_each_row_once_with_its_values(run, order):
     assert cells["power"]["ss_hot"] == "" and cells["phase_noise_typ"]["tt"] == ""
     for name, (_, shown) in STATUSES.items():
         assert cells[name]["Status"] == shown
-    for plot in ("calibration", "amplitude", "band", "phase_noise", "mismatch"):
+    for plot in ("calibration", "amplitude", "band", "phase_noise", "mismatch", "tuning", "kvco"):
         assert (doc / f"datasheet_{plot}.png").stat().st_size < 60_000
+
+    tuning = spec_lines((doc / "datasheet.rst").read_text(), table=1)
+    assert [line["Row"] for line in tuning] == list(datasheet.TUNE_ROWS)
+    for line in tuning:
+        assert line == cells[line["Row"]]
 
 
 def test_worst_phase_noise_corner_is_named(run):
@@ -216,4 +273,144 @@ def test_missing_figure_fails(run, capsys):
     status, doc = generate(run)
     assert status == 1
     assert "no figure f1_ghz" in capsys.readouterr().err
+    assert not doc.exists()
+
+
+# -----------------------------------------------------------------------------
+# Fine tuning
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_worst_tuning_corners_are_plotted(run, order):
+    write_values(run, order)
+    status, doc = generate(run)
+    assert status == 0
+    text = " ".join((doc / "datasheet.rst").read_text().split())
+    assert f"at tt and at {OVERLAP_CORNER}, the corner of the least overlap" in text
+    assert f"at tt and at {KVCO_CORNER}, the corner of the largest KVCO" in text
+    assert "Curves at tt and ss_hot from the tune bench of the run in" in text
+    assert "at ff_cold from make tune's curves in" in text
+
+
+def test_vtune_pin_is_listed_with_its_standby_state(run):
+    status, doc = generate(run)
+    assert status == 0
+    lines = (doc / "datasheet.rst").read_text().splitlines()
+    row = lines.index("   * - VTUNE")
+    assert lines[row + 3] == "     - leakage only, the tuning node is held at VCM_REF"
+
+
+def test_readme_without_vtune_fails(run, tmp_path, capsys):
+    readme = tmp_path / "README.md"
+    readme.write_text("".join(line for line in README.read_text().splitlines(keepends=True)
+                              if not line.startswith("| VTUNE")))
+    status, doc = generate(run, readme)
+    assert status == 1
+    assert "differ from the standby table" in capsys.readouterr().err
+    assert not doc.exists()
+
+
+def test_missing_tune_record_fails(run, capsys):
+    (run / "spec" / "tune" / "tt" / "tune.raw").unlink()
+    status, doc = generate(run)
+    assert status == 1
+    assert "tune.raw: no such raw file" in capsys.readouterr().err
+    assert not doc.exists()
+
+
+def test_post_that_disagrees_with_the_record_fails(run, capsys):
+    path = run / "spec" / "tune" / "ss_hot" / "post.log"
+    figures = datasheet.read_figures(path)
+    figures["f2_high_ghz"] += 0.001
+    path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    status, doc = generate(run)
+    assert status == 1
+    assert "f2_high_ghz" in capsys.readouterr().err
+    assert not doc.exists()
+
+
+def test_missing_curves_fail(run, capsys):
+    (run.parent / "curves.csv").unlink()
+    status, doc = generate(run)
+    assert status == 1
+    assert "curves.csv: no such file" in capsys.readouterr().err
+    assert not doc.exists()
+
+
+@pytest.mark.parametrize("garble", [
+    lambda lines: [lines[0].replace("tune_v", "vtune")] + lines[1:],
+    lambda lines: lines[:5] + [lines[5].replace(".", "x", 1)] + lines[6:],
+    lambda lines: lines[:5] + [lines[5] + ",1"] + lines[6:],
+    lambda lines: [line for line in lines if not line.startswith("ff_cold,5,")],
+    lambda lines: lines[:5] + lines[6:],
+    lambda lines: [line.replace("ff_cold", "ss_hot") for line in lines],
+], ids=["header", "number", "field", "code", "point", "corner"])
+def test_garbled_curves_fail(run, capsys, garble):
+    path = run.parent / "curves.csv"
+    path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
+    status, doc = generate(run)
+    assert status == 1
+    assert "curves.csv" in capsys.readouterr().err
+    assert not doc.exists()
+
+
+# -----------------------------------------------------------------------------
+# FM terms of the model
+# -----------------------------------------------------------------------------
+
+def tuning_table():
+    """Varactors whose capacitance falls linearly with well voltage less gate voltage."""
+    tune = [round(0.1 + 0.1 * row, 2) for row in range(17)]
+    common = [round(0.55 + 0.1 * column, 2) for column in range(9)]
+    return {
+        "tank_band": 3, "tune_point_v": 0.95, "cm_point_v": 0.95, "coil_l_h": 3e-9, "coil_r_ohm": 0.0,
+        "running_f_hz": 2.45e9, "cm_slope_hz_per_v": 50e6, "cv_tune_v": tune, "cv_cm_v": common,
+        "cv_c_f": [[1.3e-12 - 40e-15 * (well - gate) for gate in common] for well in tune],
+        "band_c_f": [1.3e-12 + 0.1e-12 * (band - 3) for band in range(8)],
+        "bias_ports": ["VTUNED"], "bias_slopes_f_per_v": [[0.0] * len(common)],
+        "bias_tune_gains": [1.0], "bias_cm_gains": [0.0],
+        "fm_code": 5, "fm_weights_hz_per_v": {"tune": 1.0, "cm": 1.0},
+        "fm_density_hz2": {"tune": 4.0, "cm": 100.0},
+        "node_density_v2": {"tune": 1e-16, "cm": 9e-16},
+        "tone_hz_per_v": {"vtune": 80e6, "vcm_ref": 90e6},
+    }
+
+
+def add_fm(run, tuning=True, printed=True):
+    parameters = json.loads((CASES / "datasheet_parameters.json").read_text())
+    if tuning:
+        parameters["tuning"] = tuning_table()
+    result = model.evaluate(parameters)
+    for corner in CORNERS:
+        folder = run / "spec" / "model" / corner
+        (folder / "parameters.json").write_text(json.dumps(parameters))
+        if printed:
+            with open(folder / "command.log", "a") as log:
+                log.write("pn_fm_tune_dbc = -117.0\npn_fm_cm_dbc = -103.01\n")
+    return result
+
+
+def test_fm_terms_are_tabled_and_plotted(run):
+    result = add_fm(run)
+    assert result["pn_fm_cm_dbc"] == pytest.approx(-103.01, abs=0.01)
+    status, doc = generate(run)
+    assert status == 0
+    lines = (doc / "datasheet.rst").read_text().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith("Source ")))
+    assert lines[start].split() == ["Source", *CORNERS]
+    assert lines[start + 2].split() == ["tune", "-117.0", "-117.0", "-117.0"]
+    assert lines[start + 3].split() == ["cm", "-103.0", "-103.0", "-103.0"]
+    assert lines[start + 4].split() == ["total", "-116.7", "-115.2", "-117.1"]
+    assert (doc / "datasheet_phase_noise.png").stat().st_size < 60_000
+
+
+@pytest.mark.parametrize("tuning, printed, message", [
+    (True, False, "no pn_fm_*_dbc figure"),
+    (False, True, "FM terms printed"),
+])
+def test_fm_terms_without_their_table_fail(run, capsys, tuning, printed, message):
+    add_fm(run, tuning, printed)
+    status, doc = generate(run)
+    assert status == 1
+    assert message in capsys.readouterr().err
     assert not doc.exists()

@@ -122,3 +122,56 @@ def test_command_line_exit_codes(records, tmp_path, capsys):
     assert "codes_equal = 1" in capsys.readouterr().out
     assert review.main(["enphase", "--folder", str(tmp_path)]) == 1
     assert "error:" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# VTUNE at the rails
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def rail_records(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rails")
+    subprocess.run(["ngspice", "-b", str(CASES / "rail_waves.sp")], cwd=folder,
+                   capture_output=True, text=True, check=True)
+    return folder
+
+
+def test_railtune(rail_records, capsys):
+    found = figures("railtune", rail_records, capsys)
+    # the envelope reaches 90 % at 5 ns + 4 ns ln 10, EN crosses at 5.1 ns
+    assert found["t90_ns"] == pytest.approx(9.11, abs=0.1)
+    assert found["amp_full_v"] == pytest.approx(1.1, rel=1e-3)
+    assert found["t_done_ns"] == pytest.approx(415.0, abs=0.01)
+    assert found["code"] == 5
+    assert found["vtune_pin_v"] == pytest.approx(0.0, abs=1e-6)
+    assert found["tune_search_v"] == pytest.approx(0.95, abs=1e-3)
+    assert found["amp_after_v"] == pytest.approx(0.55, rel=1e-3)
+    assert found["f_after_ghz"] == pytest.approx(2.5, rel=1e-4)
+    assert found["envelope_after_pct"] < 0.01
+    assert (found["tune_after_v"], found["tuned_after_v"]) == (pytest.approx(0.0, abs=1e-6),) * 2
+    assert found["amp_in_limits"] == 1
+
+
+def test_railband(rail_records, capsys):
+    found = figures("railband", rail_records, capsys)
+    assert (found["code_band0"], found["code_band7"]) == (5, 9)
+    assert found["amp_band0_v"] == pytest.approx(0.6, rel=1e-3)
+    assert found["amp_band7_v"] == pytest.approx(0.55, rel=1e-3)
+    # the pin is read before the first DONE, ahead of its 0.5 V rise
+    assert found["vtune_pin_v"] == pytest.approx(1.8, abs=1e-3)
+    for band in (0, 7):
+        assert found[f"tune_en_band{band}_v"] == pytest.approx(0.95, abs=1e-3)
+        assert found[f"tune_search_band{band}_v"] == pytest.approx(0.95, abs=1e-3)
+        assert found[f"tune_band{band}_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_rail_record_without_the_tuning_node_fails(rail_records, tmp_path):
+    folder = copy_as(rail_records, tmp_path, {"railband.raw": "railtune.raw"})
+    with pytest.raises(MeasureError, match="tuned"):
+        review.railtune(folder)
+
+
+def test_railband_needs_two_calibrations(rail_records, tmp_path):
+    folder = copy_as(rail_records, tmp_path, {"railtune.raw": "railband.raw"})
+    with pytest.raises(MeasureError, match="rising edges, expected 2"):
+        review.railband(folder)

@@ -105,10 +105,10 @@ def test_worst_kvco_in_both_orders():
 
 def test_tune_fails_without_its_raw_files(tmp_path):
     with pytest.raises(MeasureError):
-        post.tune(tmp_path, 55e-9, 62e-9, 16e-9, 60e-9)
+        post.tune(tmp_path)
 
 
 def test_tune_fails_on_a_garbled_raw_file(tmp_path):
     (tmp_path / "tune.raw").write_bytes(b"Title: tune\nNo. Variables: x\n\x00\x01")
     with pytest.raises(MeasureError):
-        post.tune(tmp_path, 55e-9, 62e-9, 16e-9, 60e-9)
+        post.tune(tmp_path)

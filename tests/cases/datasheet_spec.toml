@@ -85,3 +85,44 @@ figure  = "logic.failures"
 max     = 0
 corners = ["tt"]
 about   = "RTL: failed checks of the self-checking bench"
+
+[[spec]]
+name   = "tune_overlap"
+figure = "tune.overlap_min_mhz"
+min    = 15
+unit   = "MHz"
+about  = "whole analog part, transistors: smallest overlap of adjacent band codes"
+
+[[spec]]
+name   = "tune_coverage"
+figure = "tune.cover_margin_mhz"
+min    = 0
+unit   = "MHz"
+about  = "whole analog part, transistors: margin of the union of the ranges over 2.390 GHz to 2.490 GHz"
+
+[[spec]]
+name   = "kvco_max"
+figure = "tune.kvco_max_mhz_per_v"
+max    = 150
+unit   = "MHz/V"
+about  = "whole analog part, transistors: largest KVCO of any band code"
+
+[[spec]]
+name      = "amplitude_tuned_low"
+figure    = "calibrate.amp_tuned_low_v"
+min       = 0.48
+max       = 0.72
+unit      = "V"
+samples   = 10
+statistic = "3sigma"
+about     = "whole circuit, transistors: calibrated amplitude with VTUNE stepped to 0.2 V"
+
+[[spec]]
+name      = "amplitude_tuned_high"
+figure    = "calibrate.amp_tuned_high_v"
+min       = 0.48
+max       = 0.72
+unit      = "V"
+samples   = 10
+statistic = "3sigma"
+about     = "whole circuit, transistors: calibrated amplitude with VTUNE stepped to 1.6 V"

@@ -1,29 +1,39 @@
 # ikatank
 
 ikatank is the 2.44 GHz local oscillator of a Bluetooth Low Energy radio on SKY130. It is a
-complementary cross-coupled class-C LC oscillator: both pairs' gates are AC-coupled through MIM
-capacitors and biased through res_high_po, so each pair conducts only near the voltage peaks, and
-a 3.6 pF MIM holds the NMOS common source. At every rising edge of EN the core starts at full tail
-code, and a binary search then finds the lowest tail code whose differential peak amplitude
-reaches the target, using a peak detector, a replica follower and a StrongARM comparator. The
-search logic is synthesisable SystemVerilog and runs inside the ngspice transient through d_cosim
-and Verilator. A resistor-loaded differential buffer drives the LO outputs. While EN is low every
-bias branch is off and the IP draws less than 1 uA. The core (pairs, coupling capacitors, bias
-resistors, tail capacitor and band bank) is drawn by a Magic script, and every bench of the whole
-circuit simulates it from its extracted layout.
+complementary cross-coupled LC oscillator whose pairs' gates are AC-coupled through MIM capacitors
+and biased through res_high_po, and a 3.6 pF MIM holds the NMOS common source. As measured on the
+extracted core at the calibrated code of tt, the NMOS pair conducts for 149 deg of each period (up
+to 167 deg at ff_hot) and the PMOS pair for 177 deg, so the NMOS pair runs near class C and the
+PMOS pair in class B. At every rising edge of EN the core starts at full tail code, and a binary
+search then finds the lowest tail code whose differential peak amplitude reaches the target, using
+a peak detector, a replica follower and a StrongARM comparator. The search logic is synthesisable
+SystemVerilog and runs inside the ngspice transient through d_cosim and Verilator. A
+resistor-loaded differential buffer drives the LO outputs.
+
+A 3-bit switched-MIM bank sets the band, and two groups of accumulation varactors on the tank
+tune the frequency continuously from the VTUNE pin, so that a PLL can lock on every BLE channel
+between band codes. The lower group's wells sit on the tuning node and the upper group's one
+follower VGS below it, so that their C-V steps fall in turn across the tuning range. While DONE is
+low the tuning node is held on VCM_REF, so the search always calibrates at the same tuning point,
+and from DONE on it follows VTUNE. While EN is low every bias branch is off and the IP draws about
+1 uA. The core (pairs, coupling capacitors, bias resistors, tail capacitor, band bank and
+varactors) is drawn by a Magic script, and every bench of the whole circuit simulates it from its
+extracted layout.
 
 ![Layout of osc_core](doc/osc_core_layout.png)
 
 ## 1. Block diagram
 
 ```
-                 VCM_REF    VPK_REF                 CLK   EN
-                    |          |                      |    |
-   OUTP, OUTN  +----+----------+----------------------+----+------------+
+                 VCM_REF    VPK_REF                 CLK   EN   VTUNE
+                    |          |                      |    |      |
+   OUTP, OUTN  +----+----------+----------------------+----+------+-----+
    coil <----->| osc_core  <-- VBP ---- cm_loop <-- OUTP, OUTN, CODE    |
    (off chip)  |  pairs, Cc, Rb, band bank <-- B[2:0]                   |
                |  Ctail on TAIL                                         |
-               |     |                                                  |
+               |  varactors <-- TUNE, TUNED <-- tune_bias <-- VTUNE,    |
+               |     |                            VCM_REF, DONE         |
                |  tail_dac <-- CODE[4:0], EN, IREF;  --> VBN, NBIAS     |
                |                                                        |
                |  peak_detector  OUTP, OUTN --> HOLD  <-- RST           |
@@ -219,7 +229,8 @@ The table below lists the pins of `ikatank` in circuits/ikatank.sp.
 | EN | input | high runs the oscillator; every rising edge restarts the calibration, a low level resets the logic and puts the IP in standby at once |
 | CLK | input | 32 MHz calibration clock; it may keep running in standby |
 | B[2:0] | input | band code, 0 highest frequency; it must change only while EN is low, so that every band change is calibrated |
-| VCM_REF | input | output common-mode reference, 0.95 V; it must stay driven while EN is low, because VCAS rests on it |
+| VTUNE | input | fine tuning, 0.2 V to 1.6 V, frequency rising with VTUNE; while DONE is low the tuning node is held on VCM_REF and the pin carries leakage only, and from DONE on the node follows the pin through a switch of at most 1.3 kOhm |
+| VCM_REF | input | output common-mode reference, 0.95 V; it must stay driven while EN is low, because VCAS and the tuning node rest on it |
 | VPK_REF | input | amplitude reference, 1.142 V; the trip lies at A_diff = 2 (VPK_REF - VCM_REF) plus the detector's error. It must stay driven while EN is low, because VBN rests on it |
 | IREF | input | 20 uA reference current into the IP; it keeps NBIAS up in standby and is not counted in the standby current |
 | OUTP, OUTN | inout | tank nodes, to the 3 nH differential coil; they rest at VDD while EN is low |
