@@ -9,10 +9,13 @@ PYTHON_EXE ?= python3
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS   := build/layout/osc_core.gds
+CORE_SPICE := build/extracted/osc_core.spice
+CORE_NET   := build/extracted/osc_core_merged.spice
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 REVIEW     := bandchange bandmisuse enpulse enphase
 
-.PHONY: all install build typ corners review mc settle crossings blocks layout layout-gds layout-png flow pn datasheet test
+.PHONY: all install build typ corners review mc settle crossings blocks tones layout layout-gds layout-png flow pn
+.PHONY: datasheet test
 .PHONY: signoff clean
 
 all: build
@@ -57,6 +60,22 @@ crossings: build
 blocks: build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.blocks
 
+# Tuning curves at the five corners, with build/tune/curves.csv for the
+# datasheet, and VTUNE held at 0 V, 0.95 V and VDD from t = 0 at ss_cold and
+# ff_hot. CORNERS on the command line replaces either set.
+.PHONY: tune railtune railband
+
+CORNER_OPTION := $(if $(filter command line,$(origin CORNERS)),--corners "$(CORNERS)")
+
+tune: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.runs tune $(CORNER_OPTION)
+
+railtune: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.runs railtune $(CORNER_OPTION)
+
+railband: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.runs railband $(CORNER_OPTION)
+
 # The review cases run at tt unless CORNERS is given on the command line, one
 # run at a time. A case that fails to measure does not stop the others, but
 # fails the target at the end.
@@ -77,16 +96,32 @@ review: build
 # Layout of the core
 # ----------------------------------------------------------------------------
 
+layout-gds: $(CORE_NET)
+
 # Magic leaves its batch run without an error code when the script fails, so
 # the GDS is removed first and must be there afterwards.
-layout-gds: $(CORE_GDS)
-
 $(CORE_GDS): layout/osc_core.tcl
 	mkdir -p build/layout
 	rm -f $(CORE_GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl > build/layout/draw.log 2>&1
 	@grep "osc_core:" build/layout/draw.log
 	@test -s $(CORE_GDS) || { tail -20 build/layout/draw.log; exit 1; }
+
+# Every bench of the whole circuit simulates the merged netlist, in which
+# each varactor group is one instance with m=N instead of one a finger.
+# Magic's netlist is extracted with the core's own netlist cleared, because
+# signoff would otherwise check the old one first. A layout that fails to
+# extract, for example one that does not match its schematic, is left without
+# a netlist but does not stop this target, so that the planted LVS fault still
+# builds and LVS judges it. Every bench of the core then fails on the missing
+# netlist.
+$(CORE_NET): $(CORE_GDS) circuits/osc_core.sp layout/merge_fingers.py
+	rm -f $(CORE_SPICE) $@
+	if $(SIGNOFF) extract -D core_netlist= signoff/osc_core.toml osc_core; then \
+	    $(PYTHON) layout/merge_fingers.py $(CORE_SPICE) $@; \
+	else \
+	    echo "layout-gds: osc_core not extracted, no netlist written"; \
+	fi
 
 layout: build
 	$(SIGNOFF) run signoff/osc_core.toml
@@ -104,6 +139,11 @@ CORNER ?= ss_hot
 pn: build
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/pn/$(CORNER)
 	$(PYTHON) -m ikatank.model build/pn/$(CORNER)/spec/model/$(CORNER)/parameters.json --inputs
+
+# The model at ff_hot, then 1 MHz tones of 10 mV on VTUNE and on VCM_REF at
+# the model's calibrated code; the FM sidebands must agree within 1 dB
+tones: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.tones
 
 # ----------------------------------------------------------------------------
 # Flow of the calibration logic

@@ -483,3 +483,118 @@ cycle in its window and exited with an error, which is no catch. code0 now
 reads half the peak-to-peak differential voltage of the window, which is
 the amplitude for a running oscillator and its residue (75 nV at tt) for a
 stopped one.
+
+9. Fine tuning
+==============
+
+9.1 Coupled varactor gates followed the output common mode at EN
+----------------------------------------------------------------
+
+The first cut had three groups a side: a middle group with its gates on the
+outputs, and a low and a high group with their gates coupled to the outputs
+through 1.5 pF and biased through 1 MOhm from a ladder 0.45 V below and above
+VCM_REF. While EN is low the outputs rest at VDD, and at EN they fall to
+VCM_REF. The coupled gates fell with them, the high group's from 1.36 V to
+0.55 V at tt, and came back through 1 MOhm with a time constant of 1.5 us,
+while their recovery current pulled VGH itself from 1.35 V to 1.03 V. The
+tuning curve taken 100 ns after EN showed the high group's step missing. A
+level that follows the sensed common mode cures the low group, but no level
+can sit 0.45 V above outputs that rest at VDD. Both coupled groups were
+dropped. The upper group now has its gates on the outputs and its wells one
+follower VGS below the tuning node, which needs no bias network on the tank
+and draws no current from the VTUNE pin.
+
+9.2 Hand-over switch open at mid-range at ss_cold
+-------------------------------------------------
+
+The switches that hand the tuning node from VCM_REF to the VTUNE pin were
+first transmission gates of nfet_01v8 and pfet_01v8 with W = 4 and 8. On
+1.62 V at ss_cold neither device conducts between about 0.8 V and 1.1 V, and
+the gate read 404 kOhm at 0.9 V (67 kOhm at 1.0 V). The tuning node lagged
+the ramp and then jumped by 0.26 V in 5 ns, and the VCM_REF switch, which
+always passes 0.95 V, could not have held the node during the search either.
+The gates now use nfet_01v8_lvt and pfet_01v8_lvt, the only low-threshold
+devices of the IP. At W = 8, L = 0.15 and W = 16, L = 0.35 they stayed below
+1.3 kOhm over 0.2 V to 1.6 V at every corner, but with the VTUNE pin at
+1.98 V at ff_hot the open PMOS let 1.9 uA through to VCM_REF while DONE was
+low. That lifted VCM_REF by 1.4 mV through the bench's 1 kOhm, and in the
+band change with an EN pulse at band code 7 the MSB decision, 0.1 mV from
+the replica, flipped and the search ended at code 14 instead of 17. At
+W = 16, L = 0.5 and W = 32, L = 1 the gates stay below 1.7 kOhm and the open
+switch passes 34 nA.
+
+9.3 Floating well node and the first operating point
+----------------------------------------------------
+
+With EN low, the follower that drives the upper group's wells had no bias,
+and its output was defined only through the varactors. The first Newton
+iteration of the operating point then took the varactor's charge expression
+out of range ("out of range for cosh" at ff_hot and ss_cold), which ngspice
+recovered by gmin stepping but logged as an error. The follower's drain is
+now opened and its output pulled to VSS while EN is low, which also keeps the
+standby current unchanged, and every bench starts the operating point with
+the outputs at their rest level, VDD.
+
+9.4 Simulation time of the kit varactor
+---------------------------------------
+
+Each instance of sky130_fd_pr__cap_var_lvt holds a behavioural charge and a
+behavioural resistor. With 102 single-finger instances a 30 ns transient of
+the whole analog part took 48 s of CPU at tt against 8.1 s without
+varactors. One instance a group with m=17 took 9.0 s and gives the same
+admittance and the same transient current as 17 separate copies in
+ngspice 45, so the schematic carries one instance a group. Magic extracts
+every finger as an instance, so the build merges parallel fingers with equal
+nets and sizes into one instance before any bench simulates the core.
+
+9.5 KVCO against the overlap at ss
+----------------------------------
+
+The fine range that the overlap row needs is set by the band step, which is
+about the same at every corner (58 MHz to 64 MHz on the extracted core),
+while the varactors' capacitance swing at ff is about 1.4 times that at ss
+(thinner oxide, and a C-V step 0.22 V lower in gate-to-well voltage that
+stays inside the range). With f cubed on top, the fine range of band code 0
+at ff_hot is about twice that of the highest band code at ss_cold, so a
+perfectly flat KVCO that gives 15 MHz of overlap at ss would still be near
+140 MHz/V at ff_hot. Three arrangements were run with the tune bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - Overlap, ss_cold
+     - KVCO, ff_hot
+   * - Three groups of 17 units a side: gates coupled at VCM_REF less and
+       plus 0.45 V, and on the outputs (schematic)
+     - 4.3 MHz
+     - 203 MHz/V
+   * - Two groups on the outputs, 21 and 25 units, upper wells 0.8 V below
+       the tuning node (schematic)
+     - 18.6 MHz
+     - 188 MHz/V
+   * - The same with the upper wells 0.64 V to 0.75 V below the tuning
+       node (extracted core)
+     - 17.5 MHz
+     - 159.6 MHz/V
+
+A search over the sizes and positions of the groups of the first row, with
+each group's tuning curve taken from runs of that group alone on the
+schematic at tt, ss_cold and ff_hot (band codes 0 and 3), found no
+arrangement of two or three groups under 165 MHz/V at ff_hot that keeps
+15 MHz of overlap at ss_cold. The overlap row is kept, because it decides whether every channel
+can be reached, and kvco_max is left unmet at ff_hot (146.7 MHz/V at
+ff_cold, 115 MHz/V at tt).
+
+9.6 Amplitude after the tuning voltage moves
+--------------------------------------------
+
+With the code frozen at DONE, the amplitude at tt falls by 6.6 % when VTUNE
+moves from 0.95 V to 0.2 V and rises by 10 % at 1.6 V. Most of it is the
+coil, whose parallel resistance follows the square of the frequency (about
+plus and minus 5 % over the fine range), and the rest is the varactors' loss,
+highest in accumulation. Units of W = 2.5 and W = 1 narrowed the spread only
+to -5.5 % and +8.7 %, and -5.3 % and +7.9 %, so W = 5 was kept. With the
+calibrated amplitude's present mismatch spread the amplitude after tuning
+leaves the window by a few millivolts at ss_hot and ff_cold (figures in the
+README), and both rows stay open until the detector's matching is improved.

@@ -253,3 +253,304 @@ point.
      - 0.13
      - 0.13
      - at most 5 %
+
+4. Fine tuning
+==============
+
+The plan of the fine-tuning mode was read by a third reviewer. The table
+below keeps its findings V1 to V4, the fix taken and the run that covers
+each. Figures of sign-off rows come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - V1
+     - One varactor pair on the outputs cannot meet both the overlap at ss and a KVCO of at most 150 MHz/V at ff.
+     - serious
+     - Two groups a side, gates on the outputs, wells on the tuning node and one follower VGS below it, so that their C-V steps fall in turn across the range; a first cut with gates coupled through MIM lost its levels at every EN (Design notes 9.1).
+     - tune bench and ``make tune``: overlap 17.5 MHz at ss_cold and 37.4 MHz at tt; KVCO 115.4 MHz/V at tt and 146.7 MHz/V at ff_cold, but 159.6 MHz/V at ff_hot. kvco_max is unmet there after three arrangements (Design notes 9.5).
+   * - V2
+     - The varactors convert the noise of VTUNE's resistor and of the output common mode with the full KVCO.
+     - serious
+     - The model adds an FM term for every node on the varactors' terminals from .noise at the corner, and the phase_noise row holds with them. The tuning node's hand-over switch keeps below 1.7 kOhm beside the 10 kOhm.
+     - model bench at five corners; ``make tones`` at ff_hot: the sidebands of 10 mV tones at 1 MHz on VTUNE and on VCM_REF agree with the model within 0.18 dB and 0.83 dB.
+   * - V3
+     - With the code frozen, the amplitude follows the tank resistance over the tuning range, and calibrating at whatever the loop filter holds widens the spread further.
+     - serious
+     - The tuning node is held on VCM_REF until DONE and then handed to VTUNE; the amplitude after steps of VTUNE to 0.2 V and 1.6 V is judged on the ten mismatch samples.
+     - ``make railtune``: start-up, DONE and the code are the same with the pin at 0 V, 0.95 V and VDD. calibrate: amplitude_tuned_low and amplitude_tuned_high, figures in the README; they miss the window by a few millivolts at some corners with the present mismatch spread (Design notes 9.6).
+   * - V4
+     - A tune transient for each band code at each corner costs about 50 CPU-minutes of CI.
+     - moderate
+     - One tune transient a corner with eight ramped segments at a 10 ps step (126 s of CPU a corner), and the calibrate record extended by 75 ns for the two tuning steps.
+     - .ci/run on a clean clone, wall and CPU time in the README.
+
+The tuning curves and the hand-over of the tuning node were run outside CI
+with the commands of ``make tune``, ``make railtune`` and ``make railband``
+at commit ab8f223 with the review decks of this section, the core simulated
+from its extracted layout, the other blocks from their schematics, and no
+mismatch.
+
+``make tune`` runs the tune bench at the five corners. The whole analog
+part is held at tail code 6, and in one transient each band code in turn
+sees a VTUNE ramp that takes the tuning node over 0.2 V to 1.6 V. The
+frequency of every cycle is fitted against the node's voltage, and the
+curves go to build/tune/curves.csv for the datasheet. The 10 ps step of the
+bench lowers every frequency by about 0.16 %. The table below gives, at each
+corner, the least overlap of adjacent band codes, the margin by which the
+union of the eight ranges covers 2.390 GHz to 2.490 GHz, and the largest
+KVCO with its band code and tuning voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least overlap
+     - Coverage margin
+     - Union of the ranges
+     - Largest KVCO
+   * - tt
+     - 37.4 MHz (codes 6 and 7)
+     - 203.2 MHz
+     - 2.187 GHz to 2.710 GHz
+     - 115.4 MHz/V (code 0, 1.34 V)
+   * - ss_cold
+     - 17.5 MHz (codes 5 and 6)
+     - 151.0 MHz
+     - 2.119 GHz to 2.641 GHz
+     - 90.4 MHz/V (code 0, 0.39 V)
+   * - ss_hot
+     - 20.0 MHz (codes 5 and 6)
+     - 146.3 MHz
+     - 2.118 GHz to 2.636 GHz
+     - 89.4 MHz/V (code 0, 0.51 V)
+   * - ff_cold
+     - 50.0 MHz (codes 6 and 7)
+     - 129.5 MHz
+     - 2.260 GHz to 2.778 GHz
+     - 146.7 MHz/V (code 0, 1.60 V)
+   * - ff_hot
+     - 56.9 MHz (codes 6 and 7)
+     - 135.8 MHz
+     - 2.254 GHz to 2.776 GHz
+     - 159.6 MHz/V (code 0, 1.43 V)
+   * - Limit
+     - at least 15 MHz
+     - at least 0 MHz
+     -
+     - at most 150 MHz/V
+
+The overlap is least at ss_cold and the coverage margin at ff_cold, and
+both rows hold at every corner. KVCO is largest at ff_hot, where band
+code 0 reaches 159.6 MHz/V at 1.43 V, so kvco_max is missed there and the
+target fails. At ff_cold code 0 reaches 146.7 MHz/V at the top of the
+range.
+
+``make railtune`` holds the VTUNE pin at 0 V, at 0.95 V and at VDD from
+t = 0 and runs the whole circuit with its logic from EN at band code 3, at
+ss_cold and ff_hot, over 620 ns at calibrate's 20 ps step, which reads the
+frequency about 0.6 % low. Until DONE the tuning node stays on VCM_REF, so
+start-up and the search must not depend on the pin. After DONE the node
+follows the pin to a rail, outside its range of 0.2 V to 1.6 V. The table
+below gives t90 against the full-code amplitude of the 30 ns before the
+first trial, that amplitude, the time from EN to DONE, the final code and
+the node during the search, and then the amplitude, frequency, envelope
+deviation and node from 60 ns after DONE to the end of the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VTUNE
+     - t90
+     - Code 31
+     - DONE
+     - Code
+     - Node in search
+     - Amplitude after DONE
+     - Frequency
+     - Envelope
+     - Node after DONE
+   * - ss_cold, 0 V
+     - 25.7 ns
+     - 1.104 V
+     - 418.0 ns
+     - 5
+     - 0.940 V
+     - 0.538 V
+     - 2.313 GHz
+     - 0.17 %
+     - 0.000 V
+   * - ss_cold, 0.95 V
+     - 25.8 ns
+     - 1.104 V
+     - 418.0 ns
+     - 5
+     - 0.940 V
+     - 0.567 V
+     - 2.357 GHz
+     - 0.17 %
+     - 0.950 V
+   * - ss_cold, 1.62 V
+     - 25.6 ns
+     - 1.103 V
+     - 418.0 ns
+     - 5
+     - 0.940 V
+     - 0.603 V
+     - 2.401 GHz
+     - 0.21 %
+     - 1.620 V
+   * - ff_hot, 0 V
+     - 7.3 ns
+     - 1.062 V
+     - 417.9 ns
+     - 9
+     - 0.941 V
+     - 0.576 V
+     - 2.432 GHz
+     - 0.21 %
+     - 0.000 V
+   * - ff_hot, 0.95 V
+     - 7.3 ns
+     - 1.062 V
+     - 417.9 ns
+     - 9
+     - 0.941 V
+     - 0.609 V
+     - 2.488 GHz
+     - 0.15 %
+     - 0.950 V
+   * - ff_hot, 1.98 V
+     - 7.3 ns
+     - 1.063 V
+     - 417.9 ns
+     - 9
+     - 0.942 V
+     - 0.715 V
+     - 2.586 GHz
+     - 0.24 %
+     - 1.967 V
+
+The pin moves neither start-up nor the search at either corner. t90, the
+full-code amplitude, DONE and the code are those of the 0.95 V run. At the
+rails the amplitude after DONE moves by -5.1 % and +6.3 % at ss_cold and
+by -5.4 % and +17.4 % at ff_hot, where 0.715 V at 1.98 V lies near the top
+of the amplitude window. The rows amplitude_tuned_low and
+amplitude_tuned_high judge the ends of the range, 0.2 V and 1.6 V.
+
+``make railband`` repeats the band change of the bandchange bench (band
+code 0, EN low from 505 ns to 605 ns, then band code 7) with the pin at the
+same three levels and corners. The table below gives the code and the
+amplitude of both calibrations, read with the node at the pin after each
+DONE, and the node when EN rises again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VTUNE
+     - Band code 0
+     - Node at the second EN
+     - Band code 7
+   * - ss_cold, 0 V
+     - code 1, 0.551 V
+     - 0.951 V
+     - code 11, 0.552 V
+   * - ss_cold, 0.95 V
+     - code 1, 0.593 V
+     - 0.951 V
+     - code 11, 0.574 V
+   * - ss_cold, 1.62 V
+     - code 1, 0.645 V
+     - 0.951 V
+     - code 11, 0.601 V
+   * - ff_hot, 0 V
+     - code 5, 0.575 V
+     - 0.952 V
+     - code 17, 0.644 V
+   * - ff_hot, 0.95 V
+     - code 5, 0.616 V
+     - 0.952 V
+     - code 17, 0.673 V
+   * - ff_hot, 1.98 V
+     - code 5, 0.749 V
+     - 0.953 V
+     - code 14, 0.682 V
+
+The node is back on VCM_REF whenever EN rises again, and band code 0
+calibrates to the same code at every level. At ff_hot with the pin at
+1.98 V, band code 7 ends at code 14 instead of 17, three codes away, so the
+target fails and the case stays open. The same case with more nodes saved
+shows the cause. While DONE is low, 1.40 uA flows from the pin through the
+open hand-over switch, whose low-threshold devices have 1.03 V across them
+at 85 C, and on through the hold switch into VCM_REF. The bench's 1 kOhm
+source of VCM_REF rises by 1.4 mV, and HOLD by 1.2 mV with it. At code 16,
+the MSB trial, HOLD lay within 0.1 mV of the replica around the decision in
+the 0.95 V run, so the shift turns that decision, and the search ends three codes away from
+the undisturbed run. At 0 V the current flows the other way and turns no
+decision in these runs. The switches were then given long channels, which
+pass 34 nA in the same case (Design notes 9.2), and the ff_hot case with the
+pin at 1.98 V was run again at commit 7e19299 (``signoff sim
+signoff/ikatank.toml railband --corner ff_hot --at vtune=1.98``). Band
+code 0 ends at code 5 and band code 7 at code 17, as with the pin at
+0.95 V. The other five cases were not run again.
+
+The three targets took, with two runs at a time beside other work on the
+machine, 6 min 12 s of wall time and 633 s of CPU (``make tune``), 5 min
+43 s and 517 s (``make railtune``) and 9 min 38 s and 888 s (``make
+railband``).
+
+The model estimates how the noise on the varactors' terminals modulates
+the frequency. Each terminal node (the tuning node, the upper group's wells
+on VTUNED and the output common mode) has a sensitivity in Hz/V, and one
+.noise run at 1 MHz gives the frequency noise that every device puts on the
+sum of the node voltages, each weighted by its sensitivity. The tuning
+nodes' sensitivities come from AC runs of the tank with both pairs off, at
+stepped tuning voltages and common modes, averaged over the swing. The
+output common mode takes its sensitivity from a 20 mV step of VCM_REF in
+the held transient, because the common-mode loop moves the pairs' bias with
+it, which the tank with its pairs off leaves out.
+
+``make tones`` checks these conversions against the transistors at ff_hot.
+It runs the model bench, then holds the model's calibrated tail code in the
+whole analog part at band code 3, with DONE raised at 15 ns, and adds a
+10 mV tone at 1 MHz to the VTUNE source in one transient and to the VCM_REF
+source in another (2.2 us at a 5 ps step). The frequency of every cycle
+from 195 ns to 2195 ns is fitted by a drifting carrier and a 1 MHz sine,
+and the deviation is given as the sideband level 20 log10(beta/2), with
+beta the deviation over 1 MHz. The model converts the same tone through the
+AC gain of the weighted sum. The two must agree within 1 dB. The table
+below gives the run, with the core simulated from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Commit
+     - Tone on
+     - Model
+     - Transistors
+     - Difference
+   * - ``python3 -m ikatank.tones`` (``make tones``)
+     - ab8f223 with uncommitted changes
+     - VTUNE
+     - -4.91 dBc
+     - -5.09 dBc
+     - -0.18 dB
+   * - same run
+     - same
+     - VCM_REF
+     - -5.21 dBc
+     - -6.05 dBc
+     - -0.83 dB
+
+At tail code 10 the transistors deviated by 1.113 MHz and 0.997 MHz about a
+2.507 GHz carrier. The run took 19 min 16 s of wall time and 2096 s of CPU,
+of which each transient took about 950 s. The tank alone gives the output
+common mode -117 MHz/V against -110 MHz/V from the held step, and with it
+the VCM_REF sideband would read 1.4 dB high, outside the bound.

@@ -9,22 +9,51 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
 from ikatank import model, post
 from ikatank.conduction import SPICEINIT, conduction, current_vector, cycle_grid, pair_devices, subckt_lines
-from ikatank.measure import MeasureError, crossings, emit, peak_amplitude_v, read_raw
+from ikatank.measure import MeasureError, crossings, emit, frequency_hz, peak_amplitude_v, read_raw, window_mean
 
 ROOT = Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "circuits/ikatank.sp"
+FIXTURE = ROOT / "benches/fixture.sp"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VCM_REF = 0.95
 VPK_REF = 1.142
 FIRST_EFFICIENCY = 1.6
 TAIL_SWEEP = (0.1, 1.0, 0.02)
-HELD_WINDOW = (110e-9, 150e-9)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Held run, then a step of VCM_REF
+HELD_WINDOW = (110e-9, 150e-9)
+CM_STEP = 0.02
+STEPPED_WINDOW = (170e-9, 195e-9)
+
+# Tank band and tuning point, as the fixture sets them
+TANK_BITS = (1, 1, 0)
+TUNE_PORT = "VTUNE"
+TUNE_PIN = "VTUNE"
+TUNE_POINT = 0.95
+
+# C-V table of the tank, and the steps of its probes
+CV_TUNE = np.round(np.arange(0.15, 1.651, 0.1), 3)
+CV_CM = np.round(VCM_REF + np.arange(-0.4, 0.401, 0.1), 3)
+CV_FREQUENCY = 2.44e9
+PROBE_STEP = 0.01
+GAIN_STEP = 0.05
+
+# An operating point that Newton misses goes to source stepping, because gmin
+# stepping drove a varactor model's cosh out of range on the way (ss_cold)
+STEPPING = ".option gminsteps=0"
+
+# FM noise and tones
+FM_SCALE = 1e6
+TONE_V = 0.01
+TONE_SOURCES = {"vtune": "vtunes", "vcm_ref": "vcms"}
 
 
 # -----------------------------------------------------------------------------
@@ -41,6 +70,9 @@ def ngspice(folder, name, text):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice failed with exit code {result.returncode}")
+    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*Error\b", line)]
+    if errors:
+        raise MeasureError(f"{name}: {errors[0]}" + (f" and {len(errors) - 1} more" if len(errors) > 1 else ""))
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
@@ -64,11 +96,225 @@ def includes(header, netlist, *extra):
 
 
 # -----------------------------------------------------------------------------
-# Tank impedance and tail DAC
+# Netlists
 # -----------------------------------------------------------------------------
 
-def tank_deck(header, netlist, vdd):
-    """Core with its loads, pairs held off, a 1 H bias tee at VCM_REF."""
+Block = namedtuple("Block", "instance cell ports nets")
+
+
+def spice_lines(path):
+    """Lines of a SPICE file without comments, continuation lines joined."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def definitions(*paths):
+    """Ports (upper case) and body of every subcircuit in the files, by lower-case name."""
+    cells = {}
+    for path in paths:
+        name = None
+        for line in spice_lines(path):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                name = words[1].lower()
+                cells[name] = ([word.upper() for word in words[2:] if "=" not in word], [])
+            elif keyword == ".ends":
+                name = None
+            elif name is not None and not keyword.startswith("."):
+                cells[name][1].append(line)
+    return cells
+
+
+def cell_library(netlist):
+    """Cells of the netlist, and the schematics of the analog blocks that it leaves out.
+
+    The bench's cell list decides what the netlist holds. A block of the
+    analog part that the list does not name is taken from circuits/.
+    """
+    cells = definitions(netlist)
+    extra = []
+    for line in definitions(ANALOG)["ikatank_analog"][1]:
+        cell = line.split()[-1].lower()
+        if cell not in cells:
+            path = ROOT / "circuits" / f"{cell}.sp"
+            if not path.is_file():
+                raise MeasureError(f"{netlist}: no subcircuit {cell}, and no schematic of it")
+            cells.update(definitions(path))
+            extra.append(path)
+    return cells, extra
+
+
+def analog_blocks(cells, rewire=()):
+    """Blocks of ikatank_analog at the top level, with some block ports tied elsewhere.
+
+    rewire maps (cell, port) to a net. The analog part's own pins keep their
+    names, except VSS, which becomes ground.
+    """
+    rewire = dict(rewire)
+    blocks = []
+    for line in definitions(ANALOG)["ikatank_analog"][1]:
+        words = line.split()
+        instance, nets, cell = words[0], words[1:-1], words[-1].lower()
+        ports = cells[cell][0]
+        if len(ports) != len(nets):
+            raise MeasureError(f"{instance} has {len(nets)} nets, but {cell} has {len(ports)} ports")
+        nets = [rewire.pop((cell, port), "0" if net.upper() == "VSS" else net) for port, net in zip(ports, nets)]
+        blocks.append(Block(instance, cell, ports, nets))
+    if rewire:
+        raise MeasureError("no port " + ", ".join(f"{cell}.{port}" for cell, port in rewire) + " to tie")
+    return blocks
+
+
+def block_lines(blocks):
+    return [f"{block.instance} {' '.join(block.nets)} {block.cell}" for block in blocks]
+
+
+def block_of(blocks, cell):
+    found = [block for block in blocks if block.cell == cell]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} instances of {cell} in the analog part, expected one")
+    return found[0]
+
+
+def net_of(block, port):
+    if port not in block.ports:
+        raise MeasureError(f"{block.cell} has no port {port}")
+    return block.nets[block.ports.index(port)]
+
+
+def analog_pins():
+    """Pins of ikatank_analog as bench nets, in order."""
+    return ["0" if port == "VSS" else port for port in definitions(ANALOG)["ikatank_analog"][0]]
+
+
+def kit_model(words):
+    return next((word.lower() for word in words[1:] if word.lower().startswith("sky130_fd_pr__")), "")
+
+
+def channel(words):
+    """Nets through which a device's noise current flows, or None for a quiet device."""
+    model_name = kit_model(words)
+    if "fet_" in model_name:
+        return words[1], words[3]
+    if model_name.startswith("sky130_fd_pr__res") or (not model_name and words[0][0] in "rR"):
+        return words[1], words[2]
+    return None
+
+
+def varactor_ports(core):
+    """Core ports that bias the varactors, each with the core nets whose voltage it sets.
+
+    A port on a varactor terminal sets that net. A port that reaches an inner
+    varactor net through a resistor (the gate bias of a coupled group) sets
+    the inner nets.
+    """
+    ports, lines = core
+    terminals = set()
+    for line in lines:
+        words = line.split()
+        if "cap_var" in kit_model(words):
+            terminals.update(word.upper() for word in words[1:3])
+    biased = {}
+    for net in sorted(terminals - {"OUTP", "OUTN"}):
+        if net in ports:
+            biased.setdefault(net, []).append(net)
+            continue
+        through = set()
+        for line in lines:
+            ends = channel(line.split())
+            if ends and "fet_" not in kit_model(line.split()) and net in {end.upper() for end in ends}:
+                through |= {end.upper() for end in ends} & set(ports)
+        if len(through) != 1:
+            raise MeasureError(f"varactor net {net} reaches {len(through)} core ports through resistors, expected one")
+        biased.setdefault(through.pop(), []).append(net)
+    if TUNE_PORT not in biased:
+        raise MeasureError(f"no varactor terminal on the core's {TUNE_PORT}")
+    return biased
+
+
+def bias_nodes(core_block, biased):
+    """Bench node expression of the voltage that each varactor bias port sets."""
+    nodes = {}
+    for port, nets in biased.items():
+        names = [net_of(core_block, net) if net in core_block.ports else f"{core_block.instance}.{net}"
+                 for net in nets]
+        nodes[port] = "(" + " + ".join(f"v({name})" for name in names) + f") / {len(names)}"
+    return nodes
+
+
+def nodeset(core_block, biased):
+    """Starting guesses for the outputs and the varactors' bias nets.
+
+    Every operating point starts afresh, and from zero Newton's first steps
+    drove an upper-group varactor's cosh out of range on the extracted core.
+    The bias ports other than the tuning node start at half its level.
+    """
+    levels = {net_of(core_block, "OUTP"): VCM_REF, net_of(core_block, "OUTN"): VCM_REF}
+    for port in biased:
+        levels[net_of(core_block, port)] = TUNE_POINT if port == TUNE_PORT else TUNE_POINT / 2
+    return ".nodeset " + " ".join(f"v({net})={level:g}" for net, level in levels.items())
+
+
+def guess_deck(deck, vdd):
+    """The tank deck's circuit with DONE high and one operating point, every node printed."""
+    circuit = deck[:deck.index(".control")]
+    return circuit + "\n".join([".control", "set num_threads=1", "set numdgt=10", f"alter vdone dc = {vdd}",
+                                 "op", "print all > guess.txt", ".endc", ".end", ""])
+
+
+def read_guesses(path):
+    """Node voltages of an ngspice print of an operating point, device-inner nodes left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: not written")
+    guesses = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^([A-Za-z0-9_.]+)\s*=\s*(\S+)$", line.strip())
+        if match and math.isfinite(float(match.group(2))):
+            guesses[match.group(1)] = float(match.group(2))
+    if not guesses:
+        raise MeasureError(f"{path}: no node voltages")
+    return guesses
+
+
+def guessed(guesses, per_line=20):
+    items = [f"v({name})={value:.6g}" for name, value in guesses.items()]
+    return [".nodeset " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
+
+
+# -----------------------------------------------------------------------------
+# Tank impedance, C-V table and tail DAC
+# -----------------------------------------------------------------------------
+
+# pairs held off, the amplifier's output left open, detector and comparator idle
+TANK_REWIRE = {
+    ("osc_core", "TAIL"): "0", ("osc_core", "VBP"): "VDD", ("osc_core", "VBN"): "0",
+    ("tail_dac", "TAIL"): "TAILD", ("tail_dac", "VBN"): "VBND",
+    ("cm_loop", "VBP"): "VBPX",
+    ("peak_detector", "RST"): "0", ("comparator", "STROBE"): "0",
+}
+
+
+def fixture_line(net):
+    """The fixture's element on one bench net, so that the tank sees the same source impedance."""
+    found = [line for line in spice_lines(FIXTURE)
+             if not line.startswith(".") and net.upper() in (word.upper() for word in line.split()[1:3])]
+    if len(found) != 1:
+        raise MeasureError(f"{FIXTURE}: {len(found)} elements on {net}, expected one")
+    return found[0]
+
+
+def tank_deck(header, netlist, extra, blocks, core_block, biased, vdd, guesses=None):
+    """Tank with its loads and both pairs off, then its C-V table, probes and bands."""
     start, stop, step = TAIL_SWEEP
     sweeps = []
     for bit in range(-1, model.CODE_BITS):
@@ -78,9 +324,62 @@ def tank_deck(header, netlist, vdd):
         sweeps += alters + [f"dc vtaild {start} {stop} {step}",
                             "let sink = -i(vtaild)",
                             f"wrdata dac_{label}.txt sink"]
+
+    ac_point = f"ac lin 1 {CV_FREQUENCY:g} {CV_FREQUENCY:g}"
+    others = [port for port in biased if port != TUNE_PORT]
+    nets = {port: net_of(core_block, port) for port in others}
+    sources = [f"IPROBE{index} 0 {nets[port]} dc 0" for index, port in enumerate(others)]
+
+    def point(tune, cm):
+        return [f"alter vcmb dc = {cm}", ac_point, f"let at_tune = {tune:g}", f"let at_cm = {cm}",
+                "let zd = v(outp) - v(outn)", "let zc = v(cref)", "wrdata cv.txt at_tune at_cm zd zc",
+                "destroy all"]
+
+    def probe(index, cm, current):
+        net = nets[others[index]]
+        return [f"alter vcmb dc = {cm}", f"alter iprobe{index} dc = {current}", "op", f"let level = v({net})",
+                'set level = "$&level"', ac_point, f"let at_port = {index}", f"let at_cm = {cm}",
+                "let at_level = $level",
+                "let zd = v(outp) - v(outn)", "wrdata probe.txt at_port at_cm at_level zd", "destroy all"]
+
+    # C-V table
+    lines = []
+    for tune in CV_TUNE:
+        lines += [f"alter vtunes dc = {tune:g}", f"foreach cm {' '.join(f'{cm:g}' for cm in CV_CM)}",
+                  *(f"  {line}" for line in point(tune, "$cm")), "end"]
+
+    # bias ports against the tuning node and the common mode
+    for case, tune, cm in (("tune_up", TUNE_POINT + GAIN_STEP, VCM_REF), ("tune_down", TUNE_POINT - GAIN_STEP, VCM_REF),
+                           ("cm_up", TUNE_POINT, VCM_REF + GAIN_STEP), ("cm_down", TUNE_POINT, VCM_REF - GAIN_STEP)):
+        lines += [f"alter vtunes dc = {tune:g}", f"alter vcmb dc = {cm:g}", "op"]
+        for index, port in enumerate(others):
+            lines += [f"let level = v({nets[port]})", f'echo "level_{case}_{index} = $&level"']
+
+    # band codes
+    lines += [f"alter vtunes dc = {TUNE_POINT:g}", f"alter vcmb dc = {VCM_REF:g}"]
+    for band in range(model.BAND_CODES):
+        lines += [f"alter vb{bit} dc = {vdd * ((band >> bit) & 1)}" for bit in range(3)]
+        lines += [ac_point, f"let at_band = {band}", "let zd = v(outp) - v(outn)", "wrdata band.txt at_band zd",
+                  "destroy all"]
+    lines += [f"alter vb{bit} dc = {vdd * level}" for bit, level in enumerate(TANK_BITS)]
+
+    # bias ports' own slopes
+    for index, port in enumerate(others):
+        net = nets[port]
+        lines += [f"* {port}: a current that moves it by about {1e3 * PROBE_STEP:g} mV either way",
+                  f"alter vcmb dc = {VCM_REF:g}", "op", f"let level = v({net})", 'set level = "$&level"',
+                  f"alter iprobe{index} dc = 1e-7", "op",
+                  f"let drive = {PROBE_STEP:g} * 1e-7 / (v({net}) - $level)", "let back = -drive",
+                  'set plus = "$&drive"', 'set minus = "$&back"',
+                  f"foreach cm {' '.join(f'{cm:g}' for cm in CV_CM)}",
+                  *(f"  {line}" for line in probe(index, "$cm", "$plus")),
+                  *(f"  {line}" for line in probe(index, "$cm", "$minus")),
+                  "end",
+                  f"alter iprobe{index} dc = 0"]
+
     return "\n".join([
-        "* model: tank impedance with its loads, and tail DAC currents",
-        *includes(header, netlist, ROOT / "benches/coil.sp"),
+        "* model: tank impedance with its loads, C-V table, and tail DAC currents",
+        *includes(header, netlist, *extra, ROOT / "benches/coil.sp"),
         f"VDD VDD 0 {vdd}",
         f"VIREFS IREFS 0 {vdd}",
         "IREF IREFS IREF 20u",
@@ -88,18 +387,15 @@ def tank_deck(header, netlist, vdd):
         f"VCM VCM_REF 0 {VCM_REF}",
         f"VPK VPK_REF 0 {VPK_REF}",
         f"VEN EN 0 {vdd}",
-        f"VB0 B0 0 {vdd}",
-        f"VB1 B1 0 {vdd}",
-        "VB2 B2 0 0",
+        *[f"VB{bit} B{bit} 0 {vdd * level}" for bit, level in enumerate(TANK_BITS)],
         *[f"VD{bit} D{bit} 0 0" for bit in range(model.CODE_BITS)],
-        "XDAC TAILD IREF EN D0 D1 D2 D3 D4 VBND NBIAS VCM_REF VPK_REF VDD 0 tail_dac",
+        "* DONE low: the tuning node rests on VCM_REF, 0.95 V, for the impedance run",
+        "VDONE DONE 0 0",
+        f"VTUNES VTUNES 0 {TUNE_POINT}",
+        fixture_line(TUNE_PIN),
         "VTAILD TAILD 0 0.5",
-        "* TAIL and VBN grounded, VBP at VDD: both pairs off",
-        "XCORE OUTP OUTN 0 VDD 0 B0 B1 B2 VDD 0 osc_core",
-        "XCM OUTP OUTN VCM_REF VBPX EN D0 D1 D2 D3 D4 NBIAS VDD 0 cm_loop",
-        "XDET OUTP OUTN VCM_REF 0 HOLD EN NBIAS VDD 0 peak_detector",
-        "XCMP HOLD VPK_REF 0 DEC EN NBIAS VDD 0 comparator",
-        "XBUF OUTP OUTN LOP LON EN NBIAS VDD 0 out_buffer",
+        *block_lines(blocks),
+        *sources,
         "XCLP LOP 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5",
         "XCLN LON 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5",
         "XL OUTP OUTN coil",
@@ -107,12 +403,24 @@ def tank_deck(header, netlist, vdd):
         "LBP CMB OUTP 1",
         "LBN CMB OUTN 1",
         "IAC OUTN OUTP dc 0 ac 1",
+        "* the coil alone, so that the rest of the tank's admittance can be taken apart",
+        "XLREF CREF 0 coil",
+        "IACREF 0 CREF dc 0 ac 1",
+        *(guessed(guesses) if guesses else [nodeset(core_block, biased)]),
+        STEPPING,
         ".control",
         "set num_threads=1",
+        "set numdgt=12",
+        "set wr_singlescale",
         "ac lin 321 1.6g 3.2g",
         "let zd = mag(v(outp) - v(outn))",
         "wrdata tank.txt zd",
         *sweeps,
+        *[f"alter vd{bit} dc = 0" for bit in range(model.CODE_BITS)],
+        "set appendwrite",
+        "* DONE high: the tuning node follows VTUNES through the pin's resistor",
+        f"alter vdone dc = {vdd}",
+        *lines,
         ".endc",
         ".end",
         ""])
@@ -154,16 +462,86 @@ def dac_currents(folder, v_tail):
     return at_base, bits
 
 
+def read_rows(path, columns):
+    """Rows of a wrdata file with a known number of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from error
+    if data.shape[0] == 0 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: not {columns} columns of finite values")
+    return data
+
+
+def rest_capacitance(data, coil):
+    """Differential capacitance of the tank without the coil, from wrdata columns (f, ..., Z re, Z im)."""
+    impedance = data[:, -2] + 1j * data[:, -1]
+    return (1 / impedance - 1 / coil).imag / (2 * np.pi * data[:, 0])
+
+
+def tuning_table(folder, others, figures):
+    """C-V table, coil, bias-port slopes and gains, and band capacitances of the tank deck."""
+    cv = read_rows(folder / "cv.txt", 7)
+    if cv.shape[0] != CV_TUNE.size * CV_CM.size:
+        raise MeasureError(f"cv.txt: {cv.shape[0]} rows, expected {CV_TUNE.size * CV_CM.size}")
+    order = np.lexsort((cv[:, 2], cv[:, 1]))
+    cv = cv[order]
+    if not (np.allclose(cv[:, 1], np.repeat(CV_TUNE, CV_CM.size)) and np.allclose(cv[:, 2], np.tile(CV_CM, CV_TUNE.size))):
+        raise MeasureError("cv.txt does not hold the C-V grid")
+    coil = complex(cv[0, 5], cv[0, 6])
+    table = rest_capacitance(cv[:, [0, 3, 4]], coil).reshape(CV_TUNE.size, CV_CM.size)
+
+    slopes = []
+    if others:
+        probe = read_rows(folder / "probe.txt", 6)
+        for index in range(len(others)):
+            rows = probe[np.round(probe[:, 1]) == index]
+            if rows.shape[0] != 2 * CV_CM.size or not np.allclose(rows[0::2, 2], CV_CM):
+                raise MeasureError(f"probe.txt: not two points at every common mode for {others[index]}")
+            capacitance = rest_capacitance(rows[:, [0, 4, 5]], coil)
+            moved = rows[0::2, 3] - rows[1::2, 3]
+            if np.any(np.abs(moved) < PROBE_STEP / 4):
+                raise MeasureError(f"the probe moved {others[index]} by less than {1e3 * PROBE_STEP / 4:g} mV")
+            slopes.append(list((capacitance[0::2] - capacitance[1::2]) / moved))
+
+    def gain(case, index):
+        up, down = (need(figures, f"level_{case}_{direction}_{index}", "tank") for direction in ("up", "down"))
+        return (up - down) / (2 * GAIN_STEP)
+
+    band = read_rows(folder / "band.txt", 4)
+    if not np.allclose(band[:, 1], np.arange(model.BAND_CODES)):
+        raise MeasureError("band.txt does not hold every band code in order")
+    return {
+        "tank_band": sum(level << bit for bit, level in enumerate(TANK_BITS)),
+        "tune_point_v": TUNE_POINT,
+        "cm_point_v": VCM_REF,
+        "coil_l_h": coil.imag / (2 * np.pi * cv[0, 0]),
+        "coil_r_ohm": coil.real,
+        "cv_tune_v": list(CV_TUNE),
+        "cv_cm_v": list(CV_CM),
+        "cv_c_f": table.tolist(),
+        "band_c_f": list(rest_capacitance(band[:, [0, 2, 3]], coil)),
+        "bias_ports": others,
+        "bias_slopes_f_per_v": slopes,
+        "bias_tune_gains": [gain("tune", index) for index in range(len(others))],
+        "bias_cm_gains": [gain("cm", index) for index in range(len(others))],
+    }
+
+
 # -----------------------------------------------------------------------------
 # Trip of detector, replica and comparator
 # -----------------------------------------------------------------------------
 
-def bench_deck(bench, header, netlist, folder):
+def bench_deck(bench, header, netlist, folder, extra=()):
     """A project bench with the cells of this corner and the project's paths resolved.
 
     The cells come from the netlist, so the bench's own circuit includes are
-    dropped, except the top level and the logic, whose d_cosim library is
-    named from $ROOT and is copied here with that path filled in.
+    dropped, except the top level, the blocks that the netlist leaves out,
+    and the logic, whose d_cosim library is named from $ROOT and is copied
+    here with that path filled in.
     """
     lines = []
     for line in (ROOT / bench).read_text().splitlines():
@@ -174,7 +552,8 @@ def bench_deck(bench, header, netlist, folder):
                 logic = (ROOT / target).read_text().replace("$ROOT", str(ROOT))
                 (folder / "cal_logic.sp").write_text(logic)
                 line = f".include {folder / 'cal_logic.sp'}"
-            elif target.startswith("circuits/") and target != "circuits/ikatank.sp":
+            elif (target.startswith("circuits/") and target != "circuits/ikatank.sp"
+                  and ROOT / target not in extra):
                 continue
             elif target.startswith("$PDK_ROOT"):
                 line = f".include {target.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}"
@@ -190,19 +569,25 @@ def bench_deck(bench, header, netlist, folder):
 # -----------------------------------------------------------------------------
 
 def held_deck(header, netlist, files, devices, gates, code):
+    """Whole analog part at a held tail code, then VCM_REF stepped up.
+
+    DONE rises early, so that the tuning node sits on the VTUNE pin at the
+    same 0.95 V and stays there when VCM_REF steps.
+    """
     saves = " ".join(current_vector(name, kind) for kind, name, _ in devices)
     nodes = " ".join(f"v(xdut.xcore.{gate})" for gate in gates)
     vectors = f"v(outp) v(outn) v(xdut.tail) {nodes} {saves}"
+    step = HELD_WINDOW[1]
     return "\n".join([
-        "* model: whole analog part at a held tail code",
+        "* model: whole analog part at a held tail code, and a step of VCM_REF",
         *includes(header, netlist, *files),
-        f".param t_en=2n code_a={code} code_b={code}",
-        "XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0",
-        "+ ikatank_analog",
-        f".tran 5p {HELD_WINDOW[1]:g}",
+        f".param t_en=2n code_a={code} code_b={code} t_done=15n",
+        f"XDUT {' '.join(analog_pins())} ikatank_analog",
+        f".tran 5p {STEPPED_WINDOW[1]:g}",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
+        f"alter @{TONE_SOURCES['vcm_ref']}[pwl] = [ 0 {VCM_REF} {step:g} {VCM_REF} {step + 0.1e-9:g} {VCM_REF + CM_STEP} ]",
         f"save {vectors}",
         "run",
         f"write held.raw {vectors}",
@@ -237,8 +622,16 @@ def held(folder, devices, gates):
     omega = 2 * np.pi * (edges.size - 1) / (edges[-1] - edges[0])
     gamma = -np.gradient(np.interp(grid, time, differential), grid) / (omega * amplitude)
 
-    result = {"amplitude": amplitude,
+    result = {"amplitude": amplitude, "frequency": (edges.size - 1) / (edges[-1] - edges[0]),
               "v_tail": float(np.mean(v["v(xdut.tail)"][(time >= start) & (time <= stop)]))}
+
+    # frequency against the output common mode, across the step of VCM_REF
+    common = (v["v(outp)"] + v["v(outn)"]) / 2
+    moved = window_mean(time, common, *STEPPED_WINDOW) - window_mean(time, common, start, stop)
+    if abs(moved) < CM_STEP / 2:
+        raise MeasureError(f"a {1e3 * CM_STEP:g} mV step of VCM_REF moved the output common mode by "
+                           f"{1e3 * moved:.1f} mV")
+    result["cm_slope"] = (frequency_hz(time, differential, *STEPPED_WINDOW) - result["frequency"]) / moved
     for side, kind in (("n", "nfet"), ("p", "pfet")):
         current = sum(v[f"i({current_vector(name, kind_)})"]
                       for kind_, name, side_ in devices if side_ == side)
@@ -381,24 +774,155 @@ def flicker_corner(path, white_at):
 
 
 # -----------------------------------------------------------------------------
+# FM noise on the varactors' terminals, and tone gains
+# -----------------------------------------------------------------------------
+
+def noise_devices(blocks, cells):
+    """Noisy devices by flattened path, with the bench nets of their channels."""
+    found = []
+    for line in spice_lines(FIXTURE):
+        ends = None if line.startswith(".") else channel(line.split())
+        if ends:
+            found.append((line.split()[0].lower(), {end.upper() for end in ends}))
+    for block in blocks:
+        ports = dict(zip(block.ports, block.nets))
+        for line in cells[block.cell][1]:
+            ends = channel(line.split())
+            if ends:
+                nets = {ports.get(end.upper(), f"{block.instance}.{end}").upper() for end in ends}
+                found.append((f"{block.instance}.{line.split()[0]}".lower(), nets))
+    return found
+
+
+def source_groups(found, seeds):
+    """Devices whose channel meets a group's seed nets, or a block's inner net met from one."""
+    groups, taken = {}, set()
+    for group, nets in seeds.items():
+        nets = {net.upper() for net in nets}
+        members, grown = set(), True
+        while grown:
+            grown = False
+            for path, ends in found:
+                if path not in members and path not in taken and ends & nets:
+                    members.add(path)
+                    nets |= {net for net in ends if "." in net}
+                    grown = True
+        if not members:
+            raise MeasureError(f"no noisy device on the nets of {group}")
+        groups[group] = members
+        taken |= members
+    return groups
+
+
+def source_densities(path, groups, rest):
+    """Squared output density of each source group from an ngspice noise printout.
+
+    Devices in no group count in rest. ngspice lists each device's total and
+    then its parts (thermal, flicker, the drain and source resistors), so a
+    name that extends another listed name is a part and is skipped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^(onoise\S*)\s*=\s*(\S+)$", line.strip())
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    if "onoise_spectrum" not in values or not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError(f"{path}: no finite output noise")
+    total = values.pop("onoise_spectrum") ** 2
+    owner = {device: group for group, members in groups.items() for device in members}
+    densities = {group: 0.0 for group in [*groups, rest]}
+    for name, value in values.items():
+        if any(name[:index] in values for index, char in enumerate(name) if char in "._" and index > 7):
+            continue
+        device = re.sub(r"^[a-z]\.", "", name[len("onoise") + 1:])
+        parts = device.split(".")
+        group = next((owner[".".join(parts[:count])] for count in range(len(parts), 0, -1)
+                      if ".".join(parts[:count]) in owner), rest)
+        densities[group] += value ** 2
+    if not math.isclose(sum(densities.values()), total, rel_tol=0.02):
+        raise MeasureError(f"{path}: device densities add to {sum(densities.values()):.4g}, not {total:.4g}")
+    return densities
+
+
+def fm_deck(header, netlist, extra, blocks, biased, nodes, weights, code, vdd):
+    """Whole analog part at its operating point with DONE high, and a node that sums the
+    voltage of every varactor terminal times its sensitivity, in MHz."""
+    fm_core = block_of(blocks, "osc_core")
+    total = " + ".join(f"({weights[name] / FM_SCALE:.9g}) * {expression}" for name, expression in nodes.items())
+    offset = f"{model.OFFSET_HZ:g}"
+    runs = []
+    for index, name in enumerate(nodes):
+        runs += [f"noise v(fmn{index}) vnin lin 1 {offset} {offset}", "let density = onoise_spectrum",
+                 f'echo "node_{name} = $&density"']
+    tones = []
+    for name, source in TONE_SOURCES.items():
+        tones += [f"alter {source} acmag = 1", f"ac lin 1 {offset} {offset}", "let gain = mag(v(fmsum))",
+                  f'echo "tone_{name} = $&gain"', f"alter {source} acmag = 0"]
+    return "\n".join([
+        "* model: FM noise and tone gains of the varactors' terminals at 1 MHz",
+        *includes(header, netlist, *extra, ROOT / "benches/coil.sp", FIXTURE),
+        f".param en0=1 b0={TANK_BITS[0]} b1={TANK_BITS[1]} b2={TANK_BITS[2]} vtune={TUNE_POINT}",
+        *block_lines(blocks),
+        *[f"VD{bit} D{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(model.CODE_BITS)],
+        "VRST RST 0 0",
+        "VSTB STROBE 0 0",
+        "* DONE high: the tuning node follows the VTUNE pin",
+        f"VDONE DONE 0 {vdd}",
+        "VNIN NIN 0 dc 0 ac 1",
+        f"BFM FMSUM 0 V = {total}",
+        *[f"BN{index} FMN{index} 0 V = {expression}" for index, expression in enumerate(nodes.values())],
+        nodeset(fm_core, biased),
+        STEPPING,
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let level = (v(outp) + v(outn)) / 2",
+        'echo "fm_cm_v = $&level"',
+        "* one frequency makes one plot a run, with every device's share in the first",
+        f"noise v(fmsum) vnin lin 1 {offset} {offset} 1",
+        "print all > fm_sources.txt",
+        *runs,
+        *tones,
+        ".endc",
+        ".end",
+        ""])
+
+
+# -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
 
 def run(folder, header, netlist, vdd, temperature):
     folder = Path(folder)
+    cells, extra = cell_library(netlist)
     core = subckt_lines(netlist, "osc_core")
     devices = [(kind, name, side) for side, kind, source in (("n", "nfet", "TAIL"), ("p", "pfet", "VDD"))
                for name in pair_devices(core, kind, source, "OUTP")]
     by_name = {line.split()[0].lower(): line for line in core}
     gates = {side: by_name[name].split()[2] for kind, name, side in devices}
     kit_cells = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
-    held_files = [ROOT / "circuits/ikatank.sp", ROOT / "benches/coil.sp", ROOT / "benches/fixture.sp",
-                  ROOT / "benches/drivers.sp", kit_cells]
+    held_files = [*extra, ANALOG, ROOT / "benches/coil.sp", FIXTURE, ROOT / "benches/drivers.sp", kit_cells]
 
-    # tank, DAC and trip
-    ngspice(folder, "tank", tank_deck(header, netlist, vdd))
+    # tank, C-V table, DAC and trip
+    blocks = analog_blocks(cells, TANK_REWIRE)
+    core_block = block_of(blocks, "osc_core")
+    biased = varactor_ports(cells["osc_core"])
+    others = [port for port in biased if port != TUNE_PORT]
+    for name in ("cv.txt", "probe.txt", "band.txt"):
+        (folder / name).unlink(missing_ok=True)
+    # Newton missed every operating point of the tank from its first guesses at
+    # ff_cold and fell back on stepping for each of some 200 points, so the
+    # tank runs from every node of one solved point.
+    deck = tank_deck(header, netlist, extra, blocks, core_block, biased, vdd)
+    ngspice(folder, "guess", guess_deck(deck, vdd))
+    guesses = read_guesses(folder / "guess.txt")
+    figures = ngspice(folder, "tank", tank_deck(header, netlist, extra, blocks, core_block, biased, vdd, guesses))
     f0, r_tank, q_loaded = tank(folder)
-    trip = ngspice(folder, "trip", bench_deck("benches/threshold.sp", header, netlist, folder))
+    tuning = tuning_table(folder, others, figures)
+    trip = ngspice(folder, "trip", bench_deck("benches/threshold.sp", header, netlist, folder, extra))
     trip_v = need(trip, "trip_v", "trip")
     comparator_offset = need(trip, "comparator_input_v", "trip")
     detector_error = trip_v - 2 * (VPK_REF - VCM_REF) - 2 * comparator_offset
@@ -410,6 +934,8 @@ def run(folder, header, netlist, vdd, temperature):
     result = held(folder, devices, gates)
     base, bits = dac_currents(folder, result["v_tail"])
     tail_sink = model.tail_current(first, base, bits)
+    tuning["running_f_hz"] = result["frequency"]
+    tuning["cm_slope_hz_per_v"] = result["cm_slope"]
 
     # noise at the conduction point
     noise = ngspice(folder, "noise", noise_deck(header, netlist, core, devices, result, vdd, gates,
@@ -437,15 +963,40 @@ def run(folder, header, netlist, vdd, temperature):
         "isf_rms2_n": result["n"]["isf_rms2"], "isf_rms2_p": result["p"]["isf_rms2"],
         "isf_dc_n": result["n"]["isf_dc"], "isf_dc_p": result["p"]["isf_dc"],
         "corner_n_hz": corner_n, "corner_p_hz": corner_p, "resistor_noise_ratio": resistor_ratio,
-        "r_bias_n_ohm": r_bias_n, "r_bias_p_ohm": r_bias_p,
+        "r_bias_n_ohm": r_bias_n, "r_bias_p_ohm": r_bias_p, "tuning": tuning,
     }
+
+    # FM noise at the model's calibrated code, weighted by its sensitivities there
+    code, amplitude = model.calibration(parameters)[2:]
+    weights = model.node_sensitivities(parameters, amplitude)
+    fm_blocks = analog_blocks(cells)
+    fm_core = block_of(fm_blocks, "osc_core")
+    nodes = {"tune": bias_nodes(fm_core, {TUNE_PORT: biased[TUNE_PORT]})[TUNE_PORT],
+             **{port.lower(): bias_nodes(fm_core, {port: biased[port]})[port] for port in others},
+             "cm": f"(v({net_of(fm_core, 'OUTP')}) + v({net_of(fm_core, 'OUTN')})) / 2"}
+    fm = ngspice(folder, "fm", fm_deck(header, netlist, extra, fm_blocks, biased, nodes, weights, code, vdd))
+    level = need(fm, "fm_cm_v", "fm")
+    if abs(level - VCM_REF) > 0.05:
+        raise MeasureError(f"fm: the operating point holds the output common mode at {level:.3f} V")
+    seeds = {"tune": {net_of(fm_core, TUNE_PORT), TUNE_PIN},
+             **{port.lower(): {net_of(fm_core, port)} for port in others}}
+    groups = source_groups(noise_devices(fm_blocks, cells), seeds)
+    densities = source_densities(folder / "fm_sources.txt", groups, "cm")
+    tuning.update({
+        "fm_code": code,
+        "fm_weights_hz_per_v": weights,
+        "fm_density_hz2": {group: value * FM_SCALE ** 2 for group, value in densities.items()},
+        "node_density_v2": {name: need(fm, f"node_{name}", "fm") ** 2 for name in nodes},
+        "tone_hz_per_v": {name: need(fm, f"tone_{name}", "fm") * FM_SCALE for name in TONE_SOURCES},
+    })
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
     estimate = model.evaluate(model.load_parameters(folder / "parameters.json"))
 
     # whole circuit on transistors
-    ngspice(folder, "calibrate", bench_deck("benches/calibrate.sp", header, netlist, folder))
+    ngspice(folder, "calibrate", bench_deck("benches/calibrate.sp", header, netlist, folder, extra))
     measured = post.calibrate(folder, t_en=5e-9, settle=60e-9, stop=525e-9, report=False)
 
+    band = tuning["tank_band"]
     emit("f0_ghz", f0 / 1e9)
     emit("r_tank_ohm", r_tank)
     emit("q_loaded", q_loaded)
@@ -453,6 +1004,7 @@ def run(folder, header, netlist, vdd, temperature):
     emit("i1_i0_mean", (result["n"]["i1_i0"] + result["p"]["i1_i0"]) / 2)
     emit("held_code", first)
     emit("held_amp_v", result["amplitude"])
+    emit("held_f_ghz", result["frequency"] / 1e9)
     emit("trip_v", trip_v)
     emit("detector_error_v", detector_error)
     emit("comparator_offset_mv", comparator_offset * 1e3)
@@ -468,6 +1020,22 @@ def run(folder, header, netlist, vdd, temperature):
     emit("transistor_code", measured["code"])
     emit("transistor_amp_v", measured["amp_diff_v"])
     emit("amp_error_pct", 100 * abs(estimate["amp_v"] - measured["amp_diff_v"]) / measured["amp_diff_v"])
+
+    # fine tuning at the calibrated amplitude
+    emit(f"f{band}_low_ghz", estimate["f_tune_low_hz"] / 1e9)
+    emit(f"f{band}_high_ghz", estimate["f_tune_high_hz"] / 1e9)
+    emit(f"kvco{band}_middle_mhz_per_v", estimate["kvco_point_hz_per_v"] / 1e6)
+    emit(f"kvco{band}_max_mhz_per_v", estimate["kvco_band_max_hz_per_v"] / 1e6)
+    emit("kvco_max_mhz_per_v", estimate["kvco_max_hz_per_v"] / 1e6)
+    emit("k_cm_tank_mhz_per_v", estimate["k_cm_tank_hz_per_v"] / 1e6)
+    for name in nodes:
+        emit(f"k_{name}_mhz_per_v", weights[name] / 1e6)
+        emit(f"vn_{name}_nv", math.sqrt(tuning["node_density_v2"][name]) * 1e9)
+    for name, gain in tuning["tone_hz_per_v"].items():
+        emit(f"tone_{name}_sideband_dbc", model.tone_sideband_dbc(gain * TONE_V))
+    emit("pn_leeson_dbc", estimate["pn_leeson_dbc"])
+    for group in tuning["fm_density_hz2"]:
+        emit(f"pn_fm_{group}_dbc", estimate[f"pn_fm_{group}_dbc"])
     emit("pn_1mhz_dbc", estimate["pn_1mhz_dbc"])
 
 

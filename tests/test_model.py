@@ -4,13 +4,18 @@
 
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ikatank import model
 from ikatank.measure import MeasureError
-from ikatank.modelbench import density_at, flicker_corner, read_columns
+from ikatank.modelbench import (CV_CM, CV_FREQUENCY, CV_TUNE, channel, density_at, flicker_corner, guessed,
+                                read_columns, read_guesses, source_densities, source_groups, tuning_table,
+                                varactor_ports)
+
+CASES = Path(__file__).parent / "cases"
 
 BITS = [50e-6, 100e-6, 200e-6, 400e-6, 800e-6]
 
@@ -179,3 +184,239 @@ def test_missing_or_garbled_spectrum_fails(tmp_path):
     path.write_text("1e3 2e-11\n1e4 x\n")
     with pytest.raises(MeasureError):
         read_columns(path)
+
+
+# -----------------------------------------------------------------------------
+# Fine tuning
+# -----------------------------------------------------------------------------
+
+INDUCTANCE = 3e-9
+TUNE_V = [round(0.15 + 0.1 * row, 2) for row in range(16)]
+CM_V = [round(0.55 + 0.1 * column, 2) for column in range(9)]
+
+
+def linear_tuning(base=1.3e-12, slope=40e-15, gain=0.8, port_slope=30e-15):
+    """Varactors whose capacitance falls linearly with well voltage less gate voltage.
+
+    The tuning node's own group has slope, and a group on a port that follows
+    the tuning node with gain has port_slope, both in F/V.
+    """
+    table = [[base - slope * (tune - cm) - port_slope * (gain * tune - 0.6 - cm + 0.35) for cm in CM_V]
+             for tune in TUNE_V]
+    return {
+        "tank_band": 3, "tune_point_v": 0.95, "cm_point_v": 0.95, "coil_l_h": INDUCTANCE, "coil_r_ohm": 0.0,
+        "running_f_hz": model.resonance_hz(INDUCTANCE, base + 0.1e-12), "cm_slope_hz_per_v": -50e6,
+        "cv_tune_v": TUNE_V, "cv_cm_v": CM_V,
+        "cv_c_f": table, "band_c_f": [base + 0.1e-12 * (band - 3) for band in range(8)],
+        "bias_ports": ["VTUNED"], "bias_slopes_f_per_v": [[-port_slope] * len(CM_V)],
+        "bias_tune_gains": [gain], "bias_cm_gains": [0.0], "fm_code": 5,
+        "fm_weights_hz_per_v": {"tune": 1.0, "vtuned": 1.0, "cm": 1.0},
+        "fm_density_hz2": {"tune": 1.0, "vtuned": 4.0, "cm": 100.0},
+        "node_density_v2": {"tune": 1e-16, "vtuned": 4e-16, "cm": 9e-16},
+        "tone_hz_per_v": {"vtune": 80e6, "vcm_ref": 90e6},
+    }
+
+
+def test_swing_average_of_known_curves():
+    grid = np.linspace(-1, 1, 41)
+    # a straight line averages to its centre value, a parabola v^2 to a^2/4
+    assert model.swing_average(2 + 3 * grid, grid, 0.2, 0.5) == pytest.approx(2.6, rel=1e-9)
+    assert model.swing_average(grid ** 2, grid, 0.0, 0.6) == pytest.approx(0.09, rel=1e-6)
+    assert model.swing_average(grid ** 2, grid, 0.3, 0.0) == pytest.approx(0.09, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.swing_average(grid, grid, 0.8, 0.3)
+
+
+def test_resonance_of_a_coil_with_and_without_loss():
+    capacitance = 1.4e-12
+    f = model.f_of_capacitance(capacitance, INDUCTANCE, 0.0)
+    assert f == pytest.approx(model.resonance_hz(INDUCTANCE, capacitance), rel=1e-12)
+    assert model.capacitance_of_f(f, INDUCTANCE, 0.0) == pytest.approx(capacitance, rel=1e-12)
+    lossy = model.f_of_capacitance(capacitance, INDUCTANCE, 5.75)
+    assert lossy < f
+    assert model.capacitance_of_f(lossy, INDUCTANCE, 5.75) == pytest.approx(capacitance, rel=1e-12)
+    # df/dC = -f / 2C without loss
+    assert model.frequency_slope(capacitance, INDUCTANCE, 0.0) == pytest.approx(-f / (2 * capacitance), rel=1e-9)
+
+
+def test_kvco_of_linear_varactors():
+    p = parameters()
+    p["tuning"] = linear_tuning()
+    running = p["tuning"]["running_f_hz"]
+    total = model.capacitance_of_f(running, INDUCTANCE, 0.0)
+    volts, frequency, kvco = model.tuning_curve(p, p["held_amplitude_v"], 3)
+
+    # the held run's frequency comes back at the tuning point, and a line of
+    # 40 fF/V plus 0.8 times 30 fF/V gives df/dV = f/2C times 64 fF/V there
+    assert np.interp(0.95, volts, frequency) == pytest.approx(running, rel=1e-9)
+    assert np.interp(0.95, volts, kvco) == pytest.approx(running / (2 * total) * 64e-15, rel=1e-6)
+    assert np.all(kvco > 0) and np.all(np.diff(frequency) > 0)
+
+    # a lower band code adds 0.1 pF a step, so its KVCO is lower
+    assert np.max(model.tuning_curve(p, p["held_amplitude_v"], 5)[2]) < np.min(kvco)
+
+
+def test_node_sensitivities_of_linear_varactors():
+    p = parameters()
+    p["tuning"] = linear_tuning()
+    total = model.capacitance_of_f(p["tuning"]["running_f_hz"], INDUCTANCE, 0.0)
+    slope = -p["tuning"]["running_f_hz"] / (2 * total)
+    found = model.tank_sensitivities(p, 0.6)
+    assert found["tune"] == pytest.approx(slope * -40e-15, rel=1e-6)
+    assert found["vtuned"] == pytest.approx(slope * -30e-15, rel=1e-6)
+    assert found["cm"] == pytest.approx(slope * 70e-15, rel=1e-6)
+
+    # the common mode's weight is the held run's slope
+    weights = model.node_sensitivities(p, 0.6)
+    assert weights["cm"] == -50e6
+    assert weights["tune"] == found["tune"]
+
+
+def test_fm_term_and_total_phase_noise():
+    # K v = 1 Hz/rtHz at 1 MHz: 1 / (2 x 1e12), -123.01 dBc/Hz
+    assert 10 * math.log10(model.fm_noise(1.0)) == pytest.approx(-123.01, abs=0.01)
+    assert model.tone_sideband_dbc(1e6) == pytest.approx(-6.02, abs=0.01)
+
+    p = parameters()
+    p["tuning"] = linear_tuning()
+    result = model.evaluate(p)
+    assert result["pn_fm_cm_dbc"] == pytest.approx(-103.01, abs=0.01)
+    assert result["pn_fm_vtuned_dbc"] - result["pn_fm_tune_dbc"] == pytest.approx(6.02, abs=0.01)
+    terms = [result["pn_leeson_dbc"], result["pn_fm_tune_dbc"], result["pn_fm_vtuned_dbc"], result["pn_fm_cm_dbc"]]
+    assert result["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(sum(10 ** (term / 10) for term in terms)))
+    assert result["kvco_max_hz_per_v"] >= result["kvco_band_max_hz_per_v"] > 0
+
+
+@pytest.mark.parametrize("damage", ["missing_key", "short_row", "text_port", "negative_density", "band_count"])
+def test_garbled_tuning_table_fails(tmp_path, damage):
+    data = parameters()
+    tuning = linear_tuning()
+    if damage == "missing_key":
+        del tuning["cv_c_f"]
+    elif damage == "short_row":
+        tuning["cv_c_f"][3] = tuning["cv_c_f"][3][:-1]
+    elif damage == "text_port":
+        tuning["bias_ports"] = [7]
+    elif damage == "negative_density":
+        tuning["fm_density_hz2"]["cm"] = -1.0
+    else:
+        tuning["band_c_f"] = tuning["band_c_f"][:7]
+    data["tuning"] = tuning
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.load_parameters(path)
+
+
+def test_tuning_table_round_trip(tmp_path):
+    data = parameters()
+    data["tuning"] = linear_tuning()
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    assert model.evaluate(model.load_parameters(path))["pn_1mhz_dbc"] < -100
+
+
+# -----------------------------------------------------------------------------
+# Tank tables and noise printouts written by ngspice
+# -----------------------------------------------------------------------------
+
+def test_tuning_table_from_known_admittances(tmp_path):
+    omega = 2 * np.pi * CV_FREQUENCY
+    coil = complex(5.75, omega * INDUCTANCE)
+
+    def impedance(capacitance):
+        return 1 / (0.5e-3 + 1j * omega * capacitance + 1 / coil)
+
+    def capacitance(tune, cm):
+        return 1.3e-12 - 40e-15 * (tune - cm)
+
+    rows = []
+    for tune in CV_TUNE[::-1]:
+        for cm in CV_CM:
+            z = impedance(capacitance(tune, cm))
+            rows.append([CV_FREQUENCY, tune, cm, z.real, z.imag, coil.real, coil.imag])
+    np.savetxt(tmp_path / "cv.txt", rows)
+    probes = []
+    for cm in CV_CM:
+        for level in (0.36, 0.34):
+            z = impedance(capacitance(0.95, cm) - 30e-15 * (level - 0.35))
+            probes.append([CV_FREQUENCY, 0, cm, level, z.real, z.imag])
+    np.savetxt(tmp_path / "probe.txt", probes)
+    bands = [[CV_FREQUENCY, band, impedance(1.3e-12 + 0.1e-12 * (band - 3)).real,
+              impedance(1.3e-12 + 0.1e-12 * (band - 3)).imag] for band in range(8)]
+    np.savetxt(tmp_path / "band.txt", bands)
+    figures = {"level_tune_up_0": 0.39, "level_tune_down_0": 0.31, "level_cm_up_0": 0.35, "level_cm_down_0": 0.35}
+
+    table = tuning_table(tmp_path, ["VTUNED"], figures)
+    assert table["coil_l_h"] == pytest.approx(INDUCTANCE, rel=1e-9)
+    assert table["coil_r_ohm"] == pytest.approx(5.75, rel=1e-9)
+    assert table["tank_band"] == 3
+    assert table["cv_c_f"][2][7] == pytest.approx(capacitance(CV_TUNE[2], CV_CM[7]), rel=1e-9)
+    assert table["bias_slopes_f_per_v"][0] == pytest.approx([-30e-15] * len(CV_CM), rel=1e-6)
+    assert table["bias_tune_gains"] == pytest.approx([0.8])
+    assert table["bias_cm_gains"] == pytest.approx([0.0])
+    assert table["band_c_f"][5] == pytest.approx(1.5e-12, rel=1e-9)
+
+    # a table cut short, or a probe file of the wrong width, fails
+    np.savetxt(tmp_path / "probe.txt", np.array(probes)[:, :5])
+    with pytest.raises(MeasureError):
+        tuning_table(tmp_path, ["VTUNED"], figures)
+    np.savetxt(tmp_path / "cv.txt", rows[:-1])
+    with pytest.raises(MeasureError):
+        tuning_table(tmp_path, [], figures)
+
+
+def test_varactor_ports_of_a_core_with_a_coupled_group():
+    ports = ["OUTP", "OUTN", "VTUNE", "VTUNED", "VGL", "VSS"]
+    lines = ["XV1 OUTP VTUNE VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18",
+             "XV2 OUTN VTUNED VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18",
+             "XV3 GLP VTUNE VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18",
+             "XC1 OUTP GLP sky130_fd_pr__cap_mim_m3_1 W=26 L=26",
+             "XR1 GLP VGL VSS sky130_fd_pr__res_high_po W=0.35 L=1100"]
+    assert varactor_ports((ports, lines)) == {"VGL": ["GLP"], "VTUNE": ["VTUNE"], "VTUNED": ["VTUNED"]}
+    with pytest.raises(MeasureError):
+        varactor_ports((ports, lines[:4]))
+    assert channel("XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=4 L=0.18".split()) == ("D", "S")
+    assert channel("XC1 OUTP GLP sky130_fd_pr__cap_mim_m3_1 W=26 L=26".split()) is None
+
+
+def test_source_groups_follow_inner_nets_only():
+    found = [("xrtune", {"VTUNES", "VTUNE"}), ("xtune.xmtn", {"TUNE", "VTUNE"}),
+             ("xtune.xmhn", {"TUNE", "VCM_REF"}), ("rcms", {"VCMS", "VCM_REF"}),
+             ("xtune.xmfl", {"XTUNE.FD", "TUNED"}), ("xtune.xmfd", {"XTUNE.FD", "VDD"}),
+             ("xtune.xmfs", {"XTUNE.SF", "0"}), ("xtune.xmfe", {"TUNED", "XTUNE.SF"}),
+             ("xcm.xmi1", {"XCM.OD", "XCM.OTAT"})]
+    groups = source_groups(found, {"tune": {"TUNE", "VTUNE"}, "vtuned": {"TUNED"}})
+    assert groups["tune"] == {"xrtune", "xtune.xmtn", "xtune.xmhn"}
+    assert groups["vtuned"] == {"xtune.xmfl", "xtune.xmfd", "xtune.xmfs", "xtune.xmfe"}
+    with pytest.raises(MeasureError):
+        source_groups(found, {"vgl": {"VGL"}})
+
+
+def test_source_densities_of_a_noise_printout(tmp_path):
+    groups = {"tune": {"xrtune", "xtune.xmtn"}, "vtuned": {"xtune.xmfl", "xtune.xmfs"}}
+    densities = source_densities(CASES / "fm_sources.txt", groups, "cm")
+    assert densities["tune"] == pytest.approx(25e-14, rel=1e-6)
+    assert densities["vtuned"] == pytest.approx(100e-14, rel=1e-6)
+    assert densities["cm"] == pytest.approx(169e-14, rel=1e-6)
+
+    # a printout whose parts do not add up to its total fails, as does none
+    text = (CASES / "fm_sources.txt").read_text().replace("onoise_rcms = 5.000000e-07", "onoise_rcms = 9.0e-07")
+    (tmp_path / "fm_sources.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        source_densities(tmp_path / "fm_sources.txt", groups, "cm")
+    with pytest.raises(MeasureError):
+        source_densities(tmp_path / "absent.txt", groups, "cm")
+
+
+def test_operating_point_guesses_skip_branches_and_device_nodes(tmp_path):
+    path = tmp_path / "guess.txt"
+    path.write_text("outp = 9.50000000e-01\nxcm.cms = 9.49e-01\nvdd#branch = -2.1e-03\n"
+                    "m.xbuf.xm1.msky130_fd_pr__nfet_01v8#body = 0.0\nxcore.x6.p2 = 9.5e-01\n")
+    guesses = read_guesses(path)
+    assert guesses == {"outp": 0.95, "xcm.cms": 0.949, "xcore.x6.p2": 0.95}
+    lines = guessed(guesses, per_line=2)
+    assert lines == [".nodeset v(outp)=0.95 v(xcm.cms)=0.949", ".nodeset v(xcore.x6.p2)=0.95"]
+    path.write_text("vdd#branch = -2.1e-03\n")
+    with pytest.raises(MeasureError):
+        read_guesses(path)
