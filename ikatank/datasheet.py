@@ -45,6 +45,7 @@ SHORTEST_CODE_S = 0.5e-9
 WIDTH = 78
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLES_HEADER = ["corner", "sample", "trip_v", "code", "amp_v"]
+CONDUCTION = ("angle_n_deg", "angle_p_deg", "i1_i0_n", "i1_i0_p")
 TUNE_ROWS = ("tune_overlap", "tune_coverage", "kvco_max", "amplitude_tuned_low", "amplitude_tuned_high")
 FM_PREFIX, FM_SUFFIX = "pn_fm_", "_dbc"
 
@@ -660,6 +661,8 @@ def gather(run, samples, config, curves=CURVES, readme=ROOT / README):
         "mismatch": mismatch_samples(samples),
         "mismatch_limits": (mismatch["min"], mismatch["max"]),
         "tuning": tuning_inputs(run, Path(curves), rows, values, corners),
+        "conduction": {corner: figures(run, "conduction", corner, CONDUCTION, "command.log")
+                       for corner in corners},
     }
 
 
@@ -676,6 +679,23 @@ def draw(found, doc):
     plot_kvco(found["tuning"], doc / "datasheet_kvco.png", run)
 
 
+def conduction_text(conduction):
+    """What the conduction bench measured, pair by pair."""
+    typical = conduction[TYPICAL]
+    widest = {side: max(conduction, key=lambda corner: conduction[corner][f"angle_{side}_deg"])
+              for side in "np"}
+    parts = []
+    for side, name in (("n", "NMOS"), ("p", "PMOS")):
+        corner = widest[side]
+        parts.append(f"the {name} pair for {typical[f'angle_{side}_deg']:.0f} deg at {TYPICAL} "
+                     f"(I1/I0 {typical[f'i1_i0_{side}']:.2f}) and up to "
+                     f"{conduction[corner][f'angle_{side}_deg']:.0f} deg at {corner}")
+    return ("At the calibrated code of tt, measured on the extracted core, each pair stays above "
+            "10 % of its peak drain current for part of the period: " + ", and ".join(parts) +
+            ". A half sine is 168.5 deg, so the NMOS pair runs near class C at tt and the PMOS "
+            "pair in class B.")
+
+
 def paragraph(text, indent=""):
     return textwrap.wrap(text, WIDTH, initial_indent=indent, subsequent_indent=indent) + [""]
 
@@ -684,11 +704,10 @@ def description(found):
     return [
         *paragraph(
             "ikatank is the 2.44 GHz local oscillator of a Bluetooth Low Energy radio on SKY130. "
-            "It is a complementary cross-coupled LC oscillator run in class C. The gates of both "
-            "pairs are AC-coupled through MIM capacitors and biased through resistors, so each "
-            "pair conducts only near the voltage peaks and turns more of its tail current into "
-            "fundamental tank current than a class-B core would. A 3.6 pF MIM holds the NMOS "
+            "It is a complementary cross-coupled LC oscillator whose pairs' gates are AC-coupled "
+            "through MIM capacitors and biased through resistors. A 3.6 pF MIM holds the NMOS "
             "common source."),
+        *paragraph(conduction_text(found["conduction"])),
         *paragraph(
             "The amplitude is calibrated at every rising edge of EN. The core starts at full tail "
             "code, and a binary search over the 5-bit tail DAC then finds the lowest code whose "

@@ -161,6 +161,9 @@ def run(tmp_path, tune_runs):
     write_log(spec / "startup" / "tt", {"t90_ns": 8.9, "amp31_v": 1.12})
     parameters = (CASES / "datasheet_parameters.json").read_text()
     for corner in CORNERS:
+        write_log(spec / "conduction" / corner,
+                  {"angle_n_deg": 149.0 + CORNERS.index(corner), "angle_p_deg": 177.0,
+                   "i1_i0_n": 1.66, "i1_i0_p": 1.56}, "command.log")
         write_log(spec / "band" / corner,
                   {f"f{code}_ghz": BAND[corner] - 0.05 * code for code in range(8)})
         write_log(spec / "model" / corner,
