@@ -15,11 +15,11 @@
 * Tail code 6 from EN on, near the calibrated codes of the corners; the
 * start takes up to 45 ns at ss_cold. DONE hands the node to VTUNE at 15 ns.
 * From 55 ns on, each 62 ns segment holds one band code, 0 to 7: 15 ns at
-* VTUNE = 0.1 V, a ramp to 1.75 V over 40 ns and 5 ns there, so that the node
+* VTUNE = 0 V, a ramp to 1.85 V over 40 ns and 5 ns there, so that the node
 * itself covers 0.2 V to 1.6 V, then 2 ns back down while the band code
 * steps. The ramps all run upwards, because the well follower pulls down only
 * with its sink.
-.param t_en=2n code_a=6 code_b=6 t_done=15n vtune=0.1
+.param t_en=2n code_a=6 code_b=6 t_done=15n vtune=0
 
 XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 VTUNE RST STROBE DEC DONE VCM_REF VPK_REF IREF VDD 0
 + ikatank_analog
@@ -33,7 +33,7 @@ set filetype=binary
 
 * VTUNE and band code sequences
 let high = @vdd[dc]
-compose vt_wave values 0 0.1 70n 0.1 110n 1.75 115n 1.75 117n 0.1 132n 0.1 172n 1.75 177n 1.75 179n 0.1 194n 0.1 234n 1.75 239n 1.75 241n 0.1 256n 0.1 296n 1.75 301n 1.75 303n 0.1 318n 0.1 358n 1.75 363n 1.75 365n 0.1 380n 0.1 420n 1.75 425n 1.75 427n 0.1 442n 0.1 482n 1.75 487n 1.75 489n 0.1 504n 0.1 544n 1.75
+compose vt_wave values 0 0 70n 0 110n 1.85 115n 1.85 117n 0 132n 0 172n 1.85 177n 1.85 179n 0 194n 0 234n 1.85 239n 1.85 241n 0 256n 0 296n 1.85 301n 1.85 303n 0 318n 0 358n 1.85 363n 1.85 365n 0 380n 0 420n 1.85 425n 1.85 427n 0 442n 0 482n 1.85 487n 1.85 489n 0 504n 0 544n 1.85
 compose b0_wave values 0 0 115n 0 115.2n $&high 177n $&high 177.2n 0 239n 0 239.2n $&high 301n $&high 301.2n 0 363n 0 363.2n $&high 425n $&high 425.2n 0 487n 0 487.2n $&high
 compose b1_wave values 0 0 177n 0 177.2n $&high 301n $&high 301.2n 0 425n 0 425.2n $&high
 compose b2_wave values 0 0 301n 0 301.2n $&high

@@ -7,9 +7,11 @@
 * ----------------------------------------------------------------------------
 * Common-mode sense
 * ----------------------------------------------------------------------------
-* 40 kOhm a side, about 100x the tank resistance
-XRSP OUTP CMS VSS sky130_fd_pr__res_high_po W=0.35 L=42
-XRSN OUTN CMS VSS sky130_fd_pr__res_high_po W=0.35 L=42
+* 20 kOhm a side, about 100x the tank's half. Their thermal noise sets the
+* output common mode inside the loop's bandwidth, which the varactors turn
+* into phase noise; 40 kOhm gave 1 dB more at ff_hot.
+XRSP OUTP CMS VSS sky130_fd_pr__res_high_po W=0.35 L=21
+XRSN OUTN CMS VSS sky130_fd_pr__res_high_po W=0.35 L=21
 
 * ----------------------------------------------------------------------------
 * Replica of the tail DAC, 1/100 scale, and its diode
@@ -62,9 +64,11 @@ XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * envelope 6 % to 9 % away from its final value.
 XMTL OTAT NBIAS TS VSS sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=4 ad=3.712 as=5.568 pd=26.76 ps=40.14
 XMTE TS EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sensed common mode on the diode side, so a high common mode pushes VBP up
-XMI1 OD CMS OTAT VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMI2 VBP VCM_REF OTAT VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* sensed common mode on the diode side, so a high common mode pushes VBP up;
+* 20 um2 each, since their flicker noise at 1 MHz was the largest part of
+* the output common mode's noise at W = 20, L = 0.5
+XMI1 OD CMS OTAT VSS sky130_fd_pr__nfet_01v8 W=28 L=0.7 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
+XMI2 VBP VCM_REF OTAT VSS sky130_fd_pr__nfet_01v8 W=28 L=0.7 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
 * wide loads at 2 uA per um, so OD stays above the input pair's source at
 * ss_cold and 1.62 V; at W = 2 the diode took 1.4 V and the OTA latched
 XML1 OD OD VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
