@@ -598,3 +598,52 @@ to -5.5 % and +8.7 %, and -5.3 % and +7.9 %, so W = 5 was kept. With the
 calibrated amplitude's present mismatch spread the amplitude after tuning
 leaves the window by a few millivolts at ss_hot and ff_cold (figures in the
 README), and both rows stay open until the detector's matching is improved.
+
+9.7 Phase noise over its limit with the FM terms
+------------------------------------------------
+
+With the FM terms added, the model gave -109.93 dBc/Hz at ff_hot in a CI
+run of the sign-off configuration: Leeson's term -115.48 dBc/Hz, the tuning
+node -119.15, the upper group's wells -132.22 and the output common mode
+-112.18. The common mode's noise at 1 MHz lies inside the common-mode loop's
+bandwidth, and the largest parts of it were the flicker noise of the OTA's
+input pair (W = 20, L = 0.5) and the thermal noise of the 40 kOhm sense
+resistors. Three variants were run with the model bench at ff_hot and the
+cmloop bench at every corner, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sense resistors, OTA input pair
+     - Phase noise at ff_hot
+     - Common-mode margin, worst
+   * - 20 kOhm, W = 20, L = 0.5
+     - -110.42 dBc/Hz
+     - 53.3 deg (ss_cold)
+   * - 20 kOhm, W = 40, L = 1
+     - -111.44 dBc/Hz
+     - 37.8 deg (ss_cold)
+   * - 20 kOhm, W = 28, L = 0.7
+     - -111.05 dBc/Hz
+     - 47.4 deg (ss_cold)
+
+The last row is used. The larger pair loads CMS and VBP, which costs phase
+margin, and 20 kOhm a side loads the tank with 0.9 % of its conductance.
+
+9.8 Ends of the tuning record
+-----------------------------
+
+With the longer hand-over switches the tuning node lags VTUNE by about
+8 ns, and in one CI run it reached only 1.597 V at the top of a 0.1 V to
+1.75 V ramp with 5 ns of hold, so the tune rows were not measured. The ramp
+now runs from 0 V to 1.85 V, and the node covers 0.2 V to 1.6 V with
+margin at both ends.
+
+9.9 Operating point of the common-mode loop bench at ff_hot
+-----------------------------------------------------------
+
+The cmloop bench starts the operating point with the outputs at VCM_REF,
+and at ff_hot the first Newton iteration again took a varactor's charge
+expression out of range. Every bench now starts the operating point with
+gmin stepping (.option noopiter in the fixture), which gave the same
+operating points where both ran.
