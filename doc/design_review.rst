@@ -279,7 +279,7 @@ each. Figures of sign-off rows come from the CI run named in the README.
      - The varactors convert the noise of VTUNE's resistor and of the output common mode with the full KVCO.
      - serious
      - The model adds an FM term for every node on the varactors' terminals from .noise at the corner, and the phase_noise row holds with them. The tuning node's hand-over switch keeps below 1.7 kOhm beside the 10 kOhm.
-     - model bench at five corners; ``make tones`` at ff_hot: the sidebands of 10 mV tones at 1 MHz on VTUNE and on VCM_REF agree with the model within 0.18 dB and 0.83 dB.
+     - model bench at five corners; ``make tones`` at ff_hot (commit 878fa8a): the sidebands of 10 mV tones at 1 MHz on VTUNE and on VCM_REF agree with the model within 0.15 dB and 0.76 dB. The output common mode's term first took the total to -109.9 dBc/Hz at ff_hot; the sense resistors and the OTA pair were changed for it (Design notes 9.7).
    * - V3
      - With the code frozen, the amplitude follows the tank resistance over the tuning range, and calibrating at whatever the loop filter holds widens the spread further.
      - serious
@@ -537,20 +537,22 @@ below gives the run, with the core simulated from its extracted layout.
      - Transistors
      - Difference
    * - ``python3 -m ikatank.tones`` (``make tones``)
-     - ab8f223 with uncommitted changes
+     - 878fa8a
      - VTUNE
-     - -4.91 dBc
-     - -5.09 dBc
-     - -0.18 dB
+     - -4.92 dBc
+     - -5.07 dBc
+     - -0.15 dB
    * - same run
-     - same
+     - 878fa8a
      - VCM_REF
-     - -5.21 dBc
-     - -6.05 dBc
-     - -0.83 dB
+     - -5.26 dBc
+     - -6.02 dBc
+     - -0.76 dB
 
-At tail code 10 the transistors deviated by 1.113 MHz and 0.997 MHz about a
-2.507 GHz carrier. The run took 19 min 16 s of wall time and 2096 s of CPU,
-of which each transient took about 950 s. The tank alone gives the output
+At tail code 10 the transistors deviated by 1.116 MHz and 1.000 MHz about a
+2.507 GHz carrier. The run took 20 min 42 s of wall time and 2196 s of CPU,
+of which each transient took about 1000 s. The tank alone gives the output
 common mode -117 MHz/V against -110 MHz/V from the held step, and with it
-the VCM_REF sideband would read 1.4 dB high, outside the bound.
+the VCM_REF sideband would read 1.4 dB high, outside the bound. The run
+predates the common-mode loop's change of Design notes 9.7 (commit 713362f),
+and ``make tones`` was not run again after it.

@@ -192,8 +192,10 @@ make test       # model and measurement tests (pytest) and the logic benches (Ve
 ```
 
 `make typ` first runs `make build`, the step that CI calls too: `make install` (numpy, scipy,
-spicelib, matplotlib and pytest through pip), the d_cosim library of the logic, and the GDS of the
-drawn core. The project needs ngspice 45, Verilator, Icarus Verilog, Magic with the sky130A PDK
+spicelib, matplotlib and pytest through pip), the d_cosim library of the logic, the GDS of the
+drawn core, and its netlist as Magic extracts it through `signoff extract`, with each varactor
+group's parallel fingers merged into one instance, which every bench of the whole circuit
+simulates. The project needs ngspice 45, Verilator, Icarus Verilog, Magic with the sky130A PDK
 under `$PDK_ROOT`, Yosys, OpenROAD and KLayout with ORFS under `$FLOW_HOME`, Python 3.11, and
 `signoff`, the sign-off tool of this project
 (`signoff help`). `signoff run signoff/ikatank.toml` runs every bench of the whole circuit at every
@@ -211,12 +213,15 @@ print a table at the end.
 | `make mc` | the threshold bench with 100 fixed-seed mismatch samples at tt and at ss_cold, and the calibrated amplitude that the trips imply, with the step per LSB from held-code runs, and each sample's trip, code and amplitude in build/mc/samples.csv |
 | `make settle` | calibrate with a 2 us record at ss_cold and ff_hot, and the drift of the amplitude and of every bias node after DONE |
 | `make review` | the band change with and without an EN pulse, a 22 ns EN pulse in the MSB window, and EN just before and after a CLK edge (`CORNERS="tt ss_cold ff_hot"` for more corners) |
+| `make tune` | the tune bench at the five corners, a table of overlap, coverage and KVCO, and the curves in build/tune/curves.csv |
+| `make railtune`, `make railband` | calibration, and the band change through an EN pulse, with the VTUNE pin at 0 V, 0.95 V and VDD from t = 0, at ss_cold and ff_hot |
+| `make tones` | the model at ff_hot, then 10 mV tones at 1 MHz on VTUNE and on VCM_REF, whose FM sidebands are compared with the model's conversion |
 | `make crossings`, `make blocks` | each block's shortest bench at the crossings of the ranges, and codestep, threshold and held codes at ss_cold and ff_hot |
 | `make layout` | draws the core in Magic, runs `signoff run signoff/osc_core.toml`, then typ on the extracted core |
 | `make layout-png` | doc/osc_core_layout.png from the GDS, through KLayout |
 | `make flow` | cal_fsm through ORFS to a routed design, then its routing violations and worst setup and hold slack |
 | `make pn` | the model bench at one corner (`CORNER=ss_hot` unless given), then the model's inputs and estimate |
-| `make datasheet` | doc/datasheet.rst and its plots from the sign-off run and the `make mc` samples, running either only when its results are absent |
+| `make datasheet` | doc/datasheet.rst and its seven plots from the sign-off run and the `make mc` samples, running either only when its results are absent |
 | `make signoff` | `signoff run signoff/ikatank.toml` |
 
 ## 4. Ports
@@ -239,7 +244,8 @@ The table below lists the pins of `ikatank` in circuits/ikatank.sp.
 | DONE | output | calibration finished; the code then stays fixed until EN falls |
 
 While EN is low every bias branch, the tail DAC, the common-mode OTA, the detector, the replica,
-the comparator's sinks and the buffer are off. A keeper of about 0.5 uA holds VBP at its full-code
+the comparator's sinks, the buffer and the well follower of the upper varactor group are off, and
+the tuning node rests on VCM_REF. A keeper of about 0.5 uA holds VBP at its full-code
 level, so the PMOS pair restarts from its working bias, and VCAS and VBN are parked on VCM_REF and
 VPK_REF, which carry leakage only.
 
@@ -256,12 +262,12 @@ order is given below (most significant bit first).
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, the logic interface and the top level |
-| layout/ | the Magic script that draws osc_core, and the script that writes its PNG |
+| layout/ | the Magic script that draws osc_core, the script that merges the extracted varactor fingers into one instance a group, and the script that writes the PNG |
 | benches/ | plain ngspice decks, the coil model and the bench fixture |
 | logic/ | the search logic, its d_cosim wrapper and its testbenches |
 | flow/ | the ORFS configuration and constraints of cal_fsm, its run script and its slack script |
 | ikatank/ | measurement code, the bench post-processing, the model and its bench, the review-run tables and the datasheet generator |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | review/ | configurations of review runs outside CI (mismatch samples, crossings) |
-| doc/ | design review, design notes, the layout plot and the generated datasheet |
+| doc/ | design review, design notes, the records of rows out of reach (doc/attempts), the layout plot and the generated datasheet |
 | tests/ | pytest tests; tests/cases/ holds inputs written for them, tests/faults/ the planted faults |
