@@ -25,8 +25,11 @@ XBUF  OUTP OUTN LOP LON EN NBIAS VDD 0 out_buffer
 VINJ VBPB VBPA DC 0 AC 1
 IINJ 0 VBPB DC 0 AC 0
 
-* start the operating point at the regulated common mode, not the latched state near VDD
+* start the operating point at the regulated common mode, not the latched state near VDD,
+* and by gmin stepping at once, since a first Newton iteration from there took a
+* varactor's charge expression out of range at ff_hot
 .param vrest=0.95
+.option noopiter
 
 .ac dec 40 10k 1g
 .control

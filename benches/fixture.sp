@@ -40,12 +40,10 @@ RB1S B1S B1 1k
 VB2S B2S 0 {b2*(vdd+dvdd)}
 RB2S B2S B2 1k
 
-* The outputs rest at VDD while EN is low. Starting the operating point there,
-* and by gmin stepping at once, keeps the varactors' charge expressions in
-* range on the first iterations.
+* The outputs rest at VDD while EN is low. Starting the operating point there
+* keeps the varactors' charge expressions in range on the first iteration.
 .param vrest={vdd+dvdd}
 .nodeset v(outp)={vrest} v(outn)={vrest}
-.option noopiter
 
 * ----------------------------------------------------------------------------
 * Start-up seed

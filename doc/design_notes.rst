@@ -644,6 +644,7 @@ margin at both ends.
 
 The cmloop bench starts the operating point with the outputs at VCM_REF,
 and at ff_hot the first Newton iteration again took a varactor's charge
-expression out of range. Every bench now starts the operating point with
-gmin stepping (.option noopiter in the fixture), which gave the same
-operating points where both ran.
+expression out of range. That bench now starts the operating point with
+gmin stepping (.option noopiter). Set in the fixture for every bench, the
+same option broke the model bench's noise deck at tt, which steps the source
+instead, so it stays in the cmloop bench alone.

@@ -13,7 +13,7 @@ import numpy as np
 from ikatank.measure import MeasureError, crossings, emit, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["tail_dac", "cm_loop", "peak_detector", "comparator", "out_buffer"]
+BLOCKS = ["tune_bias", "tail_dac", "cm_loop", "peak_detector", "comparator", "out_buffer"]
 SIDES = {"n": ("nfet", "TAIL"), "p": ("pfet", "VDD")}
 THRESHOLD = 0.1
 SPICEINIT = """set num_threads=1
@@ -120,7 +120,7 @@ def deck(header, netlist, devices, code, stop):
         "* conduction: pair drain currents at a held tail code",
         *includes,
         f".param t_en=2n code_a={code} code_b={code}",
-        "XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 RST STROBE DEC VCM_REF VPK_REF IREF VDD 0",
+        "XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 VTUNE RST STROBE DEC DONE VCM_REF VPK_REF IREF VDD 0",
         "+ ikatank_analog",
         f".tran 3p {stop}",
         ".control",

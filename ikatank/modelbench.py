@@ -875,7 +875,6 @@ def fm_deck(header, netlist, extra, blocks, biased, nodes, weights, code, vdd):
         f"BFM FMSUM 0 V = {total}",
         *[f"BN{index} FMN{index} 0 V = {expression}" for index, expression in enumerate(nodes.values())],
         nodeset(fm_core, biased),
-        STEPPING,
         ".control",
         "set num_threads=1",
         "op",
