@@ -121,24 +121,41 @@ def tune_grid():
     return np.round(np.arange(TUNE_RANGE[0], TUNE_RANGE[1] + 1e-9, TUNE_STEP_V), 3)
 
 
+def tuning_segments(folder, window=TUNE_WINDOW):
+    """Tuning voltage and frequency of the cycles of each band code's ramp."""
+    time, v = read_raw(Path(folder) / "tune.raw", ["v(outp)", "v(outn)", "v(xdut.tune)"])
+    differential = v["v(outp)"] - v["v(outn)"]
+    segments = {}
+    for code in BAND_CODES:
+        offset = TUNE_FIRST + code * TUNE_SEGMENT
+        segments[code] = tuning_curve(time, differential, v["v(xdut.tune)"],
+                                      offset + window[0], offset + window[1])
+    return segments
+
+
 def tuning_curves(folder, window=TUNE_WINDOW):
     """Grid, and fitted frequency and KVCO of each band code, from one tune run."""
     grid = tune_grid()
-    time, v = read_raw(Path(folder) / "tune.raw", ["v(outp)", "v(outn)", "v(xdut.tune)"])
-    differential = v["v(outp)"] - v["v(outn)"]
-    curves = {}
-    for code in BAND_CODES:
-        offset = TUNE_FIRST + code * TUNE_SEGMENT
-        volts, frequencies = tuning_curve(time, differential, v["v(xdut.tune)"],
-                                          offset + window[0], offset + window[1])
-        curves[code] = fit_curve(volts, frequencies, grid)
+    curves = {code: fit_curve(volts, frequencies, grid)
+              for code, (volts, frequencies) in tuning_segments(folder, window).items()}
     return grid, curves
 
 
 def tune(folder):
-    grid, curves = tuning_curves(folder)
-    ranges, kvco = [], []
-    for code, (values, slopes) in curves.items():
+    # A tuning node that does not cover the range gives no curve, but its
+    # cycles still bound the fine range from above, so overlap and coverage
+    # are judged on that bound and KVCO is not printed, which fails its row.
+    grid = tune_grid()
+    ranges, kvco, short = [], [], []
+    for code, (volts, frequencies) in tuning_segments(folder).items():
+        try:
+            values, slopes = fit_curve(volts, frequencies, grid)
+        except MeasureError as error:
+            print(f"band code {code} gives no tuning curve: {error}", file=sys.stderr)
+            short.append(code)
+            ranges.append((frequencies.min(), frequencies.max()))
+            emit(f"span{code}_v", volts.max() - volts.min())
+            continue
         ranges.append((values.min(), values.max()))
         kvco.append(kvco_worst(slopes)[0])
         emit(f"f{code}_low_ghz", values[0] / 1e9)
@@ -148,7 +165,11 @@ def tune(folder):
         emit(f"kvco{code}_min_mhz_per_v", np.min(np.abs(slopes)) / 1e6)
     emit("overlap_min_mhz", worst(overlaps(ranges), "min")[0] / 1e6)
     emit("cover_margin_mhz", coverage_margin(ranges, *CHANNELS_HZ) / 1e6)
-    emit("kvco_max_mhz_per_v", worst(kvco, "max")[0] / 1e6)
+    if short:
+        print(f"band codes {short} do not cover the tuning range, so KVCO is not printed",
+              file=sys.stderr)
+    else:
+        emit("kvco_max_mhz_per_v", worst(kvco, "max")[0] / 1e6)
 
 
 def core(folder, start, stop):

@@ -3,9 +3,11 @@
 ikatank is the 2.44 GHz local oscillator of a Bluetooth Low Energy radio on SKY130. It is a
 complementary cross-coupled LC oscillator whose pairs' gates are AC-coupled through MIM capacitors
 and biased through res_high_po, and a 3.6 pF MIM holds the NMOS common source. As measured on the
-extracted core at the calibrated code of tt, the NMOS pair conducts for 149 deg of each period (up
-to 167 deg at ff_hot) and the PMOS pair for 177 deg, so the NMOS pair runs near class C and the
-PMOS pair in class B. At every rising edge of EN the core starts at full tail code, and a binary
+extracted core with the varactors at code 5, the calibrated code of tt, the NMOS pair stays above
+10 % of its peak drain current for 155 deg of each period at tt (141 deg at ss_cold and ff_cold,
+up to 183 deg at ff_hot) and the PMOS pair for 184 deg at tt (up to 234 deg at ff_hot), against
+168.5 deg for a half sine. Neither pair runs in class C at every corner; the PMOS pair runs in
+class B. At every rising edge of EN the core starts at full tail code, and a binary
 search then finds the lowest tail code whose differential peak amplitude reaches the target, using
 a peak detector, a replica follower and a StrongARM comparator. The search logic is synthesisable
 SystemVerilog and runs inside the ngspice transient through d_cosim and Verilator. A
@@ -46,51 +48,62 @@ extracted layout.
 
 ## 2. Results
 
-The table below gives each figure with the run and bench that made it and its source. Every
-figure comes from the CI run of commit 4a17aed on a clean clone with an empty HOME, which ran
-`signoff run signoff/ikatank.toml` at the five corners with 10 fixed mismatch samples at each
-corner for the calibrated amplitude, and `signoff run signoff/osc_core.toml` on the drawn core.
-osc_core is simulated from its extracted layout (capacitance only) in every bench of the whole
-circuit, and the other blocks from their schematics with junction areas and wire estimates. The
-model's figures are estimates from ikatank/model.py with parameters that the model bench
-simulated at the same corner. The two conduction rows are the only rows not met, and they stay
-in signoff/pending with their figures.
+The table below gives each figure with the run and bench that made it and its source. Unless a
+row says otherwise, every figure comes from the CI run of commit 713362f on a clean clone with an
+empty HOME, which ran `signoff run signoff/ikatank.toml` at the five corners with 10 fixed
+mismatch samples at each corner for the calibrated amplitude. osc_core is simulated from its
+extracted layout (capacitance only, with each varactor group's parallel fingers merged into one
+instance) in every bench of the whole circuit, and the other blocks from their schematics with
+junction areas and wire estimates. In that run the model bench failed at tt and one more corner
+(an operating point of its noise deck) and the conduction bench at every corner (an outdated
+port list). Both were mended in the next commit, and their figures come from `signoff sim` runs
+of that commit, named in the table; CI was not run again on it. The model's figures are
+estimates from ikatank/model.py with parameters that the model bench simulated at the same
+corner. Rows not met stand in signoff/pending: the two conduction rows and kvco_max (out of
+reach, with their records in doc/attempts), and amplitude_tuned_low and amplitude_tuned_high.
 
 | Figure | Limit | tt | Five corners, worst | Bench | Source |
 |---|---|---|---|---|---|
-| Start-up, EN to 90 % of final amplitude, full code | at most 100 ns | 9.0 ns | 24.1 ns (ss_cold) | startup | extracted core |
-| Envelope after the start-up allowance, full code | at most 5 % | 0.81 % | 2.69 % (ss_cold) | startup | extracted core |
-| Amplitude at tail code 0, half the peak-to-peak swing | at least 0.1 V | 0.427 V | 0.349 V (ss_hot) | code0 | extracted core |
-| Calibrated differential peak amplitude | 0.48 V to 0.72 V | 0.598 V (code 5) | 0.579 V to 0.621 V | calibrate | extracted core |
-| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.502 V to 0.678 V | 0.502 V (ff_cold) to 0.703 V (ss_hot) | calibrate | extracted core |
-| EN to DONE | at most 500 ns | 417.9 ns | 418.0 ns (ss_cold) | calibrate | extracted core |
-| Supply power after DONE | at most 8 mW | 3.88 mW | tt only | calibrate | extracted core |
-| Frequency at band code 3, full code | no limit | 2.425 GHz | 2.324 GHz to 2.542 GHz | band | extracted core |
-| Frequency at band code 7, full code | at most 2.40 GHz | 2.234 GHz | 2.346 GHz (ff_hot) | band | extracted core |
-| Frequency at band code 0, full code | at least 2.48 GHz | 2.600 GHz | 2.497 GHz (ss_hot) | band | extracted core |
-| Frequency at band code 0, core with its loads (core_band_high) | at least 2.48 GHz | 2.600 GHz | 2.496 GHz (ss_hot) | core | extracted core |
-| Largest step between adjacent band codes | at most 80 MHz | 61.4 MHz | 62.6 MHz (ff_hot) | band | extracted core |
-| Supply pushing, worst of codes 0, 5 and 31 | at most 40 MHz/V | 17.6 MHz/V (code 31) | tt only | pushing | extracted core |
-| Common-mode loop phase margin | at least 45 deg | 51.4 deg | 49.3 deg (ss_cold) | cmloop | extracted core |
+| Start-up, EN to 90 % of final amplitude, full code | at most 100 ns | 9.1 ns | 26.1 ns (ss_cold) | startup | extracted core |
+| Envelope after the start-up allowance, full code | at most 5 % | 0.86 % | 2.85 % (ss_cold) | startup | extracted core |
+| Amplitude at tail code 0, half the peak-to-peak swing | at least 0.1 V | 0.390 V | 0.290 V (ff_hot) | code0 | extracted core |
+| Calibrated differential peak amplitude | 0.48 V to 0.72 V | 0.586 V | 0.565 V to 0.605 V | calibrate | extracted core |
+| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.527 V to 0.623 V | 0.498 V (ff_cold) to 0.668 V (ss_hot) | calibrate | extracted core |
+| Amplitude after DONE with VTUNE at 0.2 V, mean and three sigma | 0.48 V to 0.72 V | 0.497 V to 0.581 V | 0.468 V (ff_cold), unmet | calibrate | extracted core |
+| Amplitude after DONE with VTUNE at 1.6 V, mean and three sigma | 0.48 V to 0.72 V | 0.576 V to 0.667 V | 0.728 V (ff_hot), unmet | calibrate | extracted core |
+| EN to DONE | at most 500 ns | 418.3 ns | 418.5 ns (ss_hot) | calibrate | extracted core |
+| Supply power after DONE | at most 8 mW | 4.01 mW | tt only | calibrate | extracted core |
+| Frequency at band code 7, full code, VTUNE node at 0.95 V | at most 2.40 GHz | 2.228 GHz | 2.302 GHz (ff_hot) | band | extracted core |
+| Frequency at band code 0, full code, VTUNE node at 0.95 V | at least 2.48 GHz | 2.598 GHz | 2.536 GHz (ss_cold) | band | extracted core |
+| Largest step between adjacent band codes | at most 80 MHz | 62.3 MHz | 63.8 MHz (ss_hot) | band | extracted core |
+| Least overlap of adjacent band codes over VTUNE 0.2 V to 1.6 V | at least 15 MHz | 37.7 MHz | 17.7 MHz (ss_cold) | tune | extracted core |
+| Margin of the eight ranges over 2.390 GHz to 2.490 GHz | at least 0 MHz | 203 MHz | 130 MHz (ff_cold) | tune | extracted core |
+| Largest KVCO, any band code, VTUNE 0.2 V to 1.6 V | at most 150 MHz/V | 113.8 MHz/V | 158.1 MHz/V (ff_hot), out of reach | tune | extracted core |
+| Supply pushing, worst of codes 0, 5 and 31 | at most 40 MHz/V | 16.4 MHz/V | tt only | pushing | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 49.5 deg | 47.4 deg (ss_cold) | cmloop | extracted core |
 | Common-mode loop sign at 10 kHz (negative feedback) | at least 1 | 1 | 1 | cmloop | extracted core |
-| LO differential peak into 50 fF a side | at least 0.42 V | 0.728 V | 0.701 V (ss_hot) | calibrate | extracted core |
-| Envelope after DONE at the calibrated code | at most 5 % | 0.15 % | 0.28 % (ff_hot) | calibrate | extracted core |
-| Supply current with EN low (IREF excluded) | at most 5 uA | 0.53 uA | 0.75 uA (ff_hot) | standby | extracted core |
-| NMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 149.0 deg | 166.6 deg (ff_hot), unmet | conduction | extracted core |
-| PMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 176.9 deg | 209.4 deg (ff_hot), unmet | conduction | extracted core |
+| LO differential peak into 50 fF a side | at least 0.42 V | 0.722 V | 0.682 V (ss_hot) | calibrate | extracted core |
+| Envelope after DONE at the calibrated code | at most 5 % | 0.24 % | 0.24 % (tt) | calibrate | extracted core |
+| Supply current with EN low (IREF excluded) | at most 5 uA | 0.53 uA | 0.89 uA (ff_hot) | standby | extracted core |
+| NMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 155 deg (I1/I0 1.64) | 183 deg (ff_hot), out of reach | conduction | extracted core, commit 9a83425 |
+| PMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 184 deg (I1/I0 1.49) | 234 deg (ff_hot), out of reach | conduction | extracted core, commit 9a83425 |
 | Failed checks of the logic bench | 0 | 0 | RTL, no corner | logic | RTL |
 | Outputs unknown after reset (Icarus) | 0 | 0 | RTL, no corner | logic | RTL |
-| DRC errors, LVS of the core | 0, match | 0, 31 devices and 10 ports | | signoff/osc_core.toml | layout |
-| Phase noise at 1 MHz offset, estimate | at most -110 dBc/Hz (stretch -116 at tt) | -116.7 dBc/Hz | -115.5 dBc/Hz (ff_hot) | model | model, parameters from the extracted core |
-| Model against the whole circuit, calibrated amplitude | at most 10 % | 6.2 % | 6.7 % (ff_cold) | model | model and extracted core |
+| DRC errors, LVS of the core | 0, match | KLayout 0, Magic 92 licon.16 (tool row), LVS 35 devices and 12 ports | | signoff/osc_core.toml | layout |
+| Phase noise at 1 MHz offset, estimate with FM terms | at most -110 dBc/Hz (stretch -116 at tt) | -114.2 dBc/Hz (stretch missed) | -111.0 dBc/Hz (ff_hot) | model | model, commit 9a83425 |
+| Model against the whole circuit, calibrated amplitude | at most 10 % | 2.2 % | 5.9 % (ff_cold) | model | model, commit 9a83425 |
 | Detailed-routing violations of the logic | 0 | 0 | flow's slow and fast corners | flow | routed cal_fsm |
 | Worst setup slack of the logic, 5 % derate | at least 0 ns | 2.843 ns (slow) | flow's slow and fast corners | flow | routed cal_fsm |
 | Worst hold slack of the logic, 5 % derate | at least 0 ns | 0.163 ns (fast) | flow's slow and fast corners | flow | routed cal_fsm |
 
 The calibrate bench caps its step at 20 ps, which lowers the frequency that it prints by about
-0.6 %, so frequencies come from the band bench (5 ps). The conduction angles are held at code 5,
-the calibrated code of tt, at every corner. The drawn core measures 140.5 um by 150.6 um
-(21172 um2), and extraction adds 1194 fF of wiring and MIM fringe.
+0.6 %, so frequencies come from the band bench (5 ps). The tune bench caps its step at 10 ps,
+which lowers its frequencies by about 0.16 %, alike for adjacent codes. The conduction angles are
+held at code 5, the calibrated code of tt, at every corner. The drawn core measures 140.5 um by
+185.5 um, and extraction adds 1483 fF of wiring and MIM fringe. Magic's full DRC rules flag the
+channel of every kit varactor as a tap without a contact (licon.16), one marker a unit, including
+a lone unit from Magic's own generator; the kit's KLayout deck passes them, and the item stands in
+signoff/pending with a reason that starts with 'tool:'.
 
 `make flow` takes cal_fsm through the stock OpenROAD flow (ORFS) on sky130hd, from synthesis to
 detailed routing and the final report, with timing repaired at the slow (ss_100C_1v60) and fast
@@ -109,45 +122,51 @@ sweeps of the tail DAC (code 0 and each bit), and the current efficiency alpha_I
 run of the whole analog part. The trip is 2 (VPK_REF - VCM_REF) plus the detector's error and
 twice the comparator's offset, both read from the threshold bench at the trip, and the search
 of the logic is repeated on the model's amplitude against code. Phase noise is Leeson's equation
-at the calibrated amplitude. Its noise factor adds to the tank's 4kT/R_tank the drain noise of
-each pair at its conduction point (.noise at the voltages of the peak drain current), weighted
-by an impulse sensitivity function taken from the held waveform, the tail DAC's noise near 2 f0
-behind the tail capacitors, and any excess of the bias resistors over their thermal noise (none
-in .noise). The 1/f^3 corner is the pairs' flicker corner scaled by the ISF's DC part. ngspice
-has no periodic noise analysis, so the figure is an estimate. `make pn CORNER=ss_hot` prints it
-with every input. The model bench gave, in the same CI run:
+at the calibrated amplitude plus an FM term for every node on the varactors' terminals. Leeson's
+noise factor adds to the tank's 4kT/R_tank (which counts the varactors' loss, since their
+behavioural series resistance makes no noise in ngspice) the drain noise of each pair at its
+conduction point, weighted by an impulse sensitivity function taken from the held waveform, and
+the tail DAC's noise near 2 f0. Each FM term is (K v)^2 / (2 fm^2), with v from one .noise run at
+1 MHz and K the node's sensitivity: the tuning node (VTUNE's 10 kOhm and the hand-over switch),
+the upper group's wells on the follower, and the output common mode inside the common-mode
+loop's bandwidth. ngspice has no periodic noise analysis, so the figure is an estimate. `make pn
+CORNER=ss_hot` prints it with every input. The model bench gave, in `signoff sim
+signoff/ikatank.toml model` runs of commit 9a83425 on the extracted core:
 
 | Corner | f0 | R_tank | Q | alpha_I | F | Model code and amplitude | Whole circuit | Error | Phase noise at 1 MHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.507 GHz | 331.8 ohm | 6.96 | 1.54 | 3.75 | 4, 0.560 V | 5, 0.598 V | 6.2 % | -116.7 dBc/Hz |
-| ss_cold | 2.402 GHz | 304.4 ohm | 6.66 | 1.60 | 3.47 | 4, 0.548 V | 5, 0.579 V | 5.3 % | -117.9 dBc/Hz |
-| ss_hot | 2.402 GHz | 297.6 ohm | 6.51 | 1.48 | 3.53 | 8, 0.580 V | 9, 0.621 V | 6.6 % | -116.7 dBc/Hz |
-| ff_cold | 2.621 GHz | 364.5 ohm | 7.33 | 1.59 | 4.08 | 2, 0.564 V | 3, 0.605 V | 6.7 % | -116.6 dBc/Hz |
-| ff_hot | 2.616 GHz | 359.8 ohm | 7.24 | 1.37 | 4.05 | 7, 0.580 V | 6, 0.606 V | 4.2 % | -115.5 dBc/Hz |
+| tt | 2.499 GHz | 313.9 ohm | 6.61 | 1.53 | 3.73 | 6, 0.573 V | 6, 0.586 V | 2.2 % | -114.2 dBc/Hz |
+| ss_cold | 2.428 GHz | 297.6 ohm | 6.44 | 1.61 | 3.43 | 5, 0.565 V | 5, 0.565 V | 0.0 % | -116.0 dBc/Hz |
+| ss_hot | 2.430 GHz | 287.3 ohm | 6.21 | 1.49 | 3.50 | 8, 0.565 V | 9, 0.600 V | 5.9 % | -113.6 dBc/Hz |
+| ff_cold | 2.563 GHz | 336.3 ohm | 6.91 | 1.57 | 4.08 | 4, 0.566 V | 5, 0.601 V | 5.9 % | -112.7 dBc/Hz |
+| ff_hot | 2.560 GHz | 327.1 ohm | 6.73 | 1.33 | 4.02 | 10, 0.573 V | 9, 0.605 V | 5.3 % | -111.0 dBc/Hz |
 
-The tank's resonance is that of band code 3 with both pairs off, so it lies above the running
-frequency. At four corners the whole circuit ends one code above the model, as it did against
-the ideal search of `make mc`; the search in the transient decides on an amplitude that has not
-fully settled after each trial step, which the model leaves out.
+At tt the terms are -116.7 dBc/Hz (Leeson), -124.1 (tuning node), -130.9 (upper wells) and
+-119.4 (output common mode), and at ff_hot -115.4, -119.1, -132.3 and -114.3. The common mode's
+term took ff_hot to -109.9 dBc/Hz before the sense resistors and the OTA's input pair were changed
+(Design notes, section 9.7). `make tones` at commit 878fa8a, before that change, found the FM
+sidebands of 10 mV tones at 1 MHz on VTUNE and on VCM_REF within 0.15 dB and 0.76 dB of the
+model's conversion.
 
-Four planted faults are in place, each a patch applied to a copy by `signoff run`, and each was
-caught in the same CI run: the common-mode OTA's inputs exchanged (caught by cm_loop_feedback),
-the tail DAC's base segment drawn at a tenth of its width (code 0 stops, caught by
-code0_oscillates, and the model's amplitude against code moves with it), the logic's final code
-left at the search result instead of one LSB above it (caught by the logic bench), and a band
-switch's drain bands cut short in the layout script (caught by LVS in signoff/osc_core.toml).
+Five planted faults are in place, each a patch applied to a copy by `signoff run`: the
+common-mode OTA's inputs exchanged (caught by cm_loop_feedback), the tail DAC's base segment
+drawn at a tenth of its width (caught by code0_oscillates, and the model's amplitude against code
+moves with it), the logic's final code left at the search result (caught by the logic bench), a
+band switch's drain bands cut short in the layout script (caught by LVS in signoff/osc_core.toml),
+and the gates of the two hand-over switches exchanged, so that VTUNE no longer tunes after DONE
+(aimed at tune_overlap). In the CI run of 713362f the first four were caught. The fifth was not:
+the stuck tuning node left the tune bench without a curve, which signoff counts as no value
+rather than a failed row. The tune bench now judges overlap and coverage on the frequencies of
+the cycles when the node does not cover the range. Its post, run again on the tune record of that
+fault at tt (patched copy of 9a83425), printed an overlap of -72.8 MHz and a coverage margin of
+-50 MHz, which fail tune_overlap, and printed no KVCO; CI was not run again to show the catch.
 
-`signoff run signoff/ikatank.toml --release` on a clean clone of commit 4a17aed ended with the
-line `SIGNOFF FAIL ikatank (not signed off): 1 passed; failed: spec; not applicable: lock, logic,
-liberty, arcs, reference, rebuilt, goals`. 24 of the 26 items of spec passed, and the two that
-failed are conduction_nmos and conduction_pmos, which a release does not accept while they stand
-in signoff/pending. The IP is therefore not released. That run took 26 min 22 s of wall time and
-148 min 26 s of user CPU, beside a `make mc` run on the same machine.
+`signoff run signoff/ikatank.toml --release` was not run on this commit. The IP is not released,
+because rows stand in signoff/pending.
 
-doc/datasheet.rst and its five plots were written by `make datasheet` (ikatank/datasheet.py) on
-a clean clone of commit 4a17aed, from the CI run's sign-off results and a `make mc` run. That
-`make datasheet` took 49 min of wall time, nearly all of it in `make mc`, which runs two
-simulations at a time.
+doc/datasheet.rst and its plots were written by `make datasheet` on a clean clone of commit
+4a17aed, before the tuning mode, and were not written again. The generator now has the
+fine-tuning section, the VTUNE pin and the measured conduction.
 
 The review runs below are make targets outside CI. Each figure names its target and commit.
 
@@ -159,27 +178,31 @@ The review runs below are make targets outside CI. Each figure names its target 
 | `make crossings` (commit b44e53c, VPK_REF 1.151 V) | every block within its row at the four crossings; the thinnest figure is the common-mode margin, 48.4 deg at ss, 1.98 V, -20 C (table in doc/design_review.rst) |
 | `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot) |
 
-.ci/run on a clean clone with an empty HOME (commit 4a17aed) took 22 min 18 s of wall time and
-145 min 25 s of user CPU on this 8-core machine, and ended with exit code 0. A second run at
-commit 3116bfc, after changes to the review scripts, the datasheet and the documents, gave the
-same specification table in 21 min 52 s of wall time and 142 min 43 s of user CPU. Of that, `signoff
-run signoff/ikatank.toml` took about 21 min of wall time, 199 s of it for the faults. The table
-below gives the CPU time of each bench run alone at tt with `signoff sim`. calibrate runs 55
-times in CI (five corners, each with ten mismatch samples), pushing at tt only, logic and flow
-once, and the others once a corner. The times of the older benches were taken at commit 37441af.
+.ci/run on a clean clone with an empty HOME, with a copy of the shared folder beside it, at
+commit 713362f took 35 min 23 s of wall time and 219 min 21 s of user CPU on this 8-core machine,
+with other simulations of the same work running beside it for part of the time, and ended with
+exit code 1. Both figures are over the project's bounds of 30 minutes and 200 CPU-minutes. The
+calibrate bench's 55 whole-circuit runs took about 2 min of CPU each with eight at once, against
+about 80 s with two at once. It failed on the model bench at two corners and the conduction bench
+at every corner, and on the tune fault not counted as caught; the three were mended afterwards
+(commits 9a83425 and after) and shown with `signoff sim` runs, but .ci/run was not run again.
+signoff/osc_core.toml ended SIGNOFF OPEN in that run, with only the licon.16 tool row open. The
+table below gives the CPU time of each bench run alone at tt with `signoff sim`; the older
+figures were taken at commit 37441af and are kept where no run of this work replaced them.
 
 | Bench | Runs in one call | CPU time at tt |
 |---|---|---|
-| calibrate | 1 | 61 s |
-| startup | 1 | 105 s |
-| code0 | 1 | 94 s |
+| calibrate | 1 | about 80 s, two at once |
+| startup | 1 | 126 s (ss_cold, five at once) |
+| code0 | 1 | 116 s (ss_hot, five at once) |
 | band | 8 | 255 s |
-| pushing | 6 | 383 s |
+| pushing | 6 | 456 s (five at once) |
+| tune | 1 (eight segments) | 126 s (five at once) |
 | conduction | 1 | 92 s |
 | cmloop | 1 (AC) | 3 s |
 | standby | 1 | 5 s |
 | core (signoff/osc_core.toml) | 1 | 41 s |
-| model (tank, DAC, trip, held code, noise, calibrate) | 6 decks | 134 s at ss_hot (`make pn`, commit 4102c4d) |
+| model (tank, DAC, trip, held code, noise, FM noise, calibrate) | 8 decks | about 200 s to 260 s, with about nine runs on eight cores |
 | flow (ORFS, two cores) | 1 | 75 s (commit f013f82) |
 
 ## 3. Set-up
