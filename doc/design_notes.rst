@@ -648,3 +648,14 @@ expression out of range. That bench now starts the operating point with
 gmin stepping (.option noopiter). Set in the fixture for every bench, the
 same option broke the model bench's noise deck at tt, which steps the source
 instead, so it stays in the cmloop bench alone.
+
+8.2 A stuck tuning node voided the tune bench
+---------------------------------------------
+
+With the gates of the hand-over switches exchanged, the tuning node sat on
+VCM_REF after DONE, the tune bench found no curve over 0.2 V to 1.6 V and
+its post failed, which signoff counts as no value, not as a caught fault.
+The post now takes the fine range of a band code whose node does not cover
+the range from the extremes of its cycle frequencies, an upper bound, and
+judges overlap and coverage on it, while it prints no KVCO. On the fault's
+record at tt the overlap reads -72.8 MHz.
