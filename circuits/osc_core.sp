@@ -1,5 +1,5 @@
 * ============================================================================
-* osc_core.sp    Complementary class-C LC core with band bank
+* osc_core.sp    Complementary LC core, band bank and varactors
 * ============================================================================
 
 .subckt osc_core OUTP OUTN TAIL VBP VBN VTUNE VTUNED B0 B1 B2 VDD VSS
@@ -7,8 +7,9 @@
 * ----------------------------------------------------------------------------
 * NMOS cross-coupled pair
 * ----------------------------------------------------------------------------
-* 128 um in 8 um fingers: at 0.25 V of gate swing the pair conducts for
-* about 149 deg at tt; twice the width of the first cut, which ran 158 deg
+* 128 um in 8 um fingers: at 0.25 V of gate swing the pair conducted for
+* 149 deg at tt before the varactors (155 deg with them); twice the width
+* of the first cut, which ran 158 deg
 XMN1 OUTP GNP TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 XMN2 OUTN GNN TAIL VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 * 1.27 pF, coupling ratio near 0.8. More coupling narrows the angle, but

@@ -1,5 +1,5 @@
 * ============================================================================
-* tune_bias.sp    Tuning-node hand-over and varactor group levels
+* tune_bias.sp    Tuning-node hand-over and varactor well follower
 * ============================================================================
 
 .subckt tune_bias VTUNE TUNE TUNED VCM_REF DONE EN NBIAS VDD VSS
@@ -27,8 +27,8 @@ XMHP TUNE  DONE  VCM_REF VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 a
 * Upper group wells
 * ----------------------------------------------------------------------------
 * A follower puts the upper group's wells one VGS below TUNE and draws no
-* current from the pin. VGS rises at ss as the varactor's step does, so the
-* group's step stays near the top of the range at every corner.
+* current from the pin. The shift moves little over the corners (0.64 V at
+* ff_hot to 0.75 V at ss_cold), so the group's step follows the varactor's.
 * wide, for a shift of about 0.7 V
 XMFL FD    TUNE  TUNED VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMFD FD    ENB   VDD   VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
