@@ -20,6 +20,11 @@ TUNE_STEP_V = 0.01
 TUNE_MIDDLE = 0.95
 CHANNELS_HZ = (2.390e9, 2.490e9)
 
+# Reading window of each band code in the band record, the last 20 ns of
+# its 40 ns segment; code 0 is read in the last segment, after the start-up
+BAND_WINDOWS = [(400e-9, 420e-9)] + [(100e-9 + 40e-9 * k - 20e-9, 100e-9 + 40e-9 * k)
+                                     for k in range(1, 8)]
+
 # Segments of the tune record, one a band code, and the part of each that
 # holds the ramp
 TUNE_FIRST = 55e-9
@@ -105,10 +110,10 @@ def codestep(folder, t_step, t_settled, period):
         emit(f"cm_settled_{step}_v", settled_cm)
 
 
-def band(folder, start, stop):
+def band(folder, windows):
+    time, vd = differential(folder / "band.raw")
     frequencies = []
-    for code in BAND_CODES:
-        time, vd = differential(folder / f"band_{code}.raw")
+    for code, (start, stop) in zip(BAND_CODES, windows, strict=True):
         frequencies.append(frequency_hz(time, vd, start, stop))
         emit(f"f{code}_ghz", frequencies[-1] / 1e9)
     steps = np.abs(np.diff(frequencies))
@@ -218,7 +223,7 @@ def main(argv=None):
         elif args.bench == "codestep":
             codestep(folder, t_step=150e-9, t_settled=400e-9, period=31.25e-9)
         elif args.bench == "band":
-            band(folder, start=60e-9, stop=100e-9)
+            band(folder, BAND_WINDOWS)
         elif args.bench == "tune":
             tune(folder)
         elif args.bench == "core":
