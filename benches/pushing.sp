@@ -18,7 +18,9 @@ XDUT OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 VTUNE RST STROBE DEC DONE VCM_
 
 * The core starts at full code and steps to the code under test, so that code 0
 * need not start on its own. 5 is the calibrated code at tt.
-.tran 5p 200n
+* A 10 ps step cap lowers every frequency alike, and moved the pushing of
+* each code by under 1 % against 5 ps at tt, at about half the CPU time.
+.tran 10p 200n
 .control
 set num_threads=1
 set filetype=binary
