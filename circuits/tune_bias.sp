@@ -51,4 +51,12 @@ C2    TUNED    VSS    8f
 C3    DONEB    VSS    1f
 C4    ENB      VSS    1f
 
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+* Start the wells near their working levels. From ground, with the outputs
+* set at VDD, the first Newton step at ss, 1.98 V, -20 C took the varactors'
+* charge expression out of range for cosh.
+.nodeset v(TUNE)=0.95 v(TUNED)=0.25
+
 .ends tune_bias

@@ -484,6 +484,17 @@ reads half the peak-to-peak differential voltage of the window, which is
 the amplitude for a running oscillator and its residue (75 nV at tt) for a
 stopped one.
 
+8.2 A stuck tuning node voided the tune bench
+---------------------------------------------
+
+With the gates of the hand-over switches exchanged, the tuning node sat on
+VCM_REF after DONE, the tune bench found no curve over 0.2 V to 1.6 V and
+its post failed, which signoff counts as no value, not as a caught fault.
+The post now takes the fine range of a band code whose node does not cover
+the range from the extremes of its cycle frequencies, an upper bound, and
+judges overlap and coverage on it, while it prints no KVCO. On the fault's
+record at tt the overlap reads -72.8 MHz.
+
 9. Fine tuning
 ==============
 
@@ -649,13 +660,13 @@ gmin stepping (.option noopiter). Set in the fixture for every bench, the
 same option broke the model bench's noise deck at tt, which steps the source
 instead, so it stays in the cmloop bench alone.
 
-8.2 A stuck tuning node voided the tune bench
----------------------------------------------
+9.10 Out of range for cosh at ss, 1.98 V, -20 C
+-----------------------------------------------
 
-With the gates of the hand-over switches exchanged, the tuning node sat on
-VCM_REF after DONE, the tune bench found no curve over 0.2 V to 1.6 V and
-its post failed, which signoff counts as no value, not as a caught fault.
-The post now takes the fine range of a band code whose node does not cover
-the range from the extremes of its cycle frequencies, an upper bound, and
-judges overlap and coverage on it, while it prints no KVCO. On the fault's
-record at tt the overlap reads -72.8 MHz.
+At the crossing of ss with 1.98 V and -20 C, the tune bench stopped in the
+first Newton iteration with "Error: -862.952 out of range for cosh" (the
+varactor's charge expression), although the outputs were started at VDD.
+The wells were started at 0 V, 1.98 V below the gates. The tuning block now
+sets TUNE at 0.95 V and TUNED at 0.25 V for the operating point. The same
+bench at the same corner then ran clean (17.3 MHz of overlap), where the
+deck without the node sets failed as before.
