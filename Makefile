@@ -54,8 +54,9 @@ mc: build
 settle: build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.settle
 
+# Four benches at once, two runs each
 crossings: build
-	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.crossings
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.crossings --parallel 4 $(CORNER_OPTION)
 
 blocks: build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.blocks

@@ -1,9 +1,10 @@
 # =============================================================================
-# crossings.py    Block benches at the crossed corners
+# crossings.py    Benches with a row at the crossed corners
 # =============================================================================
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 import tomllib
 from pathlib import Path
 
@@ -21,8 +22,14 @@ BENCHES = (
     ("threshold", ("trip_v", "resolution_v"), ()),
     ("startup",   ("t90_ns", "envelope_dev_pct"), ()),
     ("code0",     ("amp_diff_v",), ()),
-    ("calibrate", ("code", "amp_diff_v", "t_done_ns", "lo_swing_v", "envelope_dev_pct", "f_ghz"),
+    ("conduction", ("angle_n_deg", "angle_p_deg"), ()),
+    ("calibrate", ("code", "amp_diff_v", "t_done_ns", "lo_swing_v", "envelope_dev_pct", "f_ghz",
+                   "power_mw", "amp_tuned_low_v", "amp_tuned_high_v"),
      ("--samples", "0")),
+    ("tune",      ("overlap_min_mhz", "cover_margin_mhz", "kvco_max_mhz_per_v"), ()),
+    ("band",      ("f_low_ghz", "f_high_ghz", "step_max_mhz"), ()),
+    ("model",     ("pn_1mhz_dbc", "amp_error_pct"), ()),
+    ("pushing",   ("pushing_mhz_per_v",), ()),
 )
 
 # The buffer bench drives 0.6 V differential, near the calibrated amplitude,
@@ -157,20 +164,28 @@ def table(values, benches, corners, rows=None):
 # Runs
 # -----------------------------------------------------------------------------
 
-def run_benches(config, benches, corners, build):
-    """Each bench at every corner, two runs at a time; missed rows and errors."""
+def run_benches(config, benches, corners, build, parallel=1):
+    """Each bench at every corner, two runs a bench at a time and parallel
+    benches at once; missed rows and errors."""
+    def one(bench, options):
+        try:
+            return simulate(config, bench, corners, build / bench, "-j", "2", *options), []
+        except MeasureError as error:
+            return [], [str(error)]
+
     missed = []
     errors = []
-    for bench, _, options in benches:
-        try:
-            missed += simulate(config, bench, corners, build / bench, "-j", "2", *options)
-        except MeasureError as error:
-            errors.append(str(error))
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        results = [pool.submit(one, bench, options) for bench, _, options in benches]
+        for result in results:
+            bench_missed, bench_errors = result.result()
+            missed += bench_missed
+            errors += bench_errors
     return missed, errors
 
 
-def review(config, benches, corners, build, title, limits=True):
-    missed, errors = run_benches(config, benches, corners, build)
+def review(config, benches, corners, build, title, limits=True, parallel=1):
+    missed, errors = run_benches(config, benches, corners, build, parallel)
     values, read_errors = collect(build, benches, corners)
     rows = spec_rows(config) if limits else None
     text, misses_seen = table(values, benches, corners, rows)
@@ -195,10 +210,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Shortest block benches at the crossed corners")
     parser.add_argument("--corners", default=" ".join(CROSSINGS))
     parser.add_argument("--build", default="build/crossings")
+    parser.add_argument("--parallel", type=int, default=1, help="benches run at once, two runs each")
     args = parser.parse_args(argv)
     try:
         return review(CONFIG, BENCHES, args.corners.split(), Path(args.build),
-                      "Block benches at the crossed corners, no mismatch")
+                      "Benches with a row at the crossed corners, no mismatch",
+                      parallel=args.parallel)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
