@@ -30,6 +30,10 @@ IINJ 0 VBPB DC 0 AC 0
 * varactor's charge expression out of range at ff_hot
 .param vrest=0.95
 .option noopiter
+* Gmin is stepped by 1.2, not 10. Coarser steps let a Newton iteration take
+* the outputs out of the varactors' range at one corner or another (ss_cold,
+* ss_hot, ff_cold), and the run is lost to that error though it converges.
+.option gminfactor=1.2
 
 .ac dec 40 10k 1g
 .control

@@ -62,21 +62,31 @@ XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * VCM_REF and the PMOS coupling capacitors hand about 2 pC to VBP, which a
 * 32 uA tail took some 100 ns to restore, long enough to hold the start-up
 * envelope 6 % to 9 % away from its final value.
-XMTL OTAT NBIAS TS VSS sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=4 ad=3.712 as=5.568 pd=26.76 ps=40.14
+XMTL OTAT NBIASF TS VSS sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=4 ad=3.712 as=5.568 pd=26.76 ps=40.14
 XMTE TS EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sensed common mode on the diode side, so a high common mode pushes VBP up;
-* 20 um2 each, since their flicker noise at 1 MHz was the largest part of
-* the output common mode's noise at W = 20, L = 0.5
-XMI1 OD CMS OTAT VSS sky130_fd_pr__nfet_01v8 W=28 L=0.7 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
-XMI2 VBP VCM_REF OTAT VSS sky130_fd_pr__nfet_01v8 W=28 L=0.7 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
-* wide loads at 2 uA per um, so OD stays above the input pair's source at
-* ss_cold and 1.62 V; at W = 2 the diode took 1.4 V and the OTA latched
-XML1 OD OD VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XML2 VBP OD VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* tail gate filter, 1 MOhm and 3.2 pF, corner near 50 kHz
+* It keeps the flicker noise of NBIAS out of the tail current. NBIAS stays up
+* while EN is low, so the capacitor is charged before EN and the tail starts
+* at its full current.
+XRTG NBIAS NBIASF VSS sky130_fd_pr__res_high_po W=0.35 L=1000
+XCTG NBIASF VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+
+* sensed common mode on the diode side, so a high common mode pushes VBP up.
+* 48 um2 each against flicker noise. The gates load the 10 kOhm sense node,
+* and every doubling of their area cost some 10 deg of margin at ss_cold.
+XMI1 OD CMS OTAT VSS sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMI2 VBP VCM_REF OTAT VSS sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+* 4 uA per um keeps OD 0.3 V above the pair's source at ss_cold and 1.62 V;
+* at W = 2 the diode took 1.4 V and the OTA latched. Their noise is mostly
+* thermal, so short loads cost little of it and move the mirror pole up.
+XML1 OD OD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XML2 VBP OD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * the PMOS gate network behind the gate resistors sets the dominant pole;
-* this capacitor only holds VBP against the 2f0 current of those resistors
-XCVBP VBP VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+* this capacitor only holds VBP against the 2f0 current of those resistors.
+* At 0.5 pF its pole with the OTA's output took 10 deg of margin.
+XCVBP VBP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
 * ----------------------------------------------------------------------------
 * Wire estimates
