@@ -96,6 +96,6 @@ C5    TUNEM    VSS    8f
 * Start the wells near their working levels. From ground, with the outputs
 * set at VDD, the first Newton step at ss, 1.98 V, -20 C took the varactors'
 * charge expression out of range for cosh.
-.nodeset v(TUNE)=0.95 v(TUNED)=0.25
+.nodeset v(TUNE)=0.95 v(TUNEM)=0.4 v(TUNED)=0.25
 
 .ends tune_bias
