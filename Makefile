@@ -14,7 +14,7 @@ CORE_NET   := build/extracted/osc_core_merged.spice
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 REVIEW     := bandchange bandmisuse enpulse enphase
 
-.PHONY: all install build typ corners review mc settle crossings blocks tones layout layout-gds layout-png flow pn
+.PHONY: all install build typ corners review mc settle crossings blocks groups tones layout layout-gds layout-png flow pn
 .PHONY: datasheet test
 .PHONY: signoff clean
 
@@ -59,6 +59,12 @@ crossings: build
 
 blocks: build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.blocks
+
+# Search of the varactor groups: one finger's large-signal capacitance and
+# the candidate followers' well shifts at tt, ss_cold and ff_hot, combined
+# into tuning curves. Prints its table and writes build/groups/groups.csv.
+groups: install
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.groups
 
 # Tuning curves at the five corners, with build/tune/curves.csv for the
 # datasheet, and VTUNE held at 0 V, 0.95 V and VDD from t = 0 at ss_cold and

@@ -2,7 +2,7 @@
 * osc_core.sp    Complementary LC core, band bank and varactors
 * ============================================================================
 
-.subckt osc_core OUTP OUTN TAIL VBP VBN VTUNE VTUNED B0 B1 B2 VDD VSS
+.subckt osc_core OUTP OUTN TAIL VBP VBN VTUNE VTUNEM VTUNED B0 B1 B2 VDD VSS
 
 * ----------------------------------------------------------------------------
 * NMOS cross-coupled pair
@@ -46,50 +46,59 @@ XCT2 TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * ----------------------------------------------------------------------------
 * Tuning varactors
 * ----------------------------------------------------------------------------
-* Gates on the outputs and wells on two quiet tuning nodes: VTUNE, and
-* VTUNED one follower VGS below it, so that the C-V steps of the two groups
-* fall in turn across the tuning range and need no bias network on the tank.
-* Units of W = 5, L = 0.18, since a wider finger loses its Q in the poly.
-* m= on this kit subcircuit gives the admittance of as many copies in
-* ngspice 45 at the cost of one.
+* Gates on the outputs and wells on three quiet tuning nodes: VTUNE, and
+* VTUNEM and VTUNED a follower VGS below it (about 0.59 V and 0.74 V at tt),
+* so that the C-V steps of the groups fall in turn across the tuning range
+* and need no bias network on the tank. Sizes come from make groups, which
+* asks for 55 MHz of fine range at ss_cold on the lowest band code with the
+* least KVCO peak at ff_hot. Units of W = 5, L = 0.18, since a wider finger
+* loses its Q in the poly. m= on this kit subcircuit gives the admittance of
+* as many copies in ngspice 45 at the cost of one.
 
-* lower group, step near VTUNE = 0.65 V at tt
-XVLP OUTP VTUNE  VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=21
-XVLN OUTN VTUNE  VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=21
+* lower group, step near VTUNE = 0.67 V at tt
+XVLP OUTP VTUNE  VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=17
+XVLN OUTN VTUNE  VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=17
 
-* upper group, step near VTUNE = 1.3 V at tt
-XVUP OUTP VTUNED VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=25
-XVUN OUTN VTUNED VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=25
+* middle group, step near VTUNE = 1.26 V at tt
+XVMP OUTP VTUNEM VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=8
+XVMN OUTN VTUNEM VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=8
+
+* upper group, step near VTUNE = 1.49 V at tt
+XVUP OUTP VTUNED VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=13
+XVUN OUTN VTUNED VSS sky130_fd_pr__cap_var_lvt W=5 L=0.18 m=13
 
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* sets band code 3 near 2.43 GHz with device, load and drawn parasitics
-XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7
-XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7
+* sets band code 3 near 2.44 GHz at VTUNE = 0.95 V with device, load and
+* drawn parasitics
+XCF1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=24.01 L=24.01
+XCF2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=24.01 L=24.01
 
 * ----------------------------------------------------------------------------
 * Band bank
 * ----------------------------------------------------------------------------
-* one unit is 0.12 pF a side when on with the drawn fringe, so the top step
-* stays below 80 MHz with MIM capacitance 11 % low; switch nodes rest at VSS,
-* not VDD
-XCB0P OUTP SB0P sky130_fd_pr__cap_mim_m3_1 W=8.53 L=8.53
-XCB0N OUTN SB0N sky130_fd_pr__cap_mim_m3_1 W=8.53 L=8.53
-* 16 um per unit gives Q above 40 at 2.44 GHz
-XMB0 SB0P B0 SB0N VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* One unit is about 95 fF a side when on with the drawn fringe, for steps
+* of 40 MHz to 47 MHz. Band code 0 then stays at 2.508 GHz or above
+* (ss_cold) and band code 7 at 2.374 GHz or below (ff_hot), 28 MHz and
+* 26 MHz beyond band_high and band_low. Switch nodes rest at VSS, not VDD.
+XCB0P OUTP SB0P sky130_fd_pr__cap_mim_m3_1 W=7.38 L=7.38
+XCB0N OUTN SB0N sky130_fd_pr__cap_mim_m3_1 W=7.38 L=7.38
+* 12 um per unit, scaled with the capacitor from 16 um, which gave Q above 40
+* at 2.44 GHz
+XMB0 SB0P B0 SB0N VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XRB0P SB0P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB0N SB0N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 
-XCB1P OUTP SB1P sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
-XCB1N OUTN SB1N sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
-XMB1 SB1P B1 SB1N VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XCB1P OUTP SB1P sky130_fd_pr__cap_mim_m3_1 W=10.47 L=10.47
+XCB1N OUTN SB1N sky130_fd_pr__cap_mim_m3_1 W=10.47 L=10.47
+XMB1 SB1P B1 SB1N VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 XRB1P SB1P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB1N SB1N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 
-XCB2P OUTP SB2P sky130_fd_pr__cap_mim_m3_1 W=17.05 L=17.05
-XCB2N OUTN SB2N sky130_fd_pr__cap_mim_m3_1 W=17.05 L=17.05
-XMB2 SB2P B2 SB2N VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XCB2P OUTP SB2P sky130_fd_pr__cap_mim_m3_1 W=14.77 L=14.77
+XCB2N OUTN SB2N sky130_fd_pr__cap_mim_m3_1 W=14.77 L=14.77
+XMB2 SB2P B2 SB2N VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 XRB2P SB2P VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRB2N SB2N VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 

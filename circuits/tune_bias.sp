@@ -1,8 +1,8 @@
 * ============================================================================
-* tune_bias.sp    Tuning-node hand-over and varactor well follower
+* tune_bias.sp    Tuning-node hand-over and varactor well followers
 * ============================================================================
 
-.subckt tune_bias VTUNE TUNE TUNED VCM_REF DONE EN NBIAS VDD VSS
+.subckt tune_bias VTUNE TUNE TUNEM TUNED VCM_REF DONE EN NBIAS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Tuning node hand-over
@@ -26,29 +26,68 @@ XMHP TUNE  DONE  VCM_REF VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 a
 * ----------------------------------------------------------------------------
 * Upper group wells
 * ----------------------------------------------------------------------------
-* A follower puts the upper group's wells one VGS below TUNE and draws no
-* current from the pin. The shift moves little over the corners (0.64 V at
-* ff_hot to 0.75 V at ss_cold), so the group's step follows the varactor's.
-* wide, for a shift of about 0.7 V
-XMFL FD    TUNE  TUNED VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMFD FD    ENB   VDD   VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFE TUNED EN    SF    VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 20 uA, 5 uA per um at L = 1 as in the reference; the wells of the upper
-* group, 0.3 pF, then follow a falling VTUNE at 65 mV/ns
-XMFS SF    NBIAS VSS   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Followers put the wells of the upper and middle groups one VGS below TUNE
+* and draw no current from the pin. At 1 MHz their noise reaches the tank
+* through their groups' KVCO. Each has 40 um2 of gate for its flicker noise,
+* as much as TUNE can carry: at 160 um2 the two gates slowed TUNE behind the
+* tune bench's ramp through the pin's 10 kOhm. About 90 uA keeps the channel
+* noise of follower and sink down. 10 nV/rtHz (upper) and 8 nV/rtHz (middle) on
+* the wells at ff_hot with TUNE at 1.45 V, against 21 for the first build's
+* W = 40, L = 0.5 follower on its 20 uA sink (follower bench).
 
-* TUNED rests on VSS while EN is low, with the follower's drain open
-XMFK TUNED ENB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* shift about 0.72 V at tt
+XMFU FD    TUNE  TUNED VSS   sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* drain switch for both followers; at 1.62 V with TUNE at 1.6 V the middle
+* follower still has 0.5 V above its VDSAT
+XMFD FD    ENB   VDD   VDD   sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* ----------------------------------------------------------------------------
+* Middle group wells
+* ----------------------------------------------------------------------------
+* Shift about 0.56 V at tt. An lvt device in an isolated p-well with its body
+* on its source, so that the body effect does not crowd its step against the
+* upper group's.
+XMFM FD    TUNE  TUNEM TUNEM sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* ----------------------------------------------------------------------------
+* Follower sinks
+* ----------------------------------------------------------------------------
+* 80 uA to 95 uA each: three times the reference's W/L, and L = 4 carries
+* more per square than the reference's L = 1. The wells of a group, up to
+* 0.25 pF, then follow a falling TUNE at about 0.3 V/ns.
+XMEM  TUNEM EN    SM    VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSM  SM    NBM   VSS   VSS sky130_fd_pr__nfet_01v8 W=48 L=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMEU  TUNED EN    SU    VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSU  SU    NBU   VSS   VSS sky130_fd_pr__nfet_01v8 W=48 L=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+
+* Each sink's gate takes NBIAS through its own low-pass, corner about
+* 20 kHz, so the DAC reference's flicker noise stays off the wells. NBIAS is
+* up while EN is low, so the filters are settled before EN.
+XRFM  NBIAS NBM   VSS sky130_fd_pr__res_high_po W=0.35 L=2000
+XCFM1 NBM   VSS       sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCFM2 NBM   VSS       sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XRFU  NBIAS NBU   VSS sky130_fd_pr__res_high_po W=0.35 L=2000
+XCFU1 NBU   VSS       sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCFU2 NBU   VSS       sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* ----------------------------------------------------------------------------
+* Rest state
+* ----------------------------------------------------------------------------
+* Both wells rest on VSS while EN is low, with the followers' drain open
+XMKM TUNEM ENB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKU TUNED ENB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEN ENB   EN    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEP ENB   EN    VDD   VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------------
-* TUNE and TUNED run some 60 um to the core
+* TUNE, TUNEM and TUNED run some 60 um to the core
 C1    TUNE     VSS    8f
 C2    TUNED    VSS    8f
 C3    DONEB    VSS    1f
 C4    ENB      VSS    1f
+C5    TUNEM    VSS    8f
 
 .ends tune_bias
