@@ -13,18 +13,19 @@ set pair_l            0.15
 set couple_n          25       ;# XCN1, XCN2 side
 set couple_p          27       ;# XCP1, XCP2 side
 set tail_cap          30       ;# XCT1, XCT2 side
-set fixed_cap         22.7     ;# XCF1, XCF2 side
+set fixed_cap         24.01    ;# XCF1, XCF2 side
 set bias_w            0.35     ;# every res_high_po of the core
 set bias_n_l          5        ;# XRN1, XRN2
 set bias_p_l          6        ;# XRP1, XRP2
-set band_cap          {8.53 12.1 17.05}   ;# XCB0 to XCB2 side
-set band_w            {16 32 64}           ;# XMB0 to XMB2 total width
+set band_cap          {7.38 10.47 14.77}  ;# XCB0 to XCB2 side
+set band_w            {12 24 48}           ;# XMB0 to XMB2 total width
 set band_nf           {4 8 16}
 set band_res_l        20       ;# XRB*
 set var_w             5        ;# every tuning varactor unit
 set var_l             0.18
-set upper_units       25       ;# XVUP, XVUN
-set lower_units       21       ;# XVLP, XVLN
+set upper_units       13       ;# XVUP, XVUN
+set middle_units      8        ;# XVMP, XVMN
+set lower_units       17       ;# XVLP, XVLN
 
 # ----------------------------------------------------------------------------
 # Layout rules of this script (um)
@@ -533,14 +534,14 @@ set rb_outer [expr {$rb_inner + 3 * $rb_pitch}]
 # ----------------------------------------------------------------------------
 # Tuning varactors below the band bank
 # ----------------------------------------------------------------------------
-# Rows of the upper group (wells on VTUNED) above rows of the lower group
-# (wells on VTUNE). Each row holds P units left of the axis and N units
-# mirrored on the right, and ends under the trunks. Every unit is one
-# generated finger in its own well. Gates are strapped in metal 1 above and
-# below the units, wells in metal 2 across them and on to the axis, where the
-# rows of a group meet. Note that Magic's full rules mark every varactor
-# channel as a tap without contact (licon.16), a lone generated unit too,
-# while the kit's KLayout deck passes them.
+# Rows of the upper group (wells on VTUNED) above those of the middle group
+# (VTUNEM) and of the lower group (VTUNE). Each row holds P units left of the
+# axis and N units mirrored on the right, and ends under the trunks. Every
+# unit is one generated finger in its own well. Gates are strapped in metal 1
+# above and below the units, wells in metal 2 across them and on to the axis,
+# where the rows of a group meet. Note that Magic's full rules mark every
+# varactor channel as a tap without contact (licon.16), a lone generated unit
+# too, while the kit's KLayout deck passes them.
 set band_floor [expr {$lowest - 1.0}]
 set band_strap_bottom [expr {$band_floor - $strap_w}]
 set var_half [expr {$var_w / 2.0}]
@@ -602,7 +603,7 @@ proc varactor_row {name units yc} {
 set ring_taps {}
 set group_y {}
 set y [expr {$band_strap_bottom - 0.5 - $gate_reach}]
-foreach group {U L} units [list $upper_units $lower_units] {
+foreach group {U M L} units [list $upper_units $middle_units $lower_units] {
     set rows [expr {($units + $row_units - 1) / $row_units}]
     set first_y $y
     for {set row 0} {$row < $rows} {incr row} {
@@ -613,7 +614,9 @@ foreach group {U L} units [list $upper_units $lower_units] {
         set last_y $y
         set y [expr {$y - $row_pitch}]
     }
-    rect metal2 -0.5 $last_y 0.5 $first_y
+    if {$rows > 1} {
+        rect metal2 -0.5 $last_y 0.5 $first_y
+    }
     dict set group_y $group [expr {($first_y + $last_y) / 2.0}]
 }
 set tune_bottom [expr {$last_y - $gate_reach}]
@@ -710,14 +713,16 @@ pin VBP metal1 $vbp_pad 4
 pin VBN metal1 $vbn_pad 5
 set y [dict get $group_y L]
 pin VTUNE metal2 [list -0.5 [expr {$y - 0.5}] 0.5 [expr {$y + 0.5}]] 6
+set y [dict get $group_y M]
+pin VTUNEM metal2 [list -0.5 [expr {$y - 0.5}] 0.5 [expr {$y + 0.5}]] 7
 set y [dict get $group_y U]
-pin VTUNED metal2 [list -0.5 [expr {$y - 0.5}] 0.5 [expr {$y + 0.5}]] 7
-pin B0 metal1 [dict get $band_pad 0] 8
-pin B1 metal1 [dict get $band_pad 1] 9
-pin B2 metal1 [dict get $band_pad 2] 10
+pin VTUNED metal2 [list -0.5 [expr {$y - 0.5}] 0.5 [expr {$y + 0.5}]] 8
+pin B0 metal1 [dict get $band_pad 0] 9
+pin B1 metal1 [dict get $band_pad 1] 10
+pin B2 metal1 [dict get $band_pad 2] 11
 set rail_top [expr {[dict get $prow rail_c] }]
-pin VDD metal2 [list [expr {$vdd_x1 - 0.8}] [expr {$rail_top - 0.15}] $vdd_x1 [expr {$rail_top + 0.15}]] 11
-pin VSS metal2 [list [expr {-$strap_x1}] [expr {$vss_bottom + 0.5}] [expr {-$strap_x0}] [expr {$vss_bottom + 1.5}]] 12
+pin VDD metal2 [list [expr {$vdd_x1 - 0.8}] [expr {$rail_top - 0.15}] $vdd_x1 [expr {$rail_top + 0.15}]] 12
+pin VSS metal2 [list [expr {-$strap_x1}] [expr {$vss_bottom + 0.5}] [expr {-$strap_x0}] [expr {$vss_bottom + 1.5}]] 13
 
 # ----------------------------------------------------------------------------
 # Write
