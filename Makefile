@@ -136,12 +136,15 @@ layout-png: layout-gds
 
 CORNER ?= ss_hot
 
+# The model at one corner with its inputs, and L(1 MHz) against VTUNE for each
+# band code whose carrier lies in the lock range
 pn: build
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/pn/$(CORNER)
 	$(PYTHON) -m ikatank.model build/pn/$(CORNER)/spec/model/$(CORNER)/parameters.json --inputs
 
 # The model at ff_hot, then 1 MHz tones of 10 mV on VTUNE and on VCM_REF at
-# the model's calibrated code; the FM sidebands must agree within 1 dB
+# the tuning point, band code and tail code of its worst phase noise; the FM
+# sidebands must agree within 1 dB
 tones: build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.tones
 

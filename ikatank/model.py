@@ -59,26 +59,30 @@ TUNING = {
     "coil_r_ohm":           "coil series resistance",
     "running_f_hz":         "frequency of the held transient",
     "cm_slope_hz_per_v":    "frequency against output common mode, across the held run's VCM_REF step",
+    "cv_frequency_hz":      "frequency of the C-V and loss tables",
     "cv_tune_v":            "tuning voltages of the C-V table",
     "cv_cm_v":              "output common modes of the C-V table",
     "cv_c_f":               "differential tank capacitance, pairs off, by tuning voltage and common mode",
+    "cv_g_s":               "differential tank conductance, coil aside, by tuning voltage and common mode",
     "band_c_f":             "differential tank capacitance of each band code at the tuning point",
+    "band_g_s":             "differential tank conductance of each band code at the tuning point",
     "bias_ports":           "other varactor bias ports of the core",
-    "bias_slopes_f_per_v":  "capacitance slope against each bias port, by common mode",
-    "bias_tune_gains":      "move of each bias port per volt of tuning node",
-    "bias_cm_gains":        "move of each bias port per volt of output common mode",
+    "port_levels_v":        "level of each bias port at every tuning voltage of the table",
+    "port_slopes_f_per_v":  "capacitance slope against each bias port, by tuning voltage and common mode",
     "fm_code":              "tail code of the noise runs",
-    "fm_weights_hz_per_v":  "sensitivities that weight the noise runs' frequency node",
-    "fm_density_hz2":       "frequency noise at 1 MHz by source group",
-    "node_density_v2":      "voltage noise at 1 MHz on each weighted node",
-    "tone_hz_per_v":        "frequency deviation per volt of a 1 MHz tone on each source",
+    "fm_nodes":             "varactor terminal nodes of the noise runs, in order",
+    "fm_cross_v2":          "cross density of the nodes at 1 MHz, by source group",
+    "tone_gains":           "real and imaginary transfer of a 1 MHz tone on each source to each node",
 }
 TUNING_KINDS = {
-    "cv_tune_v": "list", "cv_cm_v": "list", "cv_c_f": "table", "band_c_f": "list",
-    "bias_ports": "names", "bias_slopes_f_per_v": "table", "bias_tune_gains": "list",
-    "bias_cm_gains": "list", "fm_weights_hz_per_v": "map", "fm_density_hz2": "map",
-    "node_density_v2": "map", "tone_hz_per_v": "map",
+    "cv_tune_v": "list", "cv_cm_v": "list", "cv_c_f": "table", "cv_g_s": "table", "band_c_f": "list",
+    "band_g_s": "list", "bias_ports": "names", "port_levels_v": "rows", "port_slopes_f_per_v": "tables",
+    "fm_nodes": "names", "fm_cross_v2": "tables by name", "tone_gains": "tables by name",
 }
+
+# Carrier window in which a loop locks a BLE channel
+LOCK_RANGE_HZ = (2.390e9, 2.490e9)
+AMPLITUDE_ITERATIONS = 6
 
 
 class ModelError(Exception):
@@ -217,7 +221,7 @@ def leeson_dbc(offset, f0, q_loaded, power, factor, temperature_c, flicker_corne
     """L(df) = 10 log[2FkT/Ps (1 + (f0 / 2 Q df)^2) (1 + f_c / df)]."""
     thermal = Boltzmann * (temperature_c + zero_Celsius)
     shaping = 1 + (f0 / (2 * q_loaded * offset)) ** 2
-    return 10 * math.log10(2 * factor * thermal / power * shaping * (1 + flicker_corner / offset))
+    return 10 * np.log10(2 * factor * thermal / power * shaping * (1 + flicker_corner / offset))
 
 
 # -----------------------------------------------------------------------------
@@ -236,15 +240,41 @@ def swing_nodes(count=SWING_NODES):
     return np.cos(k * np.pi / (count + 1)), 2 / (count + 1) * np.sin(k * np.pi / (count + 1)) ** 2
 
 
+def _check_swing(grid, points, swing):
+    if np.any(np.asarray(swing) < 0) or points.min() < grid[0] - 1e-9 or points.max() > grid[-1] + 1e-9:
+        raise ModelError(f"a swing of up to {np.max(swing):.3f} V leaves the table "
+                         f"({grid[0]:.3f} V to {grid[-1]:.3f} V)")
+
+
 def swing_average(values, grid, centre, swing, derivative=0):
     """Describing-function average of values tabulated along grid (last axis)."""
     grid = np.asarray(grid, dtype=float)
     x, weights = swing_nodes()
     points = centre + swing * x
-    if swing < 0 or points.min() < grid[0] - 1e-9 or points.max() > grid[-1] + 1e-9:
-        raise ModelError(f"a swing of {swing:.3f} V about {centre:.3f} V leaves the table "
-                         f"({grid[0]:.3f} V to {grid[-1]:.3f} V)")
+    _check_swing(grid, points, swing)
     return CubicSpline(grid, np.asarray(values, dtype=float), axis=-1)(points, derivative) @ weights
+
+
+def swing_rows(rows, grid, centre, swings, derivative=0):
+    """Describing-function average of each row along grid, every row at its own swing."""
+    rows = np.atleast_2d(np.asarray(rows, dtype=float))
+    count = rows.shape[0]
+    swings = np.broadcast_to(np.asarray(swings, dtype=float), (count,))
+    grid = np.asarray(grid, dtype=float)
+    x, weights = swing_nodes()
+    points = centre + np.outer(swings, x)
+    _check_swing(grid, points, swings)
+    # each row's own piece of the spline, evaluated at that row's points only
+    spline = CubicSpline(grid, rows, axis=1)
+    if derivative:
+        spline = spline.derivative(derivative)
+    interval = np.clip(np.searchsorted(grid, points, side="right") - 1, 0, grid.size - 2)
+    offset = points - grid[interval]
+    row = np.arange(count)[:, None]
+    values = np.zeros_like(points)
+    for power in range(spline.c.shape[0]):
+        values = values * offset + spline.c[power][interval, row]
+    return values @ weights
 
 
 def capacitance_of_f(f, inductance, resistance):
@@ -267,22 +297,26 @@ def frequency_slope(capacitance, inductance, resistance):
     return -1 / (2 * omega * inductance * capacitance ** 2) / (2 * np.pi)
 
 
-def effective_capacitance(t, amplitude):
-    """Large-signal tank capacitance, pairs off, at every tuning voltage of the table."""
-    return swing_average(t["cv_c_f"], t["cv_cm_v"], t["cm_point_v"], amplitude / 2)
+def coil_conductance(f, inductance, resistance):
+    """Parallel conductance of the coil's series loss at f."""
+    omega = 2 * np.pi * np.asarray(f, dtype=float)
+    return resistance / (resistance ** 2 + (omega * inductance) ** 2)
 
 
-def running_capacitance(p, amplitude):
-    """Running tank capacitance of the tank band against tuning voltage.
+def tuning_grid():
+    return np.round(np.arange(TUNE_RANGE[0], TUNE_RANGE[1] + TUNE_STEP / 2, TUNE_STEP), 6)
 
-    The pairs' own capacitance and the harmonics' pull count as one constant,
-    set so that the held transient's frequency comes out at the tuning point
-    with the held amplitude.
-    """
-    t = p["tuning"]
-    held = CubicSpline(t["cv_tune_v"], effective_capacitance(t, p["held_amplitude_v"]))
-    extra = capacitance_of_f(t["running_f_hz"], t["coil_l_h"], t["coil_r_ohm"]) - held(t["tune_point_v"])
-    return CubicSpline(t["cv_tune_v"], effective_capacitance(t, amplitude) + extra)
+
+def at_tuning(t, table, volts, derivative=0):
+    """Rows of a table over the common mode, at each tuning voltage."""
+    return CubicSpline(t["cv_tune_v"], np.asarray(table, dtype=float), axis=0)(np.atleast_1d(volts), derivative)
+
+
+def swung(t, table, volts, amplitude, derivative=0):
+    """A table's value at each tuning voltage, averaged over the swing of its amplitude."""
+    volts = np.atleast_1d(np.asarray(volts, dtype=float))
+    swings = np.broadcast_to(np.asarray(amplitude, dtype=float) / 2, volts.shape)
+    return swing_rows(at_tuning(t, table, volts, derivative), t["cv_cm_v"], t["cm_point_v"], swings)
 
 
 def band_offset(t, band):
@@ -291,56 +325,139 @@ def band_offset(t, band):
     return t["band_c_f"][band] - t["band_c_f"][int(t["tank_band"])]
 
 
-def tuning_curve(p, amplitude, band):
+def pair_capacitance(p):
+    """Capacitance of the running pairs and the harmonics' pull, as one constant.
+
+    It is set so that the held transient's frequency comes out at the tuning
+    point with the held amplitude.
+    """
+    t = p["tuning"]
+    held = swung(t, t["cv_c_f"], t["tune_point_v"], p["held_amplitude_v"])[0]
+    return capacitance_of_f(t["running_f_hz"], t["coil_l_h"], t["coil_r_ohm"]) - held
+
+
+def running_capacitance(p, volts, band, amplitude):
+    t = p["tuning"]
+    return swung(t, t["cv_c_f"], volts, amplitude) + pair_capacitance(p) + band_offset(t, band)
+
+
+def tuning_curve(p, amplitude, band, volts=None):
     """Frequency and KVCO over the tuning range at one band code."""
     t = p["tuning"]
     if t["cv_tune_v"][0] > TUNE_RANGE[0] or t["cv_tune_v"][-1] < TUNE_RANGE[1]:
         raise ModelError("the C-V table does not span the tuning range")
-    capacitance = running_capacitance(p, amplitude)
-    volts = np.arange(TUNE_RANGE[0], TUNE_RANGE[1] + TUNE_STEP / 2, TUNE_STEP)
-    total = capacitance(volts) + band_offset(t, band)
+    volts = tuning_grid() if volts is None else np.atleast_1d(np.asarray(volts, dtype=float))
+    total = running_capacitance(p, volts, band, amplitude)
     inductance, resistance = t["coil_l_h"], t["coil_r_ohm"]
-    kvco = frequency_slope(total, inductance, resistance) * capacitance(volts, 1)
+    kvco = frequency_slope(total, inductance, resistance) * swung(t, t["cv_c_f"], volts, amplitude, 1)
     return volts, f_of_capacitance(total, inductance, resistance), kvco
 
 
-def tank_sensitivities(p, amplitude):
-    """Frequency against each varactor terminal node of the pairs-off tank, the others held, in Hz/V.
+def tank_resistance(p, volts, band, amplitude, f):
+    """Differential tank resistance at each tuning voltage of one band code.
 
-    The table gives the slope against the tuning node (with every bias port
-    that follows it) and against the output common mode (with every bias
-    port that follows that). The ports' own slopes are taken out of both.
+    The measured resistance at the tuning point and tank band is moved by
+    the loss table (the varactors' series loss), by each band code's own
+    loss and by the coil's loss at the running frequency.
     """
     t = p["tuning"]
-    swing, centre, point = amplitude / 2, t["cm_point_v"], t["tune_point_v"]
-    table = CubicSpline(t["cv_tune_v"], np.asarray(t["cv_c_f"], dtype=float), axis=0)
-    ports = {port: swing_average(slopes, t["cv_cm_v"], centre, swing)
-             for port, slopes in zip(t["bias_ports"], t["bias_slopes_f_per_v"])}
-    tune = swing_average(table(point, 1), t["cv_cm_v"], centre, swing)
-    common = swing_average(table(point), t["cv_cm_v"], centre, swing, derivative=1)
-    tune -= sum(gain * ports[port] for port, gain in zip(t["bias_ports"], t["bias_tune_gains"]))
-    common -= sum(gain * ports[port] for port, gain in zip(t["bias_ports"], t["bias_cm_gains"]))
+    volts = np.atleast_1d(np.asarray(volts, dtype=float))
+    amplitude = np.broadcast_to(np.asarray(amplitude, dtype=float), volts.shape)
+    point = np.full(volts.shape, t["tune_point_v"])
+    inductance, resistance = t["coil_l_h"], t["coil_r_ohm"]
+    reference_f = f_of_capacitance(running_capacitance(p, point, int(t["tank_band"]), amplitude),
+                                   inductance, resistance)
+    conductance = (1 / p["r_tank_ohm"]
+                   + swung(t, t["cv_g_s"], volts, amplitude) - swung(t, t["cv_g_s"], point, amplitude)
+                   + t["band_g_s"][band] - t["band_g_s"][int(t["tank_band"])]
+                   + coil_conductance(f, inductance, resistance) - coil_conductance(reference_f, inductance, resistance))
+    if np.any(conductance <= 0):
+        raise ModelError("the tank's conductance comes out negative")
+    return 1 / conductance
 
-    capacitance = running_capacitance(p, amplitude)(point)
-    slope = float(frequency_slope(capacitance, t["coil_l_h"], t["coil_r_ohm"]))
-    return {"tune": slope * tune, **{port.lower(): slope * value for port, value in ports.items()},
-            "cm": slope * common}
 
+def operating_points(p, band, code, volts):
+    """Frozen-code amplitude, frequency, tank resistance and capacitance at each tuning voltage.
 
-def node_sensitivities(p, amplitude):
-    """Sensitivities that weight the FM noise of each terminal node, in Hz/V.
-
-    The output common mode takes its slope from the held transient. When it
-    moves, the common-mode loop moves VBP and TAIL with it and the pairs
-    reshape the waveform that the varactors see, which the pairs-off tank
-    leaves out; its slope read 13 % to 17 % high at ff_hot against a 1 MHz tone.
+    A = alpha_I R_tank I_tail, where R_tank depends on A through the swing
+    and on the frequency through the coil, so a few substitutions settle it.
     """
-    return {**tank_sensitivities(p, amplitude), "cm": p["tuning"]["cm_slope_hz_per_v"]}
+    t = p["tuning"]
+    volts = np.atleast_1d(np.asarray(volts, dtype=float))
+    efficiency = amplitude_against_code(p)[0]
+    tail = tail_current(code, p["tail_base_a"], p["tail_bits_a"])
+    amplitude = np.full(volts.shape, efficiency * p["r_tank_ohm"] * tail)
+    for _ in range(AMPLITUDE_ITERATIONS):
+        capacitance = running_capacitance(p, volts, band, amplitude)
+        f = f_of_capacitance(capacitance, t["coil_l_h"], t["coil_r_ohm"])
+        amplitude = efficiency * tank_resistance(p, volts, band, amplitude, f) * tail
+    capacitance = running_capacitance(p, volts, band, amplitude)
+    f = f_of_capacitance(capacitance, t["coil_l_h"], t["coil_r_ohm"])
+    return amplitude, f, tank_resistance(p, volts, band, amplitude, f), capacitance
+
+
+def group_sensitivities(p, volts, amplitude, capacitance):
+    """Frequency against the wells of each varactor group, in Hz/V, the other nodes held.
+
+    A bias port's group comes from its probe. The tuning node's own group is
+    what the table's slope leaves after every port that follows the tuning
+    node, each at its gain there.
+    """
+    t = p["tuning"]
+    slope = frequency_slope(capacitance, t["coil_l_h"], t["coil_r_ohm"])
+    own = swung(t, t["cv_c_f"], volts, amplitude, 1)
+    groups = {}
+    for port, levels, slopes in zip(t["bias_ports"], t["port_levels_v"], t["port_slopes_f_per_v"]):
+        groups[port.lower()] = swung(t, slopes, volts, amplitude)
+        own = own - CubicSpline(t["cv_tune_v"], levels)(volts, 1) * groups[port.lower()]
+    return {"tune": slope * own, **{name: slope * value for name, value in groups.items()}}
+
+
+def common_mode_ratio(p):
+    """Held run's common-mode slope over the varactors' own at the tuning point.
+
+    The common mode moves every group's gate alike, so the varactors' slope
+    is the groups' slopes summed with the sign turned. The running pairs
+    and the loop add their share, which the pairs-off tank leaves out; the
+    held run's VCM_REF step measures it as this ratio at the tuning point.
+    """
+    t = p["tuning"]
+    point, band = [t["tune_point_v"]], int(t["tank_band"])
+    amplitude = p["held_amplitude_v"]
+    groups = group_sensitivities(p, point, amplitude, running_capacitance(p, point, band, amplitude))
+    ratio = t["cm_slope_hz_per_v"] / -float(sum(groups.values())[0])
+    if not ratio > 0:
+        raise ModelError(f"the held run's common-mode slope {t['cm_slope_hz_per_v']:.4g} Hz/V has the wrong sign")
+    return ratio
+
+
+def node_sensitivities(p, volts, amplitude, capacitance):
+    """Frequency against each varactor terminal node, in Hz/V, at each tuning voltage."""
+    groups = group_sensitivities(p, volts, amplitude, capacitance)
+    return {**groups, "cm": -common_mode_ratio(p) * sum(groups.values())}
 
 
 def fm_noise(density_hz2, offset=OFFSET_HZ):
     """L(fm) = S_f / (2 fm^2) of a frequency noise density, as a power ratio."""
     return density_hz2 / (2 * offset ** 2)
+
+
+def fm_terms(t, sensitivities, offset=OFFSET_HZ):
+    """L = K' S_v K / (2 fm^2) of each source group, as power ratios.
+
+    S_v is the group's cross density of the terminal nodes, so a group on
+    one node gives (K v)^2 / (2 fm^2), and one on several nodes adds its
+    nodes' deviations with their signs.
+    """
+    k = np.array([np.asarray(sensitivities[node], dtype=float) for node in t["fm_nodes"]])
+    return {group: fm_noise(np.einsum("i...,ij,j...->...", k, np.asarray(cross, dtype=float), k), offset)
+            for group, cross in t["fm_cross_v2"].items()}
+
+
+def tone_deviation(t, sensitivities, source):
+    """Peak deviation per volt of a 1 MHz tone on a source, |sum of K H| over the nodes."""
+    gains = t["tone_gains"][source]
+    return np.abs(sum(np.asarray(sensitivities[node]) * complex(*gain) for node, gain in zip(t["fm_nodes"], gains)))
 
 
 def tone_sideband_dbc(deviation_hz, offset=OFFSET_HZ):
@@ -384,6 +501,31 @@ def _number(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
+def _table(value):
+    return (isinstance(value, list) and len(value) > 0
+            and all(isinstance(row, list) and len(row) > 0 and all(_number(item) for item in row) for row in value))
+
+
+def _good(value, kind):
+    if kind == "number":
+        return _number(value)
+    if kind == "list":
+        return isinstance(value, list) and len(value) > 0 and all(_number(item) for item in value)
+    if kind == "table":
+        return _table(value)
+    if kind == "rows":
+        return isinstance(value, list) and all(_table([row]) for row in value)
+    if kind == "tables":
+        return isinstance(value, list) and all(_table(item) for item in value)
+    if kind == "names":
+        return isinstance(value, list) and all(isinstance(item, str) and item for item in value)
+    return isinstance(value, dict) and len(value) > 0 and all(_table(item) for item in value.values())
+
+
+def _shape(value, rows, columns):
+    return len(value) == rows and all(len(row) == columns for row in value)
+
+
 def check_tuning(t, path):
     """Kinds and shapes of the fine-tuning table."""
     if not isinstance(t, dict):
@@ -392,40 +534,42 @@ def check_tuning(t, path):
     if missing:
         raise ModelError(f"{path}: tuning lacks {', '.join(missing)}")
     for name in TUNING:
-        value, kind = t[name], TUNING_KINDS.get(name, "number")
-        if kind == "number":
-            good = _number(value)
-        elif kind == "list":
-            good = isinstance(value, list) and len(value) > 0 and all(_number(item) for item in value)
-        elif kind == "table":
-            good = (isinstance(value, list) and all(isinstance(row, list) and all(_number(item) for item in row)
-                                                    for row in value))
-        elif kind == "names":
-            good = isinstance(value, list) and all(isinstance(item, str) and item for item in value)
-        else:
-            good = isinstance(value, dict) and all(_number(item) for item in value.values())
-        if not good:
+        kind = TUNING_KINDS.get(name, "number")
+        if not _good(t[name], kind):
             raise ModelError(f"{path}: tuning {name} is not a {kind} of finite numbers" if kind != "names"
                              else f"{path}: tuning {name} is not a list of names")
 
     rows, columns = len(t["cv_tune_v"]), len(t["cv_cm_v"])
-    if len(t["cv_c_f"]) != rows or any(len(row) != columns for row in t["cv_c_f"]):
-        raise ModelError(f"{path}: cv_c_f is not {rows} by {columns}")
+    for name in ("cv_c_f", "cv_g_s"):
+        if not _shape(t[name], rows, columns):
+            raise ModelError(f"{path}: {name} is not {rows} by {columns}")
     if rows < 4 or columns < 4 or np.any(np.diff(t["cv_tune_v"]) <= 0) or np.any(np.diff(t["cv_cm_v"]) <= 0):
         raise ModelError(f"{path}: the C-V table needs four or more ascending points a side")
     ports = len(t["bias_ports"])
-    for name in ("bias_tune_gains", "bias_cm_gains"):
-        if len(t[name]) != ports:
-            raise ModelError(f"{path}: {name} needs {ports} values")
-    if len(t["bias_slopes_f_per_v"]) != ports or any(len(row) != columns for row in t["bias_slopes_f_per_v"]):
-        raise ModelError(f"{path}: bias_slopes_f_per_v is not {ports} by {columns}")
-    if len(t["band_c_f"]) != BAND_CODES or not 0 <= t["tank_band"] < BAND_CODES:
-        raise ModelError(f"{path}: band_c_f needs {BAND_CODES} values and tank_band one of them")
-    for name in ("coil_l_h", "running_f_hz"):
+    if not _shape(t["port_levels_v"], ports, rows):
+        raise ModelError(f"{path}: port_levels_v is not {ports} by {rows}")
+    if len(t["port_slopes_f_per_v"]) != ports or not all(_shape(table, rows, columns)
+                                                         for table in t["port_slopes_f_per_v"]):
+        raise ModelError(f"{path}: port_slopes_f_per_v is not {ports} by {rows} by {columns}")
+    nodes = ["tune", *(port.lower() for port in t["bias_ports"]), "cm"]
+    if t["fm_nodes"] != nodes:
+        raise ModelError(f"{path}: fm_nodes are {', '.join(t['fm_nodes'])}, expected {', '.join(nodes)}")
+    for group, cross in t["fm_cross_v2"].items():
+        if not _shape(cross, len(nodes), len(nodes)) or not np.allclose(
+                cross, np.transpose(cross), rtol=1e-6, atol=1e-6 * np.max(np.abs(cross))):
+            raise ModelError(f"{path}: fm_cross_v2 {group} is not a symmetric {len(nodes)} by {len(nodes)} table")
+        if np.any(np.diag(cross) < 0) or np.linalg.eigvalsh(np.asarray(cross) / max(np.max(np.diag(cross)), 1e-300)).min() < -1e-6:
+            raise ModelError(f"{path}: fm_cross_v2 {group} is not a density")
+    for source, gains in t["tone_gains"].items():
+        if not _shape(gains, len(nodes), 2):
+            raise ModelError(f"{path}: tone_gains {source} needs a real and an imaginary part for each node")
+    if len(t["band_c_f"]) != BAND_CODES or len(t["band_g_s"]) != BAND_CODES or not 0 <= t["tank_band"] < BAND_CODES:
+        raise ModelError(f"{path}: band_c_f and band_g_s need {BAND_CODES} values and tank_band one of them")
+    for name in ("coil_l_h", "running_f_hz", "cv_frequency_hz"):
         if t[name] <= 0:
             raise ModelError(f"{path}: tuning {name} must be positive")
-    if min(t["cv_c_f"][0] + t["band_c_f"]) <= 0 or min(t["fm_density_hz2"].values(), default=0) <= 0:
-        raise ModelError(f"{path}: capacitances and noise densities must be positive")
+    if min(t["cv_c_f"][0] + t["band_c_f"]) <= 0:
+        raise ModelError(f"{path}: capacitances must be positive")
 
 
 def amplitude_against_code(p):
@@ -448,40 +592,121 @@ def calibration(p):
     return trip, result, code, amplitude_of(code)
 
 
-def fine_tuning(p, amplitude):
-    """Tuning range, KVCO and the FM terms at the calibrated amplitude."""
+def band_code(p, band):
+    """Final code of a search at one band code, which runs at the tuning point.
+
+    The band's tank resistance is taken at the calibrated amplitude, because
+    the trial codes' swings can leave the C-V table.
+    """
+    t = p["tuning"]
+    trip, _, _, calibrated = calibration(p)
+    point = [t["tune_point_v"]]
+    f = f_of_capacitance(running_capacitance(p, point, band, calibrated), t["coil_l_h"], t["coil_r_ohm"])
+    r_band = tank_resistance(p, point, band, calibrated, f)[0]
+    efficiency = amplitude_against_code(p)[0]
+    return search(lambda code: amplitude(code, efficiency, r_band, p["tail_base_a"], p["tail_bits_a"]), trip)[1]
+
+
+def excess_noise(p, r_tank):
+    efficiency = amplitude_against_code(p)[0]
+    return noise_factor(r_tank, p["temperature_c"], p["noise_n_a2hz"], p["noise_p_a2hz"],
+                        p["isf_rms2_n"], p["isf_rms2_p"], p["noise_tail_a2hz"], efficiency,
+                        p["resistor_noise_ratio"], p["r_bias_n_ohm"], p["r_bias_p_ohm"])
+
+
+def flicker_corner(p):
+    return max(upconversion_corner(p["corner_n_hz"], p["isf_dc_n"], p["isf_rms2_n"]),
+               upconversion_corner(p["corner_p_hz"], p["isf_dc_p"], p["isf_rms2_p"]))
+
+
+def point_q(p, f, r_tank):
+    """Loaded Q at a tuning point, f0 / 2Q scaled from the tank's as f^2 / R_tank.
+
+    The carrier term keeps the pairs-off resonance of the impedance run, as
+    at the calibrated point, so the estimate stays on the high side there.
+    """
+    reference_f = p["tuning"]["running_f_hz"]
+    return p["q_loaded"] * (r_tank / p["r_tank_ohm"]) * reference_f ** 2 / (f * p["f0_hz"])
+
+
+def phase_noise_sweep(p):
+    """Phase noise at 1 MHz at every tuning voltage and band code that puts the carrier in the lock range.
+
+    At each point the code is the one that the search found at that band
+    code, and Leeson's term takes the amplitude and tank loss there.
+    """
+    t = p["tuning"]
+    volts = tuning_grid()
+    corner = flicker_corner(p)
+    rows = []
+    for band in range(BAND_CODES):
+        code = band_code(p, band)
+        amplitude_v, f, r_tank, capacitance = operating_points(p, band, code, volts)
+        inside = (f >= LOCK_RANGE_HZ[0]) & (f <= LOCK_RANGE_HZ[1])
+        if not inside.any():
+            continue
+        factor = excess_noise(p, r_tank)
+        power = signal_power(amplitude_v, r_tank)
+        leeson = leeson_dbc(OFFSET_HZ, p["f0_hz"], point_q(p, f, r_tank), power, factor, p["temperature_c"], corner)
+        sensitivities = node_sensitivities(p, volts, amplitude_v, capacitance)
+        terms = fm_terms(t, sensitivities)
+        total = 10 * np.log10(10 ** (leeson / 10) + sum(terms.values()))
+        for index in np.flatnonzero(inside):
+            rows.append({
+                "band": band, "tune_v": float(volts[index]), "code": code, "f_hz": float(f[index]),
+                "amp_v": float(amplitude_v[index]), "r_tank_ohm": float(r_tank[index]),
+                "noise_factor": float(factor[index]), "power_dbm": float(10 * np.log10(power[index] / 1e-3)),
+                "pn_leeson_dbc": float(leeson[index]),
+                **{f"pn_fm_{group}_dbc": float(10 * np.log10(term[index])) for group, term in terms.items()},
+                **{f"k_{node}_hz_per_v": float(value[index]) for node, value in sensitivities.items()},
+                **{f"tone_{source}_hz_per_v": float(tone_deviation(t, sensitivities, source)[index])
+                   for source in t["tone_gains"]},
+                "pn_1mhz_dbc": float(total[index]),
+            })
+    if not rows:
+        raise ModelError(f"no tuning point puts the carrier between {LOCK_RANGE_HZ[0] / 1e9:.3f} GHz "
+                         f"and {LOCK_RANGE_HZ[1] / 1e9:.3f} GHz")
+    return rows
+
+
+def worst(rows):
+    """The point of the highest phase noise."""
+    if not rows:
+        raise ModelError("no tuning points to judge")
+    return max(rows, key=lambda row: row["pn_1mhz_dbc"])
+
+
+def fine_tuning(p, amplitude_v):
+    """Tuning range and KVCO at the calibrated amplitude."""
     t = p["tuning"]
     band = int(t["tank_band"])
-    volts, frequency, kvco = tuning_curve(p, amplitude, band)
-    largest = max(np.max(np.abs(tuning_curve(p, amplitude, code)[2])) for code in range(BAND_CODES))
-    figures = {
-        "f_tune_low_hz": frequency[0],
-        "f_tune_high_hz": frequency[-1],
-        "kvco_point_hz_per_v": np.interp(t["tune_point_v"], volts, kvco),
-        "kvco_band_max_hz_per_v": np.max(np.abs(kvco)),
-        "kvco_max_hz_per_v": largest,
+    volts, frequency, kvco = tuning_curve(p, amplitude_v, band)
+    largest = max(np.max(np.abs(tuning_curve(p, amplitude_v, code)[2])) for code in range(BAND_CODES))
+    point = [t["tune_point_v"]]
+    capacitance = running_capacitance(p, point, band, amplitude_v)
+    return {
+        "f_tune_low_hz": float(frequency[0]),
+        "f_tune_high_hz": float(frequency[-1]),
+        "kvco_point_hz_per_v": float(np.interp(t["tune_point_v"], volts, kvco)),
+        "kvco_band_max_hz_per_v": float(np.max(np.abs(kvco))),
+        "kvco_max_hz_per_v": float(largest),
+        "cm_ratio": common_mode_ratio(p),
+        "k_cm_point_hz_per_v": float(node_sensitivities(p, point, amplitude_v, capacitance)["cm"][0]),
     }
-    for name, value in node_sensitivities(p, amplitude).items():
-        figures[f"k_{name}_hz_per_v"] = value
-    figures["k_cm_tank_hz_per_v"] = tank_sensitivities(p, amplitude)["cm"]
-    for group, density in t["fm_density_hz2"].items():
-        figures[f"pn_fm_{group}_dbc"] = 10 * math.log10(fm_noise(density))
-    return {name: float(value) for name, value in figures.items()}
 
 
 def evaluate(p):
-    """Calibrated code and amplitude, and the phase-noise estimate at 1 MHz."""
+    """Calibrated code and amplitude, and the phase-noise estimate at 1 MHz.
+
+    With the fine-tuning table the estimate is the worst over the lock
+    range, and its point's figures come with it.
+    """
     r_tank = p["r_tank_ohm"]
     efficiency, amplitude_of = amplitude_against_code(p)
     trip, result, code, calibrated = calibration(p)
-
-    factor = noise_factor(r_tank, p["temperature_c"], p["noise_n_a2hz"], p["noise_p_a2hz"],
-                          p["isf_rms2_n"], p["isf_rms2_p"], p["noise_tail_a2hz"], efficiency,
-                          p["resistor_noise_ratio"], p["r_bias_n_ohm"], p["r_bias_p_ohm"])
-    corner = max(upconversion_corner(p["corner_n_hz"], p["isf_dc_n"], p["isf_rms2_n"]),
-                 upconversion_corner(p["corner_p_hz"], p["isf_dc_p"], p["isf_rms2_p"]))
+    factor = excess_noise(p, r_tank)
+    corner = flicker_corner(p)
     power = signal_power(calibrated, r_tank)
-    leeson = leeson_dbc(OFFSET_HZ, p["f0_hz"], p["q_loaded"], power, factor, p["temperature_c"], corner)
     figures = {
         "efficiency": efficiency,
         "trip_v": trip,
@@ -492,14 +717,15 @@ def evaluate(p):
         "noise_factor": factor,
         "corner_hz": corner,
         "power_dbm": 10 * math.log10(power / 1e-3),
-        "pn_leeson_dbc": leeson,
+        "pn_leeson_dbc": leeson_dbc(OFFSET_HZ, p["f0_hz"], p["q_loaded"], power, factor, p["temperature_c"], corner),
     }
-    fm = 0.0
+    figures["pn_1mhz_dbc"] = figures["pn_leeson_dbc"]
     if "tuning" in p:
         figures.update(fine_tuning(p, calibrated))
-        fm = sum(fm_noise(density) for density in p["tuning"]["fm_density_hz2"].values())
-    figures["pn_1mhz_dbc"] = 10 * math.log10(10 ** (leeson / 10) + fm)
-    return figures
+        point = worst(phase_noise_sweep(p))
+        figures.update({f"worst_{name}" if name in ("band", "tune_v", "code", "f_hz", "amp_v", "r_tank_ohm")
+                        else name: value for name, value in point.items()})
+    return {name: float(value) for name, value in figures.items()}
 
 
 def amplitude_curve(p):
@@ -509,25 +735,50 @@ def amplitude_curve(p):
 
 
 def phase_noise_curve(p, offsets):
-    """Estimate against offset, at the calibrated amplitude.
+    """Estimate against offset at the worst point, or at the calibrated amplitude without tuning.
 
     The FM terms keep their 1 MHz frequency-noise density at every offset,
     so away from 1 MHz they are only a guide.
     """
     result = evaluate(p)
-    power = signal_power(result["amp_v"], p["r_tank_ohm"])
-    fm = sum(p["tuning"]["fm_density_hz2"].values()) if "tuning" in p else 0.0
-    return [10 * math.log10(10 ** (leeson_dbc(offset, p["f0_hz"], p["q_loaded"], power, result["noise_factor"],
-                                              p["temperature_c"], result["corner_hz"]) / 10)
-                            + fm_noise(fm, offset)) for offset in offsets]
+    corner = result["corner_hz"]
+    if "tuning" not in p:
+        power = signal_power(result["amp_v"], p["r_tank_ohm"])
+        return [float(leeson_dbc(offset, p["f0_hz"], p["q_loaded"], power, result["noise_factor"],
+                                 p["temperature_c"], corner)) for offset in offsets]
+    r_tank = result["worst_r_tank_ohm"]
+    power = signal_power(result["worst_amp_v"], r_tank)
+    q = point_q(p, result["worst_f_hz"], r_tank)
+    fm = sum(10 ** (value / 10) for name, value in result.items() if name.startswith("pn_fm_")) * 2 * OFFSET_HZ ** 2
+    return [float(10 * np.log10(10 ** (leeson_dbc(offset, p["f0_hz"], q, power, result["noise_factor"],
+                                                  p["temperature_c"], corner) / 10) + fm_noise(fm, offset)))
+            for offset in offsets]
+
+
+def sweep_lines(p):
+    """L(1 MHz) against VTUNE, one column a band code in the lock range."""
+    rows = phase_noise_sweep(p)
+    bands = sorted({row["band"] for row in rows})
+    table = {(row["band"], round(row["tune_v"], 3)): row for row in rows}
+    lines = [f"{'VTUNE':>6}" + "".join(f"  {f'band {band}':>10}" for band in bands)]
+    for volts in tuning_grid()[::5]:
+        cells = [table.get((band, round(float(volts), 3))) for band in bands]
+        if any(cells):
+            lines.append(f"{volts:6.2f}" + "".join(f"  {cell['pn_1mhz_dbc']:10.2f}" if cell else f"  {'':>10}"
+                                                   for cell in cells))
+    point = worst(rows)
+    lines.append(f"worst {point['pn_1mhz_dbc']:.2f} dBc/Hz at VTUNE {point['tune_v']:.2f} V, band code "
+                 f"{point['band']}, tail code {point['code']}, {point['f_hz'] / 1e9:.4f} GHz")
+    return lines
 
 
 def shown(value):
     if isinstance(value, dict):
-        return ", ".join(f"{name} {item:.4g}" for name, item in value.items())
+        return "; ".join(f"{name} {shown(item)}" for name, item in value.items())
     if isinstance(value, list):
         if value and isinstance(value[0], list):
-            return f"{len(value)} by {len(value[0])} table, {min(map(min, value)):.4g} to {max(map(max, value)):.4g}"
+            items = np.asarray(value, dtype=float)
+            return f"{' by '.join(map(str, items.shape))} table, {items.min():.4g} to {items.max():.4g}"
         return ", ".join(item if isinstance(item, str) else f"{item:.4g}" for item in value)
     return f"{value:.6g}"
 
@@ -555,6 +806,11 @@ def main(argv=None):
         print("The parameters hold no fine-tuning table, so the estimate has no FM terms.")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if "tuning" in parameters:
+        print("\nL(1 MHz) in dBc/Hz against VTUNE, where the carrier lies in "
+              f"{LOCK_RANGE_HZ[0] / 1e9:.3f} GHz to {LOCK_RANGE_HZ[1] / 1e9:.3f} GHz")
+        for line in sweep_lines(parameters):
+            print(line)
     return 0
 
 

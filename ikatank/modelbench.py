@@ -24,7 +24,10 @@ FIXTURE = ROOT / "benches/fixture.sp"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VCM_REF = 0.95
 VPK_REF = 1.142
-FIRST_EFFICIENCY = 1.6
+# alpha_I of the first guess at the held code. It rises with the code (1.33 at
+# code 5 and 1.47 at code 10 at ff_hot), so the guess errs low and holds the
+# transient near the calibrated code.
+FIRST_EFFICIENCY = 1.4
 TAIL_SWEEP = (0.1, 1.0, 0.02)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -43,15 +46,13 @@ TUNE_POINT = 0.95
 CV_TUNE = np.round(np.arange(0.15, 1.651, 0.1), 3)
 CV_CM = np.round(VCM_REF + np.arange(-0.4, 0.401, 0.1), 3)
 CV_FREQUENCY = 2.44e9
-PROBE_STEP = 0.01
-GAIN_STEP = 0.05
+PROBE_STEP = 0.005
 
 # An operating point that Newton misses goes to source stepping, because gmin
 # stepping drove a varactor model's cosh out of range on the way (ss_cold)
 STEPPING = ".option gminsteps=0"
 
 # FM noise and tones
-FM_SCALE = 1e6
 TONE_V = 0.01
 TONE_SOURCES = {"vtune": "vtunes", "vcm_ref": "vcms"}
 
@@ -335,25 +336,16 @@ def tank_deck(header, netlist, extra, blocks, core_block, biased, vdd, guesses=N
                 "let zd = v(outp) - v(outn)", "let zc = v(cref)", "wrdata cv.txt at_tune at_cm zd zc",
                 "destroy all"]
 
-    def probe(index, cm, current):
-        net = nets[others[index]]
-        return [f"alter vcmb dc = {cm}", f"alter iprobe{index} dc = {current}", "op", f"let level = v({net})",
-                'set level = "$&level"', ac_point, f"let at_port = {index}", f"let at_cm = {cm}",
-                "let at_level = $level",
-                "let zd = v(outp) - v(outn)", "wrdata probe.txt at_port at_cm at_level zd", "destroy all"]
+    def probe(index, row, cm):
+        return [f"alter vcmb dc = {cm}", ac_point, f"let at_port = {index}", f"let at_row = {row}",
+                f"let at_cm = {cm}", "let zd = v(outp) - v(outn)", "wrdata probe.txt at_port at_row at_cm zd",
+                "destroy all"]
 
     # C-V table
     lines = []
     for tune in CV_TUNE:
         lines += [f"alter vtunes dc = {tune:g}", f"foreach cm {' '.join(f'{cm:g}' for cm in CV_CM)}",
                   *(f"  {line}" for line in point(tune, "$cm")), "end"]
-
-    # bias ports against the tuning node and the common mode
-    for case, tune, cm in (("tune_up", TUNE_POINT + GAIN_STEP, VCM_REF), ("tune_down", TUNE_POINT - GAIN_STEP, VCM_REF),
-                           ("cm_up", TUNE_POINT, VCM_REF + GAIN_STEP), ("cm_down", TUNE_POINT, VCM_REF - GAIN_STEP)):
-        lines += [f"alter vtunes dc = {tune:g}", f"alter vcmb dc = {cm:g}", "op"]
-        for index, port in enumerate(others):
-            lines += [f"let level = v({nets[port]})", f'echo "level_{case}_{index} = $&level"']
 
     # band codes
     lines += [f"alter vtunes dc = {TUNE_POINT:g}", f"alter vcmb dc = {VCM_REF:g}"]
@@ -363,19 +355,28 @@ def tank_deck(header, netlist, extra, blocks, core_block, biased, vdd, guesses=N
                   "destroy all"]
     lines += [f"alter vb{bit} dc = {vdd * level}" for bit, level in enumerate(TANK_BITS)]
 
-    # bias ports' own slopes
+    # bias ports' own slopes at every tuning voltage of the table; each probe
+    # is taken one-sided against the table's own point, which halves the AC
+    # runs at a bias of a few percent on the flanks of a C-V step
     for index, port in enumerate(others):
         net = nets[port]
-        lines += [f"* {port}: a current that moves it by about {1e3 * PROBE_STEP:g} mV either way",
-                  f"alter vcmb dc = {VCM_REF:g}", "op", f"let level = v({net})", 'set level = "$&level"',
+        lines += [f"* {port}: a current that moves it by about {1e3 * PROBE_STEP:g} mV",
+                  "op", f"let level = v({net})", 'set level = "$&level"',
                   f"alter iprobe{index} dc = 1e-7", "op",
-                  f"let drive = {PROBE_STEP:g} * 1e-7 / (v({net}) - $level)", "let back = -drive",
-                  'set plus = "$&drive"', 'set minus = "$&back"',
-                  f"foreach cm {' '.join(f'{cm:g}' for cm in CV_CM)}",
-                  *(f"  {line}" for line in probe(index, "$cm", "$plus")),
-                  *(f"  {line}" for line in probe(index, "$cm", "$minus")),
-                  "end",
-                  f"alter iprobe{index} dc = 0"]
+                  f"let drive = {PROBE_STEP:g} * 1e-7 / (v({net}) - $level)",
+                  f'set drive{index} = "$&drive"', f"alter iprobe{index} dc = 0"]
+    for row, tune in enumerate(CV_TUNE):
+        lines += [f"alter vtunes dc = {tune:g}"]
+        for index, port in enumerate(others):
+            net = nets[port]
+            lines += [f"alter vcmb dc = {VCM_REF:g}", "op", f"let level = v({net})", 'set level = "$&level"',
+                      f'echo "level_{index}_{row} = $level"',
+                      f"alter iprobe{index} dc = $drive{index}", "op", f"let moved = v({net}) - $level",
+                      f'echo "moved_{index}_{row} = $&moved"',
+                      f"foreach cm {' '.join(f'{cm:g}' for cm in CV_CM)}",
+                      *(f"  {line}" for line in probe(index, row, "$cm")),
+                      "end",
+                      f"alter iprobe{index} dc = 0"]
 
     return "\n".join([
         "* model: tank impedance with its loads, C-V table, and tail DAC currents",
@@ -476,14 +477,17 @@ def read_rows(path, columns):
     return data
 
 
+def rest_admittance(data, coil):
+    """Differential admittance of the tank without the coil, from wrdata columns (f, ..., Z re, Z im)."""
+    return 1 / (data[:, -2] + 1j * data[:, -1]) - 1 / coil
+
+
 def rest_capacitance(data, coil):
-    """Differential capacitance of the tank without the coil, from wrdata columns (f, ..., Z re, Z im)."""
-    impedance = data[:, -2] + 1j * data[:, -1]
-    return (1 / impedance - 1 / coil).imag / (2 * np.pi * data[:, 0])
+    return rest_admittance(data, coil).imag / (2 * np.pi * data[:, 0])
 
 
 def tuning_table(folder, others, figures):
-    """C-V table, coil, bias-port slopes and gains, and band capacitances of the tank deck."""
+    """C-V and loss tables, coil, bias-port levels and slopes, and band codes of the tank deck."""
     cv = read_rows(folder / "cv.txt", 7)
     if cv.shape[0] != CV_TUNE.size * CV_CM.size:
         raise MeasureError(f"cv.txt: {cv.shape[0]} rows, expected {CV_TUNE.size * CV_CM.size}")
@@ -492,42 +496,47 @@ def tuning_table(folder, others, figures):
     if not (np.allclose(cv[:, 1], np.repeat(CV_TUNE, CV_CM.size)) and np.allclose(cv[:, 2], np.tile(CV_CM, CV_TUNE.size))):
         raise MeasureError("cv.txt does not hold the C-V grid")
     coil = complex(cv[0, 5], cv[0, 6])
-    table = rest_capacitance(cv[:, [0, 3, 4]], coil).reshape(CV_TUNE.size, CV_CM.size)
+    capacitance = rest_capacitance(cv[:, [0, 3, 4]], coil).reshape(CV_TUNE.size, CV_CM.size)
+    conductance = rest_admittance(cv[:, [0, 3, 4]], coil).real.reshape(CV_TUNE.size, CV_CM.size)
 
-    slopes = []
+    levels, slopes = [], []
     if others:
         probe = read_rows(folder / "probe.txt", 6)
-        for index in range(len(others)):
+        for index, port in enumerate(others):
             rows = probe[np.round(probe[:, 1]) == index]
-            if rows.shape[0] != 2 * CV_CM.size or not np.allclose(rows[0::2, 2], CV_CM):
-                raise MeasureError(f"probe.txt: not two points at every common mode for {others[index]}")
-            capacitance = rest_capacitance(rows[:, [0, 4, 5]], coil)
-            moved = rows[0::2, 3] - rows[1::2, 3]
+            if rows.shape[0] != CV_TUNE.size * CV_CM.size:
+                raise MeasureError(f"probe.txt: {rows.shape[0]} points for {port}, expected {CV_TUNE.size * CV_CM.size}")
+            rows = rows[np.lexsort((rows[:, 3], rows[:, 2]))]
+            if not (np.allclose(rows[:, 2], np.repeat(np.arange(CV_TUNE.size), CV_CM.size))
+                    and np.allclose(rows[:, 3], np.tile(CV_CM, CV_TUNE.size))):
+                raise MeasureError(f"probe.txt does not hold the C-V grid for {port}")
+            moved = np.array([need(figures, f"moved_{index}_{row}", "tank") for row in range(CV_TUNE.size)])
             if np.any(np.abs(moved) < PROBE_STEP / 4):
-                raise MeasureError(f"the probe moved {others[index]} by less than {1e3 * PROBE_STEP / 4:g} mV")
-            slopes.append(list((capacitance[0::2] - capacitance[1::2]) / moved))
-
-    def gain(case, index):
-        up, down = (need(figures, f"level_{case}_{direction}_{index}", "tank") for direction in ("up", "down"))
-        return (up - down) / (2 * GAIN_STEP)
+                raise MeasureError(f"the probe moved {port} by less than {1e3 * PROBE_STEP / 4:g} mV")
+            probed = rest_capacitance(rows[:, [0, 4, 5]], coil).reshape(CV_TUNE.size, CV_CM.size)
+            slopes.append(((probed - capacitance) / moved[:, None]).tolist())
+            levels.append([need(figures, f"level_{index}_{row}", "tank") for row in range(CV_TUNE.size)])
 
     band = read_rows(folder / "band.txt", 4)
     if not np.allclose(band[:, 1], np.arange(model.BAND_CODES)):
         raise MeasureError("band.txt does not hold every band code in order")
+    band_admittance = rest_admittance(band[:, [0, 2, 3]], coil)
     return {
         "tank_band": sum(level << bit for bit, level in enumerate(TANK_BITS)),
         "tune_point_v": TUNE_POINT,
         "cm_point_v": VCM_REF,
         "coil_l_h": coil.imag / (2 * np.pi * cv[0, 0]),
         "coil_r_ohm": coil.real,
+        "cv_frequency_hz": float(cv[0, 0]),
         "cv_tune_v": list(CV_TUNE),
         "cv_cm_v": list(CV_CM),
-        "cv_c_f": table.tolist(),
-        "band_c_f": list(rest_capacitance(band[:, [0, 2, 3]], coil)),
+        "cv_c_f": capacitance.tolist(),
+        "cv_g_s": conductance.tolist(),
+        "band_c_f": list(band_admittance.imag / (2 * np.pi * band[:, 0])),
+        "band_g_s": list(band_admittance.real),
         "bias_ports": others,
-        "bias_slopes_f_per_v": slopes,
-        "bias_tune_gains": [gain("tune", index) for index in range(len(others))],
-        "bias_cm_gains": [gain("cm", index) for index in range(len(others))],
+        "port_levels_v": levels,
+        "port_slopes_f_per_v": slopes,
     }
 
 
@@ -569,10 +578,10 @@ def bench_deck(bench, header, netlist, folder, extra=()):
 # -----------------------------------------------------------------------------
 
 def held_deck(header, netlist, files, devices, gates, code):
-    """Whole analog part at a held tail code, then VCM_REF stepped up.
+    """Whole analog part at a held tail code and the modelled tuning point, then VCM_REF stepped up.
 
-    DONE rises early, so that the tuning node sits on the VTUNE pin at the
-    same 0.95 V and stays there when VCM_REF steps.
+    DONE rises early, so that the tuning node sits on the VTUNE pin and
+    stays there when VCM_REF steps.
     """
     saves = " ".join(current_vector(name, kind) for kind, name, _ in devices)
     nodes = " ".join(f"v(xdut.xcore.{gate})" for gate in gates)
@@ -581,7 +590,7 @@ def held_deck(header, netlist, files, devices, gates, code):
     return "\n".join([
         "* model: whole analog part at a held tail code, and a step of VCM_REF",
         *includes(header, netlist, *files),
-        f".param t_en=2n code_a={code} code_b={code} t_done=15n",
+        f".param t_en=2n code_a={code} code_b={code} t_done=15n vtune={TUNE_POINT:g}",
         f"XDUT {' '.join(analog_pins())} ikatank_analog",
         f".tran 5p {STEPPED_WINDOW[1]:g}",
         ".control",
@@ -847,20 +856,33 @@ def source_densities(path, groups, rest):
     return densities
 
 
-def fm_deck(header, netlist, extra, blocks, biased, nodes, weights, code, vdd):
-    """Whole analog part at its operating point with DONE high, and a node that sums the
-    voltage of every varactor terminal times its sensitivity, in MHz."""
+def node_pairs(count):
+    """Index pairs of the noise runs: each node alone, then each pair summed."""
+    return [(node, node) for node in range(count)] + [(first, second) for first in range(count)
+                                                      for second in range(first + 1, count)]
+
+
+def fm_deck(header, netlist, extra, blocks, biased, nodes, code, vdd):
+    """Whole analog part at its operating point with DONE high: the noise of every varactor
+    terminal node and of every pair of them summed, by device, and each node's transfer
+    from each tone source, at 1 MHz."""
     fm_core = block_of(blocks, "osc_core")
-    total = " + ".join(f"({weights[name] / FM_SCALE:.9g}) * {expression}" for name, expression in nodes.items())
+    expressions = list(nodes.values())
     offset = f"{model.OFFSET_HZ:g}"
-    runs = []
-    for index, name in enumerate(nodes):
-        runs += [f"noise v(fmn{index}) vnin lin 1 {offset} {offset}", "let density = onoise_spectrum",
-                 f'echo "node_{name} = $&density"']
+    sums, runs = [], []
+    for first, second in node_pairs(len(expressions)):
+        name = f"FX{first}_{second}"
+        total = expressions[first] if first == second else f"{expressions[first]} + {expressions[second]}"
+        sums.append(f"B{name} {name} 0 V = {total}")
+        runs += [f"noise v({name.lower()}) vnin lin 1 {offset} {offset} 1",
+                 f"print all > fm_{first}_{second}.txt"]
     tones = []
     for name, source in TONE_SOURCES.items():
-        tones += [f"alter {source} acmag = 1", f"ac lin 1 {offset} {offset}", "let gain = mag(v(fmsum))",
-                  f'echo "tone_{name} = $&gain"', f"alter {source} acmag = 0"]
+        tones += [f"alter {source} acmag = 1", f"ac lin 1 {offset} {offset}"]
+        for index in range(len(expressions)):
+            tones += [f"let gain = real(v(fx{index}_{index}))", f'echo "tone_{name}_{index}_re = $&gain"',
+                      f"let gain = imag(v(fx{index}_{index}))", f'echo "tone_{name}_{index}_im = $&gain"']
+        tones += [f"alter {source} acmag = 0"]
     return "\n".join([
         "* model: FM noise and tone gains of the varactors' terminals at 1 MHz",
         *includes(header, netlist, *extra, ROOT / "benches/coil.sp", FIXTURE),
@@ -872,22 +894,39 @@ def fm_deck(header, netlist, extra, blocks, biased, nodes, weights, code, vdd):
         "* DONE high: the tuning node follows the VTUNE pin",
         f"VDONE DONE 0 {vdd}",
         "VNIN NIN 0 dc 0 ac 1",
-        f"BFM FMSUM 0 V = {total}",
-        *[f"BN{index} FMN{index} 0 V = {expression}" for index, expression in enumerate(nodes.values())],
+        *sums,
         nodeset(fm_core, biased),
         ".control",
         "set num_threads=1",
         "op",
         "let level = (v(outp) + v(outn)) / 2",
         'echo "fm_cm_v = $&level"',
-        "* one frequency makes one plot a run, with every device's share in the first",
-        f"noise v(fmsum) vnin lin 1 {offset} {offset} 1",
-        "print all > fm_sources.txt",
+        "* one frequency makes one plot a run, with every device's share in it",
         *runs,
         *tones,
         ".endc",
         ".end",
         ""])
+
+
+def cross_densities(folder, count, groups, rest):
+    """Cross density of the nodes by source group, from the noise of each node and each pair summed.
+
+    A device's share in the sum of nodes i and j is |H_i + H_j|^2 S, so
+    Re(H_i H_j*) S is half of it less its shares in i and j alone.
+    """
+    single = {}
+    cross = {group: np.zeros((count, count)) for group in [*groups, rest]}
+    for first, second in node_pairs(count):
+        densities = source_densities(Path(folder) / f"fm_{first}_{second}.txt", groups, rest)
+        for group, value in densities.items():
+            if first == second:
+                single[group, first] = value
+                cross[group][first, first] = value
+            else:
+                shared = (value - single[group, first] - single[group, second]) / 2
+                cross[group][first, second] = cross[group][second, first] = shared
+    return {group: matrix.tolist() for group, matrix in cross.items()}
 
 
 # -----------------------------------------------------------------------------
@@ -965,28 +1004,28 @@ def run(folder, header, netlist, vdd, temperature):
         "r_bias_n_ohm": r_bias_n, "r_bias_p_ohm": r_bias_p, "tuning": tuning,
     }
 
-    # FM noise at the model's calibrated code, weighted by its sensitivities there
-    code, amplitude = model.calibration(parameters)[2:]
-    weights = model.node_sensitivities(parameters, amplitude)
+    # FM noise of the varactors' terminal nodes at the model's calibrated code
+    code = model.calibration(parameters)[2]
     fm_blocks = analog_blocks(cells)
     fm_core = block_of(fm_blocks, "osc_core")
     nodes = {"tune": bias_nodes(fm_core, {TUNE_PORT: biased[TUNE_PORT]})[TUNE_PORT],
              **{port.lower(): bias_nodes(fm_core, {port: biased[port]})[port] for port in others},
              "cm": f"(v({net_of(fm_core, 'OUTP')}) + v({net_of(fm_core, 'OUTN')})) / 2"}
-    fm = ngspice(folder, "fm", fm_deck(header, netlist, extra, fm_blocks, biased, nodes, weights, code, vdd))
+    for name in Path(folder).glob("fm_*_*.txt"):
+        name.unlink()
+    fm = ngspice(folder, "fm", fm_deck(header, netlist, extra, fm_blocks, biased, nodes, code, vdd))
     level = need(fm, "fm_cm_v", "fm")
     if abs(level - VCM_REF) > 0.05:
         raise MeasureError(f"fm: the operating point holds the output common mode at {level:.3f} V")
     seeds = {"tune": {net_of(fm_core, TUNE_PORT), TUNE_PIN},
              **{port.lower(): {net_of(fm_core, port)} for port in others}}
     groups = source_groups(noise_devices(fm_blocks, cells), seeds)
-    densities = source_densities(folder / "fm_sources.txt", groups, "cm")
     tuning.update({
         "fm_code": code,
-        "fm_weights_hz_per_v": weights,
-        "fm_density_hz2": {group: value * FM_SCALE ** 2 for group, value in densities.items()},
-        "node_density_v2": {name: need(fm, f"node_{name}", "fm") ** 2 for name in nodes},
-        "tone_hz_per_v": {name: need(fm, f"tone_{name}", "fm") * FM_SCALE for name in TONE_SOURCES},
+        "fm_nodes": list(nodes),
+        "fm_cross_v2": cross_densities(folder, len(nodes), groups, "cm"),
+        "tone_gains": {source: [[need(fm, f"tone_{source}_{index}_{part}", "fm") for part in ("re", "im")]
+                                for index in range(len(nodes))] for source in TONE_SOURCES},
     })
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
     estimate = model.evaluate(model.load_parameters(folder / "parameters.json"))
@@ -1008,12 +1047,10 @@ def run(folder, header, netlist, vdd, temperature):
     emit("detector_error_v", detector_error)
     emit("comparator_offset_mv", comparator_offset * 1e3)
     emit("step_v", estimate["step_v"])
-    emit("noise_factor", estimate["noise_factor"])
     emit("resistor_noise_ratio", resistor_ratio)
     emit("flicker_corner_n_mhz", corner_n / 1e6)
     emit("flicker_corner_p_mhz", corner_p / 1e6)
     emit("upconversion_corner_khz", estimate["corner_hz"] / 1e3)
-    emit("power_dbm", estimate["power_dbm"])
     emit("model_code", estimate["code"])
     emit("model_amp_v", estimate["amp_v"])
     emit("transistor_code", measured["code"])
@@ -1026,14 +1063,26 @@ def run(folder, header, netlist, vdd, temperature):
     emit(f"kvco{band}_middle_mhz_per_v", estimate["kvco_point_hz_per_v"] / 1e6)
     emit(f"kvco{band}_max_mhz_per_v", estimate["kvco_band_max_hz_per_v"] / 1e6)
     emit("kvco_max_mhz_per_v", estimate["kvco_max_hz_per_v"] / 1e6)
-    emit("k_cm_tank_mhz_per_v", estimate["k_cm_tank_hz_per_v"] / 1e6)
+    emit("k_cm_held_mhz_per_v", tuning["cm_slope_hz_per_v"] / 1e6)
+    emit("cm_ratio", estimate["cm_ratio"])
+    for index, name in enumerate(nodes):
+        density = sum(cross[index][index] for cross in tuning["fm_cross_v2"].values())
+        emit(f"vn_{name}_nv", math.sqrt(density) * 1e9)
+
+    # phase noise at the worst point of the lock range
+    emit("worst_tune_v", estimate["worst_tune_v"])
+    emit("worst_band", estimate["worst_band"])
+    emit("worst_code", estimate["worst_code"])
+    emit("worst_f_ghz", estimate["worst_f_hz"] / 1e9)
+    emit("worst_amp_v", estimate["worst_amp_v"])
+    emit("noise_factor", estimate["noise_factor"])
+    emit("power_dbm", estimate["power_dbm"])
     for name in nodes:
-        emit(f"k_{name}_mhz_per_v", weights[name] / 1e6)
-        emit(f"vn_{name}_nv", math.sqrt(tuning["node_density_v2"][name]) * 1e9)
-    for name, gain in tuning["tone_hz_per_v"].items():
-        emit(f"tone_{name}_sideband_dbc", model.tone_sideband_dbc(gain * TONE_V))
+        emit(f"k_{name}_mhz_per_v", estimate[f"k_{name}_hz_per_v"] / 1e6)
+    for source in TONE_SOURCES:
+        emit(f"tone_{source}_sideband_dbc", model.tone_sideband_dbc(estimate[f"tone_{source}_hz_per_v"] * TONE_V))
     emit("pn_leeson_dbc", estimate["pn_leeson_dbc"])
-    for group in tuning["fm_density_hz2"]:
+    for group in tuning["fm_cross_v2"]:
         emit(f"pn_fm_{group}_dbc", estimate[f"pn_fm_{group}_dbc"])
     emit("pn_1mhz_dbc", estimate["pn_1mhz_dbc"])
 

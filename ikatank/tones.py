@@ -74,13 +74,17 @@ def single_run(out, bench):
     return folders[0]
 
 
-def model_sidebands(parameters):
-    """Tail code of the model's noise runs, and its sideband of the tone on each source."""
-    tuning = parameters.get("tuning")
-    if tuning is None:
-        raise MeasureError("the model's parameters hold no fine-tuning table")
-    sidebands = {name: sideband_dbc(gain * TONE_V, TONE_HZ) for name, gain in tuning["tone_hz_per_v"].items()}
-    return int(tuning["fm_code"]), sidebands
+def model_sidebands(estimate):
+    """Worst point of the model's phase noise, and its sideband of the tone on each source there."""
+    try:
+        point = {name: estimate[f"worst_{name}"] for name in ("tune_v", "band", "code", "f_hz")}
+    except KeyError as error:
+        raise MeasureError(f"the model's estimate has no worst point ({error})") from error
+    sidebands = {name: sideband_dbc(estimate[f"tone_{name}_hz_per_v"] * TONE_V, TONE_HZ)
+                 for name in SOURCES.values() if f"tone_{name}_hz_per_v" in estimate}
+    if len(sidebands) != len(SOURCES):
+        raise MeasureError("the model's estimate lacks a tone source")
+    return point, sidebands
 
 
 def comparison(model_dbc, transistor_dbc):
@@ -99,27 +103,34 @@ def review(build, schematic):
     options = ["--samples", "0"] + (["--schematic"] if schematic else [])
     missed = simulate(CONFIG, "model", [CORNER], build / "model", *options, "-j", "1")
     try:
-        parameters = model.load_parameters(single_run(build / "model", "model") / "parameters.json")
+        estimate = model.evaluate(model.load_parameters(single_run(build / "model", "model") / "parameters.json"))
     except model.ModelError as error:
         raise MeasureError(str(error)) from error
-    code, model_dbc = model_sidebands(parameters)
+    point, model_dbc = model_sidebands(estimate)
+    band, code = int(point["band"]), int(point["code"])
 
+    bits = [f"b{bit}={(band >> bit) & 1}" for bit in range(3)]
     missed += simulate(CONFIG, "tones", [CORNER], build / "tones", *options, "-j", "2",
-                       "--at", f"code_b={code}", "--at", f"tone_node={','.join(map(str, SOURCES))}")
+                       "--at", f"code_b={code}", "--at", f"vtune={point['tune_v']:g}",
+                       *(option for bit in bits for option in ("--at", bit)),
+                       "--at", f"tone_node={','.join(map(str, SOURCES))}")
     transistor_dbc = {}
     for folder in run_folders(build / "tones", "tones", CORNER):
         node = int(read_figures(folder / "run.log").get("tone_node", 0))
         if node not in SOURCES:
             raise MeasureError(f"{folder}: no tone_node figure")
-        transistor_dbc[SOURCES[node]] = read_figures(folder / "post.log").get("sideband_dbc")
-        if transistor_dbc[SOURCES[node]] is None:
-            raise MeasureError(f"{folder}: no sideband_dbc figure")
+        figures = read_figures(folder / "post.log")
+        transistor_dbc[SOURCES[node]] = figures.get("sideband_dbc")
+        if transistor_dbc[SOURCES[node]] is None or "carrier_ghz" not in figures:
+            raise MeasureError(f"{folder}: no sideband_dbc or carrier_ghz figure")
+        print(f"{SOURCES[node]}: carrier {figures['carrier_ghz']:.4f} GHz, model {point['f_hz'] / 1e9:.4f} GHz")
 
     rows, agreed = comparison(model_dbc, transistor_dbc)
-    print(f"\n{CORNER}, tail code {code}, {1e3 * TONE_V:g} mV at {TONE_HZ / 1e6:g} MHz, sideband 20 log(beta / 2)")
+    print(f"\n{CORNER}, VTUNE {point['tune_v']:.2f} V, band code {band}, tail code {code}, "
+          f"{1e3 * TONE_V:g} mV at {TONE_HZ / 1e6:g} MHz, sideband 20 log(beta / 2)")
     print(f"  {'source':<10} {'model':>10} {'transistors':>12} {'difference':>11}")
-    for name, estimate, measured, difference in rows:
-        print(f"  {name:<10} {estimate:>10.2f} {measured:>12.2f} {difference:>+11.2f} dB")
+    for name, value, measured, difference in rows:
+        print(f"  {name:<10} {value:>10.2f} {measured:>12.2f} {difference:>+11.2f} dB")
         emit(f"{name}_difference_db", difference)
     if not agreed:
         emit("cpu_s", child_cpu_s())

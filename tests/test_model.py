@@ -11,8 +11,8 @@ import pytest
 
 from ikatank import model
 from ikatank.measure import MeasureError
-from ikatank.modelbench import (CV_CM, CV_FREQUENCY, CV_TUNE, channel, density_at, flicker_corner, guessed,
-                                read_columns, read_guesses, source_densities, source_groups, tuning_table,
+from ikatank.modelbench import (CV_CM, CV_FREQUENCY, CV_TUNE, channel, cross_densities, density_at, flicker_corner,
+                                guessed, read_columns, read_guesses, source_densities, source_groups, tuning_table,
                                 varactor_ports)
 
 CASES = Path(__file__).parent / "cases"
@@ -193,28 +193,40 @@ def test_missing_or_garbled_spectrum_fails(tmp_path):
 INDUCTANCE = 3e-9
 TUNE_V = [round(0.15 + 0.1 * row, 2) for row in range(16)]
 CM_V = [round(0.55 + 0.1 * column, 2) for column in range(9)]
+NODES = ["tune", "vtuned", "cm"]
 
 
-def linear_tuning(base=1.3e-12, slope=40e-15, gain=0.8, port_slope=30e-15):
+def linear_tuning(base=1.3e-12, slope=40e-15, gain=0.8, port_slope=30e-15, loss=0.3e-3):
     """Varactors whose capacitance falls linearly with well voltage less gate voltage.
 
-    The tuning node's own group has slope, and a group on a port that follows
-    the tuning node with gain has port_slope, both in F/V.
+    The tuning node's own group has slope, and a group on a port that sits
+    at gain times the tuning node less 0.6 V has port_slope, both in F/V.
+    The loss table is flat.
     """
     table = [[base - slope * (tune - cm) - port_slope * (gain * tune - 0.6 - cm + 0.35) for cm in CM_V]
              for tune in TUNE_V]
     return {
         "tank_band": 3, "tune_point_v": 0.95, "cm_point_v": 0.95, "coil_l_h": INDUCTANCE, "coil_r_ohm": 0.0,
         "running_f_hz": model.resonance_hz(INDUCTANCE, base + 0.1e-12), "cm_slope_hz_per_v": -50e6,
-        "cv_tune_v": TUNE_V, "cv_cm_v": CM_V,
-        "cv_c_f": table, "band_c_f": [base + 0.1e-12 * (band - 3) for band in range(8)],
-        "bias_ports": ["VTUNED"], "bias_slopes_f_per_v": [[-port_slope] * len(CM_V)],
-        "bias_tune_gains": [gain], "bias_cm_gains": [0.0], "fm_code": 5,
-        "fm_weights_hz_per_v": {"tune": 1.0, "vtuned": 1.0, "cm": 1.0},
-        "fm_density_hz2": {"tune": 1.0, "vtuned": 4.0, "cm": 100.0},
-        "node_density_v2": {"tune": 1e-16, "vtuned": 4e-16, "cm": 9e-16},
-        "tone_hz_per_v": {"vtune": 80e6, "vcm_ref": 90e6},
+        "cv_frequency_hz": 2.44e9, "cv_tune_v": TUNE_V, "cv_cm_v": CM_V,
+        "cv_c_f": table, "cv_g_s": [[loss] * len(CM_V) for _ in TUNE_V],
+        "band_c_f": [base + 0.1e-12 * (band - 3) for band in range(8)],
+        "band_g_s": [0.5e-3] * 8,
+        "bias_ports": ["VTUNED"], "port_levels_v": [[gain * tune - 0.6 for tune in TUNE_V]],
+        "port_slopes_f_per_v": [[[-port_slope] * len(CM_V) for _ in TUNE_V]],
+        "fm_code": 5, "fm_nodes": NODES,
+        "fm_cross_v2": {"tune": [[1e-16, 0.8e-16, 0], [0.8e-16, 0.64e-16, 0], [0, 0, 0]],
+                        "vtuned": [[0, 0, 0], [0, 4e-16, 0], [0, 0, 0]],
+                        "cm": [[0, 0, 0], [0, 0, 0], [0, 0, 9e-16]]},
+        "tone_gains": {"vtune": [[1.0, 0.0], [0.8, 0.0], [0.0, 0.0]],
+                       "vcm_ref": [[0.0, 0.0], [0.0, 0.0], [1.0, 0.0]]},
     }
+
+
+def tuned_parameters(**changes):
+    p = parameters()
+    p["tuning"] = linear_tuning(**changes)
+    return p
 
 
 def test_swing_average_of_known_curves():
@@ -225,6 +237,12 @@ def test_swing_average_of_known_curves():
     assert model.swing_average(grid ** 2, grid, 0.3, 0.0) == pytest.approx(0.09, rel=1e-9)
     with pytest.raises(model.ModelError):
         model.swing_average(grid, grid, 0.8, 0.3)
+
+    # each row at its own swing
+    rows = np.array([grid ** 2, grid ** 2 + 1])
+    assert model.swing_rows(rows, grid, 0.0, [0.6, 0.4]) == pytest.approx([0.09, 1.04], rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.swing_rows(rows, grid, 0.0, [0.6, 2.4])
 
 
 def test_resonance_of_a_coil_with_and_without_loss():
@@ -237,11 +255,13 @@ def test_resonance_of_a_coil_with_and_without_loss():
     assert model.capacitance_of_f(lossy, INDUCTANCE, 5.75) == pytest.approx(capacitance, rel=1e-12)
     # df/dC = -f / 2C without loss
     assert model.frequency_slope(capacitance, INDUCTANCE, 0.0) == pytest.approx(-f / (2 * capacitance), rel=1e-9)
+    # 1 / Rs (1 + Q^2), Q = 8.0 at 2.44 GHz
+    q = 2 * np.pi * 2.44e9 * INDUCTANCE / 5.75
+    assert model.coil_conductance(2.44e9, INDUCTANCE, 5.75) == pytest.approx(1 / (5.75 * (1 + q ** 2)), rel=1e-9)
 
 
 def test_kvco_of_linear_varactors():
-    p = parameters()
-    p["tuning"] = linear_tuning()
+    p = tuned_parameters()
     running = p["tuning"]["running_f_hz"]
     total = model.capacitance_of_f(running, INDUCTANCE, 0.0)
     volts, frequency, kvco = model.tuning_curve(p, p["held_amplitude_v"], 3)
@@ -257,50 +277,112 @@ def test_kvco_of_linear_varactors():
 
 
 def test_node_sensitivities_of_linear_varactors():
-    p = parameters()
-    p["tuning"] = linear_tuning()
+    p = tuned_parameters()
     total = model.capacitance_of_f(p["tuning"]["running_f_hz"], INDUCTANCE, 0.0)
     slope = -p["tuning"]["running_f_hz"] / (2 * total)
-    found = model.tank_sensitivities(p, 0.6)
-    assert found["tune"] == pytest.approx(slope * -40e-15, rel=1e-6)
-    assert found["vtuned"] == pytest.approx(slope * -30e-15, rel=1e-6)
-    assert found["cm"] == pytest.approx(slope * 70e-15, rel=1e-6)
+    point = [0.95]
+    found = model.node_sensitivities(p, point, 0.6, model.running_capacitance(p, point, 3, 0.6))
+    assert found["tune"][0] == pytest.approx(slope * -40e-15, rel=1e-6)
+    assert found["vtuned"][0] == pytest.approx(slope * -30e-15, rel=1e-6)
 
-    # the common mode's weight is the held run's slope
-    weights = model.node_sensitivities(p, 0.6)
-    assert weights["cm"] == -50e6
-    assert weights["tune"] == found["tune"]
+    # the common mode moves both gates: 70 fF/V with the sign turned, scaled
+    # to the held run's -50 MHz/V at the tuning point
+    assert model.common_mode_ratio(p) == pytest.approx(50e6 / (-slope * 70e-15), rel=1e-6)
+    assert found["cm"][0] == pytest.approx(-50e6, rel=1e-6)
+
+    # a held slope of the wrong sign fails
+    p["tuning"]["cm_slope_hz_per_v"] = 50e6
+    with pytest.raises(model.ModelError):
+        model.common_mode_ratio(p)
 
 
-def test_fm_term_and_total_phase_noise():
-    # K v = 1 Hz/rtHz at 1 MHz: 1 / (2 x 1e12), -123.01 dBc/Hz
+def test_fm_term_of_one_node_and_of_two_correlated_nodes():
+    # K v = 1e8 Hz/V x 1e-8 V/rtHz = 1 Hz/rtHz at 1 MHz: 1 / (2 x 1e12), -123.01 dBc/Hz
     assert 10 * math.log10(model.fm_noise(1.0)) == pytest.approx(-123.01, abs=0.01)
+    t = {"fm_nodes": ["tune", "cm"], "fm_cross_v2": {"alone": [[1e-16, 0.0], [0.0, 0.0]]}}
+    alone = model.fm_terms(t, {"tune": 1e8, "cm": 5e7})["alone"]
+    assert 10 * math.log10(alone) == pytest.approx(-123.01, abs=0.01)
+
+    # one source on both nodes in phase: (3 - 1)^2 Hz^2/Hz, so -116.99
+    # dBc/Hz; the deviations add with their signs, not in power
+    t["fm_cross_v2"] = {"shared": [[1e-16, 1e-16], [1e-16, 1e-16]]}
+    shared = model.fm_terms(t, {"tune": 3e8, "cm": -1e8})["shared"]
+    assert 10 * math.log10(shared) == pytest.approx(-116.99, abs=0.01)
+    flipped = model.fm_terms(t, {"tune": 3e8, "cm": 1e8})["shared"]
+    assert 10 * math.log10(flipped) == pytest.approx(-110.97, abs=0.01)
+
     assert model.tone_sideband_dbc(1e6) == pytest.approx(-6.02, abs=0.01)
+    gains = {"fm_nodes": ["tune", "cm"], "tone_gains": {"vtune": [[1.0, 0.0], [0.5, 0.5]]}}
+    assert model.tone_deviation(gains, {"tune": 1e8, "cm": -5e7}, "vtune") == pytest.approx(math.hypot(7.5e7, 2.5e7))
 
-    p = parameters()
-    p["tuning"] = linear_tuning()
+
+def test_worst_point_is_picked_in_either_order():
+    low = {"pn_1mhz_dbc": -112.5, "tune_v": 0.5, "band": 2}
+    high = {"pn_1mhz_dbc": -109.5, "tune_v": 1.45, "band": 0}
+    assert model.worst([low, high]) is high
+    assert model.worst([high, low]) is high
+    with pytest.raises(model.ModelError):
+        model.worst([])
+
+
+def test_sweep_over_the_lock_range():
+    p = tuned_parameters()
+    rows = model.phase_noise_sweep(p)
+    assert rows and all(model.LOCK_RANGE_HZ[0] <= row["f_hz"] <= model.LOCK_RANGE_HZ[1] for row in rows)
+    assert {row["band"] for row in rows} >= {3}
+    for row in rows:
+        terms = [row["pn_leeson_dbc"], row["pn_fm_tune_dbc"], row["pn_fm_vtuned_dbc"], row["pn_fm_cm_dbc"]]
+        assert row["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(sum(10 ** (term / 10) for term in terms)))
+
+    # at the tuning point of the tank band the frozen code keeps the calibrated amplitude
+    calibrated = model.calibration(p)
+    at_point = [row for row in rows if row["band"] == 3 and abs(row["tune_v"] - 0.95) < 1e-9][0]
+    assert at_point["code"] == calibrated[2]
+    assert at_point["amp_v"] == pytest.approx(calibrated[3], rel=1e-9)
+    assert at_point["r_tank_ohm"] == pytest.approx(p["r_tank_ohm"], rel=1e-9)
+
+    # the coil's loss falls as the frequency rises, so the amplitude rises with VTUNE
+    p["tuning"]["coil_r_ohm"] = 5.75
+    band = [row for row in model.phase_noise_sweep(p) if row["band"] == 3]
+    assert np.all(np.diff([row["amp_v"] for row in band]) > 0)
+
     result = model.evaluate(p)
-    assert result["pn_fm_cm_dbc"] == pytest.approx(-103.01, abs=0.01)
-    assert result["pn_fm_vtuned_dbc"] - result["pn_fm_tune_dbc"] == pytest.approx(6.02, abs=0.01)
-    terms = [result["pn_leeson_dbc"], result["pn_fm_tune_dbc"], result["pn_fm_vtuned_dbc"], result["pn_fm_cm_dbc"]]
-    assert result["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(sum(10 ** (term / 10) for term in terms)))
-    assert result["kvco_max_hz_per_v"] >= result["kvco_band_max_hz_per_v"] > 0
+    assert result["pn_1mhz_dbc"] == max(row["pn_1mhz_dbc"] for row in model.phase_noise_sweep(p))
+    assert result["worst_f_hz"] > 0 and result["kvco_max_hz_per_v"] >= result["kvco_band_max_hz_per_v"] > 0
 
 
-@pytest.mark.parametrize("damage", ["missing_key", "short_row", "text_port", "negative_density", "band_count"])
+def test_sweep_with_no_carrier_in_the_lock_range_fails():
+    p = tuned_parameters()
+    p["tuning"]["running_f_hz"] = 3.5e9
+    with pytest.raises(model.ModelError):
+        model.evaluate(p)
+
+
+@pytest.mark.parametrize("damage", ["missing_key", "short_row", "text_port", "band_count", "loss_rows",
+                                    "levels", "nodes", "asymmetric", "negative_density", "tone_shape"])
 def test_garbled_tuning_table_fails(tmp_path, damage):
     data = parameters()
     tuning = linear_tuning()
     if damage == "missing_key":
-        del tuning["cv_c_f"]
+        del tuning["cv_g_s"]
     elif damage == "short_row":
         tuning["cv_c_f"][3] = tuning["cv_c_f"][3][:-1]
     elif damage == "text_port":
         tuning["bias_ports"] = [7]
+    elif damage == "band_count":
+        tuning["band_g_s"] = tuning["band_g_s"][:7]
+    elif damage == "loss_rows":
+        tuning["cv_g_s"] = tuning["cv_g_s"][:-1]
+    elif damage == "levels":
+        tuning["port_levels_v"][0] = tuning["port_levels_v"][0][:-1]
+    elif damage == "nodes":
+        tuning["fm_nodes"] = ["tune", "cm", "vtuned"]
+    elif damage == "asymmetric":
+        tuning["fm_cross_v2"]["tune"][0][1] = 0.0
     elif damage == "negative_density":
-        tuning["fm_density_hz2"]["cm"] = -1.0
+        tuning["fm_cross_v2"]["cm"][2][2] = -1e-16
     else:
-        tuning["band_c_f"] = tuning["band_c_f"][:7]
+        tuning["tone_gains"]["vtune"] = [[1.0], [0.8], [0.0]]
     data["tuning"] = tuning
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(data))
@@ -309,11 +391,11 @@ def test_garbled_tuning_table_fails(tmp_path, damage):
 
 
 def test_tuning_table_round_trip(tmp_path):
-    data = parameters()
-    data["tuning"] = linear_tuning()
+    data = tuned_parameters()
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(data))
     assert model.evaluate(model.load_parameters(path))["pn_1mhz_dbc"] < -100
+    assert any(line.startswith("worst") for line in model.sweep_lines(data))
 
 
 # -----------------------------------------------------------------------------
@@ -324,8 +406,8 @@ def test_tuning_table_from_known_admittances(tmp_path):
     omega = 2 * np.pi * CV_FREQUENCY
     coil = complex(5.75, omega * INDUCTANCE)
 
-    def impedance(capacitance):
-        return 1 / (0.5e-3 + 1j * omega * capacitance + 1 / coil)
+    def impedance(capacitance, conductance=0.5e-3):
+        return 1 / (conductance + 1j * omega * capacitance + 1 / coil)
 
     def capacitance(tune, cm):
         return 1.3e-12 - 40e-15 * (tune - cm)
@@ -333,37 +415,68 @@ def test_tuning_table_from_known_admittances(tmp_path):
     rows = []
     for tune in CV_TUNE[::-1]:
         for cm in CV_CM:
-            z = impedance(capacitance(tune, cm))
+            z = impedance(capacitance(tune, cm), 0.5e-3 + 0.1e-3 * tune)
             rows.append([CV_FREQUENCY, tune, cm, z.real, z.imag, coil.real, coil.imag])
     np.savetxt(tmp_path / "cv.txt", rows)
-    probes = []
-    for cm in CV_CM:
-        for level in (0.36, 0.34):
-            z = impedance(capacitance(0.95, cm) - 30e-15 * (level - 0.35))
-            probes.append([CV_FREQUENCY, 0, cm, level, z.real, z.imag])
-    np.savetxt(tmp_path / "probe.txt", probes)
-    bands = [[CV_FREQUENCY, band, impedance(1.3e-12 + 0.1e-12 * (band - 3)).real,
-              impedance(1.3e-12 + 0.1e-12 * (band - 3)).imag] for band in range(8)]
+    probes, figures = [], {}
+    for row, tune in enumerate(CV_TUNE):
+        figures[f"level_0_{row}"] = 0.8 * tune - 0.6
+        figures[f"moved_0_{row}"] = 0.005
+        for cm in CV_CM:
+            z = impedance(capacitance(tune, cm) - 30e-15 * 0.005, 0.5e-3 + 0.1e-3 * tune)
+            probes.append([CV_FREQUENCY, 0, row, cm, z.real, z.imag])
+    np.savetxt(tmp_path / "probe.txt", probes[::-1])
+    bands = [[CV_FREQUENCY, band, impedance(1.3e-12 + 0.1e-12 * (band - 3), 0.4e-3 + 0.05e-3 * band).real,
+              impedance(1.3e-12 + 0.1e-12 * (band - 3), 0.4e-3 + 0.05e-3 * band).imag] for band in range(8)]
     np.savetxt(tmp_path / "band.txt", bands)
-    figures = {"level_tune_up_0": 0.39, "level_tune_down_0": 0.31, "level_cm_up_0": 0.35, "level_cm_down_0": 0.35}
 
     table = tuning_table(tmp_path, ["VTUNED"], figures)
     assert table["coil_l_h"] == pytest.approx(INDUCTANCE, rel=1e-9)
     assert table["coil_r_ohm"] == pytest.approx(5.75, rel=1e-9)
     assert table["tank_band"] == 3
+    assert table["cv_frequency_hz"] == pytest.approx(CV_FREQUENCY)
     assert table["cv_c_f"][2][7] == pytest.approx(capacitance(CV_TUNE[2], CV_CM[7]), rel=1e-9)
-    assert table["bias_slopes_f_per_v"][0] == pytest.approx([-30e-15] * len(CV_CM), rel=1e-6)
-    assert table["bias_tune_gains"] == pytest.approx([0.8])
-    assert table["bias_cm_gains"] == pytest.approx([0.0])
+    assert table["cv_g_s"][2][7] == pytest.approx(0.5e-3 + 0.1e-3 * CV_TUNE[2], rel=1e-9)
+    assert np.array(table["port_slopes_f_per_v"][0]) == pytest.approx(np.full((CV_TUNE.size, CV_CM.size), -30e-15),
+                                                                      rel=1e-5)
+    assert table["port_levels_v"][0][4] == pytest.approx(0.8 * CV_TUNE[4] - 0.6)
     assert table["band_c_f"][5] == pytest.approx(1.5e-12, rel=1e-9)
+    assert table["band_g_s"][5] == pytest.approx(0.65e-3, rel=1e-9)
 
-    # a table cut short, or a probe file of the wrong width, fails
+    # a probe that barely moved its port, a missing level, a probe file of
+    # the wrong width, or a table cut short, fails
+    for name, value in (("moved_0_3", 0.0001), ("level_0_3", None)):
+        damaged = dict(figures)
+        if value is None:
+            del damaged[name]
+        else:
+            damaged[name] = value
+        with pytest.raises(MeasureError):
+            tuning_table(tmp_path, ["VTUNED"], damaged)
     np.savetxt(tmp_path / "probe.txt", np.array(probes)[:, :5])
     with pytest.raises(MeasureError):
         tuning_table(tmp_path, ["VTUNED"], figures)
     np.savetxt(tmp_path / "cv.txt", rows[:-1])
     with pytest.raises(MeasureError):
         tuning_table(tmp_path, [], figures)
+
+
+def test_cross_densities_of_two_nodes(tmp_path):
+    # rtune puts 2 and 1 (x 1e-8 V/rtHz) in phase on nodes 0 and 1, rcms 4 on node 1 alone
+    printouts = {(0, 0): {"rtune": 2e-8}, (1, 1): {"rtune": 1e-8, "rcms": 4e-8},
+                 (0, 1): {"rtune": 3e-8, "rcms": 4e-8}}
+    for (first, second), shares in printouts.items():
+        total = math.sqrt(sum(value ** 2 for value in shares.values()))
+        lines = ["frequency = 1.000000e+06", f"onoise_spectrum = {total:.9e}",
+                 *(f"onoise_{name} = {value:.9e}" for name, value in shares.items())]
+        (tmp_path / f"fm_{first}_{second}.txt").write_text("\n".join(lines) + "\n")
+    cross = cross_densities(tmp_path, 2, {"tune": {"rtune"}}, "cm")
+    assert np.array(cross["tune"]) == pytest.approx(np.array([[4e-16, 2e-16], [2e-16, 1e-16]]), rel=1e-6)
+    assert np.array(cross["cm"]) == pytest.approx(np.array([[0, 0], [0, 16e-16]]), abs=1e-22)
+
+    (tmp_path / "fm_0_1.txt").unlink()
+    with pytest.raises(MeasureError):
+        cross_densities(tmp_path, 2, {"tune": {"rtune"}}, "cm")
 
 
 def test_varactor_ports_of_a_core_with_a_coupled_group():

@@ -81,14 +81,18 @@ def test_zero_deviation_has_no_sideband():
 # Comparison with the model
 # -----------------------------------------------------------------------------
 
-def test_model_sidebands_from_tone_gains():
-    parameters = {"tuning": {"fm_code": 6, "tone_hz_per_v": {"vtune": 100e6, "vcm_ref": 50e6}}}
-    code, sidebands = model_sidebands(parameters)
-    assert code == 6
+def test_model_sidebands_at_the_worst_point():
+    estimate = {"worst_tune_v": 1.45, "worst_band": 0, "worst_code": 10, "worst_f_hz": 2.43e9,
+                "tone_vtune_hz_per_v": 100e6, "tone_vcm_ref_hz_per_v": 50e6}
+    point, sidebands = model_sidebands(estimate)
+    assert (point["tune_v"], point["band"], point["code"]) == (1.45, 0, 10)
     assert sidebands["vtune"] == pytest.approx(20 * math.log10(0.5), abs=1e-9)
     assert sidebands["vtune"] - sidebands["vcm_ref"] == pytest.approx(6.02, abs=0.01)
     with pytest.raises(MeasureError):
         model_sidebands({})
+    del estimate["tone_vcm_ref_hz_per_v"]
+    with pytest.raises(MeasureError):
+        model_sidebands(estimate)
 
 
 def test_comparison_judges_the_difference_either_way():
