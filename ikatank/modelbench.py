@@ -265,11 +265,11 @@ def nodeset(core_block, biased):
     return ".nodeset " + " ".join(f"v({net})={level:g}" for net, level in levels.items())
 
 
-def guess_deck(deck, vdd):
-    """The tank deck's circuit with DONE high and one operating point, every node printed."""
+def guess_deck(deck, vdd, name="guess"):
+    """A deck's circuit with DONE high and one operating point, every node printed."""
     circuit = deck[:deck.index(".control")]
     return circuit + "\n".join([".control", "set num_threads=1", "set numdgt=10", f"alter vdone dc = {vdd}",
-                                 "op", "print all > guess.txt", ".endc", ".end", ""])
+                                 "op", f"print all > {name}.txt", ".endc", ".end", ""])
 
 
 def read_guesses(path):
@@ -862,7 +862,7 @@ def node_pairs(count):
                                                       for second in range(first + 1, count)]
 
 
-def fm_deck(header, netlist, extra, blocks, biased, nodes, code, vdd):
+def fm_deck(header, netlist, extra, blocks, biased, nodes, code, vdd, guesses=None):
     """Whole analog part at its operating point with DONE high: the noise of every varactor
     terminal node and of every pair of them summed, by device, and each node's transfer
     from each tone source, at 1 MHz."""
@@ -895,7 +895,7 @@ def fm_deck(header, netlist, extra, blocks, biased, nodes, code, vdd):
         f"VDONE DONE 0 {vdd}",
         "VNIN NIN 0 dc 0 ac 1",
         *sums,
-        nodeset(fm_core, biased),
+        *(guessed(guesses) if guesses else [nodeset(fm_core, biased)]),
         ".control",
         "set num_threads=1",
         "op",
@@ -907,6 +907,23 @@ def fm_deck(header, netlist, extra, blocks, biased, nodes, code, vdd):
         ".endc",
         ".end",
         ""])
+
+
+def fm_guesses(folder, deck_of, code, vdd):
+    """Every node of a clean operating point of the FM deck, at its code or the nearest that gives one.
+
+    From the few node sets alone Newton misses the point and gmin stepping
+    can drive a varactor's cosh out of range on the way, at some codes only
+    (code 4 at ss_cold, not 3 or 5). From every node of a neighbour's point
+    Newton converges at once.
+    """
+    for trial in sorted(range(model.FULL_CODE + 1), key=lambda other: abs(other - code))[:5]:
+        try:
+            ngspice(folder, "fm_guess", guess_deck(deck_of(trial), vdd, "fm_guess"))
+        except MeasureError:
+            continue
+        return read_guesses(Path(folder) / "fm_guess.txt")
+    raise MeasureError(f"fm: no clean operating point at tail codes near {code}")
 
 
 def cross_densities(folder, count, groups, rest):
@@ -1013,7 +1030,10 @@ def run(folder, header, netlist, vdd, temperature):
              "cm": f"(v({net_of(fm_core, 'OUTP')}) + v({net_of(fm_core, 'OUTN')})) / 2"}
     for name in Path(folder).glob("fm_*_*.txt"):
         name.unlink()
-    fm = ngspice(folder, "fm", fm_deck(header, netlist, extra, fm_blocks, biased, nodes, code, vdd))
+    def deck_of(trial, guesses=None):
+        return fm_deck(header, netlist, extra, fm_blocks, biased, nodes, trial, vdd, guesses)
+
+    fm = ngspice(folder, "fm", deck_of(code, fm_guesses(folder, deck_of, code, vdd)))
     level = need(fm, "fm_cm_v", "fm")
     if abs(level - VCM_REF) > 0.05:
         raise MeasureError(f"fm: the operating point holds the output common mode at {level:.3f} V")

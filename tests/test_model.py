@@ -11,9 +11,10 @@ import pytest
 
 from ikatank import model
 from ikatank.measure import MeasureError
+from ikatank import modelbench
 from ikatank.modelbench import (CV_CM, CV_FREQUENCY, CV_TUNE, channel, cross_densities, density_at, flicker_corner,
-                                guessed, read_columns, read_guesses, source_densities, source_groups, tuning_table,
-                                varactor_ports)
+                                fm_guesses, guessed, read_columns, read_guesses, source_densities, source_groups,
+                                tuning_table, varactor_ports)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -533,3 +534,27 @@ def test_operating_point_guesses_skip_branches_and_device_nodes(tmp_path):
     path.write_text("vdd#branch = -2.1e-03\n")
     with pytest.raises(MeasureError):
         read_guesses(path)
+
+
+def test_fm_guesses_fall_back_on_the_nearest_clean_code(tmp_path, monkeypatch):
+    tried = []
+
+    def fake_ngspice(folder, name, deck):
+        code = int(deck.split()[2])
+        tried.append(code)
+        if code in (4, 3):
+            raise MeasureError("fm_guess: Error: -855.188 out of range for cosh")
+        (folder / "fm_guess.txt").write_text(f"outp = 9.5e-01\ntail = {0.4 + 0.01 * code}\n")
+        return {}
+
+    monkeypatch.setattr(modelbench, "ngspice", fake_ngspice)
+
+    def deck_of(code):
+        return f"* fm {code}\n.control\nop\n.endc\n"
+
+    assert fm_guesses(tmp_path, deck_of, 4, 1.62) == {"outp": 0.95, "tail": pytest.approx(0.45)}
+    assert tried == [4, 3, 5]
+    tried.clear()
+    monkeypatch.setattr(modelbench, "ngspice", lambda folder, name, deck: (_ for _ in ()).throw(MeasureError("no")))
+    with pytest.raises(MeasureError):
+        fm_guesses(tmp_path, deck_of, 4, 1.62)
