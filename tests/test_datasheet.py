@@ -367,15 +367,15 @@ def tuning_table():
     common = [round(0.55 + 0.1 * column, 2) for column in range(9)]
     return {
         "tank_band": 3, "tune_point_v": 0.95, "cm_point_v": 0.95, "coil_l_h": 3e-9, "coil_r_ohm": 0.0,
-        "running_f_hz": 2.45e9, "cm_slope_hz_per_v": 50e6, "cv_tune_v": tune, "cv_cm_v": common,
+        "running_f_hz": 2.45e9, "cm_slope_hz_per_v": -50e6, "cv_frequency_hz": 2.44e9,
+        "cv_tune_v": tune, "cv_cm_v": common,
         "cv_c_f": [[1.3e-12 - 40e-15 * (well - gate) for gate in common] for well in tune],
-        "band_c_f": [1.3e-12 + 0.1e-12 * (band - 3) for band in range(8)],
-        "bias_ports": ["VTUNED"], "bias_slopes_f_per_v": [[0.0] * len(common)],
-        "bias_tune_gains": [1.0], "bias_cm_gains": [0.0],
-        "fm_code": 5, "fm_weights_hz_per_v": {"tune": 1.0, "cm": 1.0},
-        "fm_density_hz2": {"tune": 4.0, "cm": 100.0},
-        "node_density_v2": {"tune": 1e-16, "cm": 9e-16},
-        "tone_hz_per_v": {"vtune": 80e6, "vcm_ref": 90e6},
+        "cv_g_s": [[0.3e-3] * len(common) for _ in tune],
+        "band_c_f": [1.3e-12 + 0.1e-12 * (band - 3) for band in range(8)], "band_g_s": [0.5e-3] * 8,
+        "bias_ports": [], "port_levels_v": [], "port_slopes_f_per_v": [],
+        "fm_code": 5, "fm_nodes": ["tune", "cm"],
+        "fm_cross_v2": {"tune": [[4e-16, 0.0], [0.0, 0.0]], "cm": [[0.0, 0.0], [0.0, 9e-16]]},
+        "tone_gains": {"vtune": [[1.0, 0.0], [0.0, 0.0]], "vcm_ref": [[0.0, 0.0], [1.0, 0.0]]},
     }
 
 
@@ -395,7 +395,7 @@ def add_fm(run, tuning=True, printed=True):
 
 def test_fm_terms_are_tabled_and_plotted(run):
     result = add_fm(run)
-    assert result["pn_fm_cm_dbc"] == pytest.approx(-103.01, abs=0.01)
+    assert result["pn_fm_cm_dbc"] == pytest.approx(-119.25, abs=0.01)
     status, doc = generate(run)
     assert status == 0
     lines = (doc / "datasheet.rst").read_text().splitlines()
