@@ -12,6 +12,9 @@ CORE_GDS   := build/layout/osc_core.gds
 CORE_SPICE := build/extracted/osc_core.spice
 CORE_NET   := build/extracted/osc_core_merged.spice
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
+COMMA      := ,
+SPACE      := $(subst ,, )
+CORNER_LIST = $(subst $(SPACE),$(COMMA),$(strip $(CORNERS)))
 REVIEW     := bandchange bandmisuse enpulse enphase
 
 .PHONY: all install build typ corners review mc settle crossings blocks groups tones layout layout-gds layout-png flow pn
@@ -70,9 +73,14 @@ groups: install
 # Tuning curves at the five corners, with build/tune/curves.csv for the
 # datasheet, and VTUNE held at 0 V, 0.95 V and VDD from t = 0 at ss_cold and
 # ff_hot. CORNERS on the command line replaces either set.
-.PHONY: tune railtune railband
+.PHONY: tune railtune railband conduction
 
 CORNER_OPTION := $(if $(filter command line,$(origin CORNERS)),--corners "$(CORNERS)")
+
+# Conduction angles of both pairs at the five corners, each corner's run
+# folder under build/conduction
+conduction: build
+	$(SIGNOFF) sim $(CONFIG) conduction --corner $(CORNER_LIST) --samples 0 -j 5 --out build/conduction
 
 tune: build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.runs tune $(CORNER_OPTION)

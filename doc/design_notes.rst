@@ -593,9 +593,18 @@ A search over the sizes and positions of the groups of the first row, with
 each group's tuning curve taken from runs of that group alone on the
 schematic at tt, ss_cold and ff_hot (band codes 0 and 3), found no
 arrangement of two or three groups under 165 MHz/V at ff_hot that keeps
-15 MHz of overlap at ss_cold. The overlap row is kept, because it decides whether every channel
-can be reached, and kvco_max is left unmet at ff_hot (146.7 MHz/V at
-ff_cold, 115 MHz/V at tt).
+15 MHz of overlap at ss_cold. The overlap row was kept, because it decides
+whether every channel can be reached, and kvco_max was first marked out of
+reach at ff_hot (146.7 MHz/V at ff_cold, 115 MHz/V at tt).
+
+That mark rested on the estimate of the first paragraph, which was wrong.
+The tune records of the CI run of 2620ebc give a mean slope over 0.2 V to
+1.6 V of 110.6 MHz/V at ff_hot on band code 0, with a peak of 158.1 MHz/V
+(ratio 1.43), while the overlap at ss_cold was 17.7 MHz. The peak was set by
+the shape of the curve and by the 62 MHz band step, not by the fine range
+that the overlap needs. The mark is withdrawn. The records in doc/attempts
+stay as the history of the first build, and sections 9.11 and 9.12 give the
+bank and the groups that replaced it.
 
 9.6 Amplitude after the tuning voltage moves
 --------------------------------------------
@@ -670,3 +679,140 @@ The wells were started at 0 V, 1.98 V below the gates. The tuning block now
 sets TUNE at 0.95 V and TUNED at 0.25 V for the operating point. The same
 bench at the same corner then ran clean (17.3 MHz of overlap), where the
 deck without the node sets failed as before.
+
+9.11 Band bank re-spanned
+-------------------------
+
+The bank's 62 MHz steps spanned 2.23 GHz to 2.60 GHz at tt, far more than
+the corners need, and every megahertz of step had to be covered by the fine
+range at ss. The bank's unit was cut to about 95 fF a side (XCB0 7.38 um)
+for steps of 40 MHz to 47 MHz, the band switches scaled with it (12, 24 and
+48 um), and the fixed MIM grown to 24.01 um. A first fixed MIM of 24.16 um
+left band_high 21.7 MHz beyond its limit at ss_hot, and a trim to 24.07 um
+left band_low 23.7 MHz beyond at ff_hot. The two margins summed to less than
+50 MHz, so no shift alone could give both 25 MHz, and the bank was widened by
+1.8 % before the final trim. On the extracted core the band bench gives
+2.5080 GHz at band code 0 at ss_cold (28.0 MHz beyond band_high) and
+2.3736 GHz at band code 7 at ff_hot (26.4 MHz beyond band_low).
+
+9.12 Varactor groups from a search
+----------------------------------
+
+``make groups`` simulates one varactor finger driven as a tank node
+(0.3 V peak at 2.44 GHz on 0.95 V) against a slow well ramp, and the well
+shift of every candidate follower, at tt, ss_cold and ff_hot. It then
+scales each arrangement to about 55 MHz of fine range at ss_cold on the
+lowest band code and finds the group sizes with the least KVCO peak at
+ff_hot on the highest. The table below gives the best arrangements of that
+run. Counts are units a side, the figure of merit is the ss_cold fine range
+over the ff_hot peak, and N, NL and NI are nfet_01v8, nfet_01v8_lvt and
+nfet_01v8_lvt with its body on its source, each W = 40, L = 1, PL an upward
+pfet_01v8_lvt follower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - ss_cold range
+     - ff_hot peak
+     - tt peak
+     - Range over peak
+   * - First build (21 on TUNE, 25 on a W = 40, L = 0.5 follower), scaled
+     - 54.2 MHz
+     - 120.7 MHz/V
+     - 77.5 MHz/V
+     - 0.449 V
+   * - 17 TUNE, 13 N, 8 NI (chosen)
+     - 54.9 MHz
+     - 119.2 MHz/V
+     - 78.0 MHz/V
+     - 0.461 V
+   * - 17 TUNE, 13 N, 8 NI, 4 PL
+     - 55.1 MHz
+     - 119.2 MHz/V
+     - 78.0 MHz/V
+     - 0.462 V
+   * - 17 TUNE, 11 N, 9 NI
+     - 54.0 MHz
+     - 117.2 MHz/V
+     - 75.5 MHz/V
+     - 0.460 V
+   * - 17 TUNE, 19 NL, 2 PL
+     - 54.2 MHz
+     - 119.0 MHz/V
+     - 76.1 MHz/V
+     - 0.455 V
+   * - 18 TUNE, 18 NL
+     - 54.0 MHz
+     - 123.3 MHz/V
+     - 79.9 MHz/V
+     - 0.438 V
+   * - 20 TUNE, 20 N
+     - 55.4 MHz
+     - 131.9 MHz/V
+     - 86.6 MHz/V
+     - 0.420 V
+
+The search gains only about 3 % over the first build's arrangement scaled
+to the same range, so most of the cut in KVCO comes from the re-spanned
+bank. A fourth group gains 0.001 V and costs a follower, so three groups
+are used, with the middle group's wells on TUNEM (0.585 V below TUNE at tt)
+and the upper group's on TUNED (0.742 V below). Note that in terms of TUNE
+the C-V steps slide the other way from their gate-to-well voltage: the
+lower group's steepest point lies at 0.54 V at ss_cold, 0.67 V at tt and
+0.78 V at ff_hot. On the extracted core the tune bench gives 18.6 MHz of
+overlap at ss_cold and a KVCO peak of 124.1 MHz/V at ff_hot on band code 0.
+
+9.13 The schematic core read 9 % high
+-------------------------------------
+
+The core bench at tt gave 2.837 GHz on the schematic against 2.598 GHz on
+the extracted core of the first build. Drawing adds about 0.40 pF a side,
+far more than the 4.4 % of the MIM that the lone devices show, and a tune
+run on the schematic would overstate KVCO by about 30 %. The bank, the
+fixed MIM and the groups were therefore sized on the extracted core of a
+layout redrawn at each step.
+
+9.14 Large followers held TUNE behind the ramp
+----------------------------------------------
+
+With followers of 160 um2 (W = 80, L = 2) for their flicker noise, TUNE
+covered only 1.27 V to 1.34 V of the tune bench's ramp on band codes 1 to
+7, since the two gates behind the pin's 10 kOhm and the hand-over switch
+gave a time constant of 10 ns to 18 ns. The followers are 40 um2 each. At
+1 MHz their noise turned out to be mostly channel noise (7.5 nV/rtHz from
+the follower and 5.4 from the sink at 20 uA, ff_hot, against 3.4 of
+flicker), so the sinks carry about 90 uA, and take NBIAS through 1.9 MOhm
+and 3.6 pF each (corner near 23 kHz). The follower bench gives 10 nV/rtHz
+(upper) and 8 nV/rtHz (middle) on the wells at ff_hot with TUNE at 1.45 V,
+against 21 for the first build's follower.
+
+9.15 Quieter common-mode OTA
+----------------------------
+
+The OTA's input pair was enlarged to 48 um2 (W = 48, L = 1) for its
+flicker noise. Its gates load the 10 kOhm sense node, and at twice the
+first build's area with L = 0.7 the margin fell to 34.8 deg at ss_cold.
+Larger loads (W = 64, L = 1) took 0.3 nV/rtHz off and cost 5 deg, because
+their noise is mostly channel noise, so the loads were made short instead
+(W = 16, L = 0.25), which gives back 3.5 deg. The 0.5 pF on VBP made a pole
+with the OTA's output that took about 10 deg, and 0.13 pF holds VBP against
+the gate resistors' 2 f0 current as well. The tail's gate takes NBIAS
+through 1 MOhm and 3.2 pF. The cmnoise bench gives 21.9 nV/rtHz on the
+output common mode at 1 MHz at ff_hot, against 25.0 before, with 47.5 deg
+of margin or more at every corner. With a noiseless OTA the common mode
+still carries 15.1 nV/rtHz, because the sense resistors give 13.7 nV/rtHz
+and the bench's 1 kOhm on VCM_REF 4.4. Lower sense resistance loads the
+tank (10 kOhm a side gave 20.5 nV/rtHz and 1.8 % of the tank's
+conductance), so the common mode's share of the phase noise is carried by
+the lower KVCO instead (section 9.12).
+
+9.16 Out of range for cosh in the common-mode benches
+-----------------------------------------------------
+
+With the new OTA, the cmloop and cmnoise benches logged "out of range for
+cosh" during gmin stepping at ss_cold, ss_hot and ff_cold. The runs
+converged, but the error voided them. Both benches now step gmin by a
+factor of 1.2 (.option gminfactor=1.2), which gave no error in ten runs,
+and the operating point agrees with the other start methods within reltol
+(about 0.4 deg of margin).

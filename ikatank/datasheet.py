@@ -487,6 +487,32 @@ def plot_phase_noise(noise, path, source, limit):
     save(canvas, path, source)
 
 
+def plot_pn_tuning(noise, path, source, limit):
+    """L(1 MHz) against the tuning node at tt and at the worst corner, every band code in the lock range."""
+    canvas, (axis,) = new_figure()
+    swept = {corner: parameters for corner, parameters in noise["parameters"].items() if "tuning" in parameters}
+    if not swept:
+        axis.text(0.5, 0.5, "no fine-tuning table in the model bench's parameters",
+                  ha="center", transform=axis.transAxes, fontsize=8)
+    for index, (corner, parameters) in enumerate(swept.items()):
+        rows = model.phase_noise_sweep(parameters)
+        for band in sorted({row["band"] for row in rows}):
+            points = [row for row in rows if row["band"] == band]
+            axis.plot([row["tune_v"] for row in points], [row["pn_1mhz_dbc"] for row in points],
+                      color=f"C{index}", linewidth=0.8, label=corner if band == points[0]["band"] and
+                      band == min(row["band"] for row in rows) else None)
+        point = model.worst(rows)
+        axis.plot([point["tune_v"]], [point["pn_1mhz_dbc"]], "o", color=f"C{index}", markersize=4,
+                  label=f"{corner} worst, {point['pn_1mhz_dbc']:.1f} dBc/Hz (band code {point['band']})")
+    axis.axhline(limit, color="C3", linestyle=":", linewidth=0.8, label=f"limit {limit:g} dBc/Hz")
+    axis.set_xlabel("tuning node (V)")
+    axis.set_ylabel("phase noise at 1 MHz (dBc/Hz)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    axis.set_title("Phase noise against tuning, model estimate", fontsize=9)
+    save(canvas, path, source)
+
+
 def plot_tuning(tuning, path, source):
     canvas, (axis,) = new_figure()
     grid = tuning["grid"]
@@ -677,6 +703,7 @@ def draw(found, doc):
     plot_mismatch(found["mismatch"], doc / "datasheet_mismatch.png", samples, *found["mismatch_limits"])
     plot_tuning(found["tuning"], doc / "datasheet_tuning.png", run)
     plot_kvco(found["tuning"], doc / "datasheet_kvco.png", run)
+    plot_pn_tuning(found["noise"], doc / "datasheet_pn_tuning.png", run, found["noise_limit"])
 
 
 def conduction_text(conduction):
@@ -794,11 +821,11 @@ def fine_tuning(found):
     low, high = (number(value / 1e9) for value in CHANNELS_HZ)
     return [
         *paragraph(
-            "Two groups of accumulation-mode varactors (sky130_fd_pr__cap_var_lvt) on each output "
+            "Three groups of accumulation-mode varactors (sky130_fd_pr__cap_var_lvt) on each output "
             "tune the frequency within a band code. The wells of the lower group sit on the "
-            "tuning node, and those of the upper group on a follower one VGS below it, so the C-V "
-            "steps of the two groups fall in turn across the tuning range and KVCO stays nearly "
-            "flat. The tuning node is held at VCM_REF while DONE is low, so every calibration is "
+            "tuning node, and those of the middle and upper groups on followers about 0.59 V and "
+            "0.74 V below it, so the C-V steps of the three groups fall in turn across the tuning "
+            "range and KVCO stays nearly flat. The tuning node is held at VCM_REF while DONE is low, so every calibration is "
             "made at the same tuning point, and VTUNE then carries leakage only. At DONE the node "
             "is switched to VTUNE, whose range is 0.2 V to 1.6 V."),
         *paragraph(
@@ -817,6 +844,12 @@ def fine_tuning(found):
             "largest KVCO. Each band spans the eight band codes, and each line is the code with "
             f"the largest KVCO. The slope is fitted to the cycles within {FIT_HALF_SPAN_V:g} V of "
             f"each point. {sources(tuning, 'kvco_corner')}"),
+        *figure_block("datasheet_pn_tuning.png",
+            f"Phase noise at 1 MHz against the tuning node at tt and at {found['noise']['worst']}, "
+            "the corner of the highest estimate, for every band code whose carrier lies between "
+            f"{low} GHz and {high} GHz, where a loop locks a BLE channel. The frozen-code amplitude, "
+            "the tank loss and each node's sensitivity are taken at every point. Model estimate "
+            f"from the model bench of the run in {found['run']}."),
     ]
 
 

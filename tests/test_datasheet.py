@@ -228,7 +228,7 @@ def test_table_has_each_row_once_with_its_values(run, order):
     assert cells["power"]["ss_hot"] == "" and cells["phase_noise_typ"]["tt"] == ""
     for name, (_, shown) in STATUSES.items():
         assert cells[name]["Status"] == shown
-    for plot in ("calibration", "amplitude", "band", "phase_noise", "mismatch", "tuning", "kvco"):
+    for plot in ("calibration", "amplitude", "band", "phase_noise", "mismatch", "tuning", "kvco", "pn_tuning"):
         assert (doc / f"datasheet_{plot}.png").stat().st_size < 60_000
 
     tuning = spec_lines((doc / "datasheet.rst").read_text(), table=1)
