@@ -816,3 +816,14 @@ converged, but the error voided them. Both benches now step gmin by a
 factor of 1.2 (.option gminfactor=1.2), which gave no error in ten runs,
 and the operating point agrees with the other start methods within reltol
 (about 0.4 deg of margin).
+
+9.17 Model bench at ss, 1.98 V, -20 C
+-------------------------------------
+
+At the crossing of ss with 1.98 V and -20 C the model bench stopped with no
+clean operating point for its FM deck: the guess run, which gives the FM
+deck every node, logged "out of range for cosh" during gmin stepping at
+the calibrated tail code and at the four nearest. The guess run now steps
+gmin by a factor of 1.2 instead of 10 (.option gminfactor=1.2). The guess
+deck of that run, copied, then solved with no error. The guesses serve only as node
+sets, so the FM deck's operating point is unchanged at the other corners.

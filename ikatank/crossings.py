@@ -101,7 +101,11 @@ def run_figures(out, bench, corner):
     folders = [folder for folder in run_folders(out, bench, corner) if folder.name == corner]
     if len(folders) != 1:
         raise MeasureError(f"{out}: no single run of {bench} at {corner}")
-    figures = read_figures(folders[0] / "run.log")
+    # a deck's run writes run.log, a command bench's command.log
+    log = folders[0] / "run.log"
+    if not log.exists() and (folders[0] / "command.log").exists():
+        log = folders[0] / "command.log"
+    figures = read_figures(log)
     if (folders[0] / "post.log").exists():
         figures.update(read_figures(folders[0] / "post.log"))
     return figures
@@ -184,8 +188,10 @@ def run_benches(config, benches, corners, build, parallel=1):
     return missed, errors
 
 
-def review(config, benches, corners, build, title, limits=True, parallel=1):
-    missed, errors = run_benches(config, benches, corners, build, parallel)
+def review(config, benches, corners, build, title, limits=True, parallel=1, simulated=None):
+    """Run the benches named in simulated (every bench when None), then table them all."""
+    chosen = [entry for entry in benches if simulated is None or entry[0] in simulated]
+    missed, errors = run_benches(config, chosen, corners, build, parallel)
     values, read_errors = collect(build, benches, corners)
     rows = spec_rows(config) if limits else None
     text, misses_seen = table(values, benches, corners, rows)
@@ -211,11 +217,18 @@ def main(argv=None):
     parser.add_argument("--corners", default=" ".join(CROSSINGS))
     parser.add_argument("--build", default="build/crossings")
     parser.add_argument("--parallel", type=int, default=1, help="benches run at once, two runs each")
+    parser.add_argument("--benches", help="benches to run again, with commas; the table reads every bench")
     args = parser.parse_args(argv)
+    names = [bench for bench, _, _ in BENCHES]
+    simulated = args.benches.split(",") if args.benches else None
+    unknown = [bench for bench in simulated or () if bench not in names]
+    if unknown:
+        print(f"error: no bench {', '.join(unknown)} in the crossings", file=sys.stderr)
+        return 1
     try:
         return review(CONFIG, BENCHES, args.corners.split(), Path(args.build),
                       "Benches with a row at the crossed corners, no mismatch",
-                      parallel=args.parallel)
+                      parallel=args.parallel, simulated=simulated)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

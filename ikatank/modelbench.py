@@ -266,10 +266,14 @@ def nodeset(core_block, biased):
 
 
 def guess_deck(deck, vdd, name="guess"):
-    """A deck's circuit with DONE high and one operating point, every node printed."""
+    """A deck's circuit with DONE high and one operating point, every node printed.
+
+    Gmin is stepped by 1.2 instead of 10: at ss, 1.98 V, -20 C the coarse
+    steps drove a varactor's cosh out of range at five tail codes in turn.
+    """
     circuit = deck[:deck.index(".control")]
-    return circuit + "\n".join([".control", "set num_threads=1", "set numdgt=10", f"alter vdone dc = {vdd}",
-                                 "op", f"print all > {name}.txt", ".endc", ".end", ""])
+    return circuit + "\n".join([".option gminfactor=1.2", ".control", "set num_threads=1", "set numdgt=10",
+                                 f"alter vdone dc = {vdd}", "op", f"print all > {name}.txt", ".endc", ".end", ""])
 
 
 def read_guesses(path):

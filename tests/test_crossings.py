@@ -120,3 +120,17 @@ def test_blocks_table_lists_every_codestep_figure():
     names = dict((bench, figures) for bench, figures, _ in blocks.BENCHES)
     assert len(names["codestep"]) == 16
     assert "hold_strobe_1314_mv" in names["codestep"]
+
+
+def test_command_bench_is_read_from_its_command_log(tmp_path):
+    folder = tmp_path / "model" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("pn_1mhz_dbc = -113.6\namp_error_pct = 2.8\n")
+    figures = crossings.run_figures(tmp_path / "model", "model", "tt")
+    assert figures == {"pn_1mhz_dbc": -113.6, "amp_error_pct": 2.8}
+
+
+def test_run_without_any_log_fails(tmp_path):
+    (tmp_path / "model" / "spec" / "model" / "tt").mkdir(parents=True)
+    with pytest.raises(MeasureError):
+        crossings.run_figures(tmp_path / "model", "model", "tt")

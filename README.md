@@ -3,25 +3,25 @@
 ikatank is the 2.44 GHz local oscillator of a Bluetooth Low Energy radio on SKY130. It is a
 complementary cross-coupled LC oscillator whose pairs' gates are AC-coupled through MIM capacitors
 and biased through res_high_po, and a 3.6 pF MIM holds the NMOS common source. As measured on the
-extracted core with the varactors at code 5, the calibrated code of tt, the NMOS pair stays above
-10 % of its peak drain current for 155 deg of each period at tt (141 deg at ss_cold and ff_cold,
-up to 183 deg at ff_hot) and the PMOS pair for 184 deg at tt (up to 234 deg at ff_hot), against
-168.5 deg for a half sine. Neither pair runs in class C at every corner; the PMOS pair runs in
-class B. At every rising edge of EN the core starts at full tail code, and a binary
-search then finds the lowest tail code whose differential peak amplitude reaches the target, using
-a peak detector, a replica follower and a StrongARM comparator. The search logic is synthesisable
-SystemVerilog and runs inside the ngspice transient through d_cosim and Verilator. A
+extracted core at code 5, the calibrated code of tt (`make conduction` at commit 40157e0), the NMOS
+pair stays above 10 % of its peak drain current for 150.6 deg of each period at tt (I1/I0 1.66), 137
+deg at ff_cold and up to 175 deg at ff_hot, and the PMOS pair for 178 deg at tt (I1/I0 1.52), up to
+220 deg at ff_hot, against 168.5 deg for a half sine. Neither pair runs in class C at every corner,
+and the PMOS pair runs in class B. At every rising edge of EN the core starts at full tail code, and
+a binary search then finds the lowest tail code whose differential peak amplitude reaches the
+target, using a peak detector, a replica follower and a StrongARM comparator. The search logic is
+synthesisable SystemVerilog and runs inside the ngspice transient through d_cosim and Verilator. A
 resistor-loaded differential buffer drives the LO outputs.
 
-A 3-bit switched-MIM bank sets the band, and two groups of accumulation varactors on the tank
-tune the frequency continuously from the VTUNE pin, so that a PLL can lock on every BLE channel
-between band codes. The lower group's wells sit on the tuning node and the upper group's one
-follower VGS below it, so that their C-V steps fall in turn across the tuning range. While DONE is
-low the tuning node is held on VCM_REF, so the search always calibrates at the same tuning point,
-and from DONE on it follows VTUNE. While EN is low every bias branch is off and the IP draws about
-1 uA. The core (pairs, coupling capacitors, bias resistors, tail capacitor, band bank and
-varactors) is drawn by a Magic script, and every bench of the whole circuit simulates it from its
-extracted layout.
+A 3-bit switched-MIM bank sets the band in steps of about 40 MHz to 47 MHz, and three groups of
+accumulation varactors on the tank tune the frequency continuously from the VTUNE pin, so that a
+PLL can lock on every BLE channel between band codes. The lower group's wells sit on the tuning
+node, and the middle and upper groups' wells on followers about 0.59 V and 0.74 V below it, so that
+their C-V steps fall in turn across the tuning range. While DONE is low the tuning node is held on
+VCM_REF, so the search always calibrates at the same tuning point, and from DONE on it follows
+VTUNE. While EN is low every bias branch is off and the IP draws about 1 uA. The core (pairs,
+coupling capacitors, bias resistors, tail capacitor, band bank and varactors) is drawn by a Magic
+script, and every bench of the whole circuit simulates it from its extracted layout.
 
 ![Layout of osc_core](doc/osc_core_layout.png)
 
@@ -34,8 +34,8 @@ extracted layout.
    coil <----->| osc_core  <-- VBP ---- cm_loop <-- OUTP, OUTN, CODE    |
    (off chip)  |  pairs, Cc, Rb, band bank <-- B[2:0]                   |
                |  Ctail on TAIL                                         |
-               |  varactors <-- TUNE, TUNED <-- tune_bias <-- VTUNE,    |
-               |     |                            VCM_REF, DONE         |
+               |  varactors <-- TUNE, TUNEM, TUNED <-- tune_bias <--    |
+               |     VTUNE, VCM_REF, DONE                               |
                |  tail_dac <-- CODE[4:0], EN, IREF;  --> VBN, NBIAS     |
                |                                                        |
                |  peak_detector  OUTP, OUTN --> HOLD  <-- RST           |
@@ -238,13 +238,16 @@ print a table at the end.
 | `make review` | the band change with and without an EN pulse, a 22 ns EN pulse in the MSB window, and EN just before and after a CLK edge (`CORNERS="tt ss_cold ff_hot"` for more corners) |
 | `make tune` | the tune bench at the five corners, a table of overlap, coverage and KVCO, and the curves in build/tune/curves.csv |
 | `make railtune`, `make railband` | calibration, and the band change through an EN pulse, with the VTUNE pin at 0 V, 0.95 V and VDD from t = 0, at ss_cold and ff_hot |
-| `make tones` | the model at ff_hot, then 10 mV tones at 1 MHz on VTUNE and on VCM_REF, whose FM sidebands are compared with the model's conversion |
-| `make crossings`, `make blocks` | each block's shortest bench at the crossings of the ranges, and codestep, threshold and held codes at ss_cold and ff_hot |
+| `make tones` | the model at ff_hot, then 10 mV tones at 1 MHz on VTUNE and on VCM_REF at the model's worst tuning point and band code, whose FM sidebands are compared with the model's conversion |
+| `make crossings` | every bench with a row, and the buffer and threshold benches, at the four crossings of the ranges (`CORNERS="ss_1v98_cold ff_1v62_hot"` for two), four benches at once |
+| `make blocks` | codestep, threshold and held codes at ss_cold and ff_hot |
+| `make groups` | one varactor finger and the candidate well followers at tt, ss_cold and ff_hot, then the search over group sizes and followers for the least KVCO peak at ff_hot at a given fine range at ss_cold |
+| `make conduction` | the conduction angles of both pairs at the five corners |
 | `make layout` | draws the core in Magic, runs `signoff run signoff/osc_core.toml`, then typ on the extracted core |
 | `make layout-png` | doc/osc_core_layout.png from the GDS, through KLayout |
 | `make flow` | cal_fsm through ORFS to a routed design, then its routing violations and worst setup and hold slack |
-| `make pn` | the model bench at one corner (`CORNER=ss_hot` unless given), then the model's inputs and estimate |
-| `make datasheet` | doc/datasheet.rst and its seven plots from the sign-off run and the `make mc` samples, running either only when its results are absent |
+| `make pn` | the model bench at one corner (`CORNER=ss_hot` unless given), then the model's inputs, its estimate at the worst tuning point and L(1 MHz) against VTUNE for every band code in the lock range |
+| `make datasheet` | doc/datasheet.rst and its eight plots from the sign-off run and the `make mc` samples, running either only when its results are absent |
 | `make signoff` | `signoff run signoff/ikatank.toml` |
 
 ## 4. Ports
@@ -267,7 +270,8 @@ The table below lists the pins of `ikatank` in circuits/ikatank.sp.
 | DONE | output | calibration finished; the code then stays fixed until EN falls |
 
 While EN is low every bias branch, the tail DAC, the common-mode OTA, the detector, the replica,
-the comparator's sinks, the buffer and the well follower of the upper varactor group are off, and
+the comparator's sinks, the buffer and the well followers of the middle and upper varactor groups
+are off, and
 the tuning node rests on VCM_REF. A keeper of about 0.5 uA holds VBP at its full-code
 level, so the PMOS pair restarts from its working bias, and VCAS and VBN are parked on VCM_REF and
 VPK_REF, which carry leakage only.
