@@ -496,11 +496,11 @@ def plot_pn_tuning(noise, path, source, limit):
                   ha="center", transform=axis.transAxes, fontsize=8)
     for index, (corner, parameters) in enumerate(swept.items()):
         rows = model.phase_noise_sweep(parameters)
-        for band in sorted({row["band"] for row in rows}):
+        bands = sorted({row["band"] for row in rows})
+        for band in bands:
             points = [row for row in rows if row["band"] == band]
             axis.plot([row["tune_v"] for row in points], [row["pn_1mhz_dbc"] for row in points],
-                      color=f"C{index}", linewidth=0.8, label=corner if band == points[0]["band"] and
-                      band == min(row["band"] for row in rows) else None)
+                      color=f"C{index}", linewidth=0.8, label=corner if band == bands[0] else None)
         point = model.worst(rows)
         axis.plot([point["tune_v"]], [point["pn_1mhz_dbc"]], "o", color=f"C{index}", markersize=4,
                   label=f"{corner} worst, {point['pn_1mhz_dbc']:.1f} dBc/Hz (band code {point['band']})")
