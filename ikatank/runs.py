@@ -135,6 +135,19 @@ def corner_run(out, bench, corner):
     return folders[0]
 
 
+def binding(missed, rows):
+    """The missed-row lines of rows that gate something; a stretch row is printed only."""
+    stretch = {row["name"] for row in rows if row.get("stretch")}
+    kept = []
+    for line in missed:
+        match = re.match(r"row (\S+), ", line)
+        if not match:
+            raise MeasureError(f"not a row line: {line!r}")
+        if match.group(1) not in stretch:
+            kept.append(line)
+    return kept
+
+
 def report_missed(missed):
     """Print the missed rows; the exit status of a review run."""
     if not missed:

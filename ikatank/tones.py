@@ -12,7 +12,8 @@ import numpy as np
 
 from ikatank import model
 from ikatank.measure import MeasureError, emit, read_raw
-from ikatank.runs import child_cpu_s, finish, read_figures, run_folders, simulate
+from ikatank.crossings import spec_rows
+from ikatank.runs import binding, child_cpu_s, finish, read_figures, run_folders, simulate
 from ikatank.tuning import cycle_frequencies
 
 CONFIG = "signoff/ikatank.toml"
@@ -135,7 +136,7 @@ def review(build, schematic):
     if not agreed:
         emit("cpu_s", child_cpu_s())
         raise MeasureError(f"model and transistors differ by more than {AGREEMENT_DB:g} dB")
-    return missed
+    return binding(missed, spec_rows(CONFIG))
 
 
 def main(argv=None):

@@ -266,3 +266,13 @@ def test_failed_signoff_sim_fails(tmp_path, monkeypatch, printed):
     fake_signoff(tmp_path, monkeypatch, printed, 1)
     with pytest.raises(MeasureError, match="exited with 1"):
         review.simulate("c.toml", "band", ["tt"], tmp_path / "out")
+
+
+def test_stretch_rows_do_not_gate_a_review():
+    rows = [{"name": "phase_noise"}, {"name": "phase_noise_typ", "stretch": True}]
+    missed = ["row phase_noise_typ, missed on the schematic: -112.1 dBc/Hz (at most -116) at ff_hot",
+              "row phase_noise, missed on the schematic: -109.4 dBc/Hz (at most -110) at ff_hot"]
+    assert review.binding(missed, rows) == missed[1:]
+    assert review.binding(list(reversed(missed)), rows) == missed[1:]
+    with pytest.raises(MeasureError):
+        review.binding(["phase_noise missed"], rows)
