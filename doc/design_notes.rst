@@ -827,3 +827,23 @@ the calibrated tail code and at the four nearest. The guess run now steps
 gmin by a factor of 1.2 instead of 10 (.option gminfactor=1.2). The guess
 deck of that run, copied, then solved with no error. The guesses serve only as node
 sets, so the FM deck's operating point is unchanged at the other corners.
+
+9.18 Model against the whole circuit at ss_hot
+----------------------------------------------
+
+In the CI run of 6e9d8a8 the model's calibrated amplitude missed the whole
+circuit's by 10.7 % at ss_hot (model code 6, 0.564 V, against code 9,
+0.632 V), with 8.7 % at ff_hot and 7.3 % at ss_cold. The re-spanned bank
+and the smaller varactor groups lowered the tank loss, so every code gives
+about 5 % more amplitude, and the model's search moved down while the
+whole circuit's did not. The model's code 6 at ss_hot lay only 0.2 mV above
+its trip. The model took the detector's error from the threshold bench,
+which drives a pure sine, while the detector's followers track each
+output's peak above its mean, and the harmonics of the class-C waveform
+keep those peaks below half the differential amplitude. The model bench now
+adds that deficit, measured on the held run's outputs (5.4 mV to 10.9 mV),
+to the detector's error. In ``signoff sim`` runs of the model bench at the
+five corners the error is then 2.8 % (tt), 2.8 % (ss_cold), 7.0 % (ss_hot),
+2.9 % (ff_cold) and 8.7 % (ff_hot). The whole circuit still ends one to two
+codes above the model at the hot corners, which this deficit does not
+explain.

@@ -620,6 +620,25 @@ def conduction_point(time, current, edges, voltages):
     return {name: float(np.mean(values)) for name, values in points.items()}
 
 
+def peak_deficit(time, outp, outn, edges, amplitude):
+    """Differential amplitude less the two outputs' peaks above their means.
+
+    The detector's followers track each output's peak above its mean. The
+    harmonics of the class-C waveform keep those peaks below half the
+    differential amplitude, which the threshold bench's pure sine misses.
+    """
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges for the outputs' peaks")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+
+    def excursion(values):
+        level = np.mean(values[inside])
+        return float(np.mean([np.max(values[(time >= first) & (time <= last)]) - level
+                              for first, last in zip(edges[:-1], edges[1:])]))
+
+    return amplitude - excursion(outp) - excursion(outn)
+
+
 def held(folder, devices, gates):
     names = ["v(outp)", "v(outn)", "v(xdut.tail)"] + [f"v(xdut.xcore.{gate})" for gate in gates.values()]
     names += [f"i({current_vector(name, kind)})" for kind, name, _ in devices]
@@ -637,6 +656,8 @@ def held(folder, devices, gates):
 
     result = {"amplitude": amplitude, "frequency": (edges.size - 1) / (edges[-1] - edges[0]),
               "v_tail": float(np.mean(v["v(xdut.tail)"][(time >= start) & (time <= stop)]))}
+
+    result["peak_deficit"] = peak_deficit(time, v["v(outp)"], v["v(outn)"], edges, amplitude)
 
     # frequency against the output common mode, across the step of VCM_REF
     common = (v["v(outp)"] + v["v(outn)"]) / 2
@@ -1016,7 +1037,7 @@ def run(folder, header, netlist, vdd, temperature):
         "temperature_c": temperature, "f0_hz": f0, "r_tank_ohm": r_tank, "q_loaded": q_loaded,
         "tail_base_a": base, "tail_bits_a": bits, "held_code": first,
         "held_amplitude_v": result["amplitude"], "vpk_ref_v": VPK_REF, "vcm_ref_v": VCM_REF,
-        "detector_error_v": detector_error, "comparator_offset_v": comparator_offset,
+        "detector_error_v": detector_error + result["peak_deficit"], "comparator_offset_v": comparator_offset,
         "angle_n_deg": result["n"]["angle"], "angle_p_deg": result["p"]["angle"],
         "noise_n_a2hz": noise_n, "noise_p_a2hz": noise_p, "noise_tail_a2hz": noise_tail,
         "isf_rms2_n": result["n"]["isf_rms2"], "isf_rms2_p": result["p"]["isf_rms2"],
@@ -1068,7 +1089,8 @@ def run(folder, header, netlist, vdd, temperature):
     emit("held_amp_v", result["amplitude"])
     emit("held_f_ghz", result["frequency"] / 1e9)
     emit("trip_v", trip_v)
-    emit("detector_error_v", detector_error)
+    emit("detector_error_v", detector_error + result["peak_deficit"])
+    emit("peak_deficit_v", result["peak_deficit"])
     emit("comparator_offset_mv", comparator_offset * 1e3)
     emit("step_v", estimate["step_v"])
     emit("resistor_noise_ratio", resistor_ratio)

@@ -558,3 +558,21 @@ def test_fm_guesses_fall_back_on_the_nearest_clean_code(tmp_path, monkeypatch):
     monkeypatch.setattr(modelbench, "ngspice", lambda folder, name, deck: (_ for _ in ()).throw(MeasureError("no")))
     with pytest.raises(MeasureError):
         fm_guesses(tmp_path, deck_of, 4, 1.62)
+
+
+def test_peak_deficit_of_a_sine_is_zero_and_of_a_class_c_wave_is_known():
+    f0 = 2.4e9
+    time = np.arange(0, 20 / f0, 1 / (f0 * 400))
+    sine = 0.3 * np.sin(2 * np.pi * f0 * time)
+    # a common-mode second harmonic at its trough on each output's peak
+    common = 0.95 + 0.01 * np.cos(4 * np.pi * f0 * time)
+    edges = np.arange(1, 19) / f0
+    assert modelbench.peak_deficit(time, 0.95 + sine, 0.95 - sine, edges, 0.6) == pytest.approx(0, abs=1e-4)
+    deficit = modelbench.peak_deficit(time, common + sine, common - sine, edges, 0.6)
+    assert deficit == pytest.approx(0.02, abs=1e-3)
+
+
+def test_peak_deficit_needs_a_cycle():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        modelbench.peak_deficit(time, time, time, np.array([0.5e-9]), 0.6)
