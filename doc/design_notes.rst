@@ -618,6 +618,10 @@ to -5.5 % and +8.7 %, and -5.3 % and +7.9 %, so W = 5 was kept. With the
 calibrated amplitude's present mismatch spread the amplitude after tuning
 leaves the window by a few millivolts at ss_hot and ff_cold (figures in the
 README), and both rows stay open until the detector's matching is improved.
+With the re-spanned bank and three groups, the calibrate bench at tt gives
+-5.7 % and +6.5 % (0.553 V and 0.624 V about 0.586 V, CI run of 4fdbba8),
+but the three-sigma spread of up to 0.105 V at ff_hot still takes both rows
+out of the window at the hot corners.
 
 9.7 Phase noise over its limit with the FM terms
 ------------------------------------------------

@@ -556,3 +556,260 @@ common mode -117 MHz/V against -110 MHz/V from the held step, and with it
 the VCM_REF sideband would read 1.4 dB high, outside the bound. The run
 predates the common-mode loop's change of Design notes 9.7 (commit 713362f),
 and ``make tones`` was not run again after it.
+
+5. Tuning mode after its first build
+====================================
+
+The first build of the tuning mode was measured on its extracted core, and
+its revised plan was then reviewed by hand calculation. Findings R1 to R5
+below come from the measurements and W1 to W5 from the calculation.
+The table gives each finding, the fix and the run that covers it. Figures
+of sign-off rows come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - The phase-noise estimate was taken at VTUNE 0.95 V only, in the valley between the KVCO humps at ff_hot; at 1.45 V the same model gave -109.1 dBc/Hz at ff_hot.
+     - serious
+     - The model sweeps every band code and tuning point from 0.2 V to 1.6 V (0.01 V steps) whose carrier lies between 2.390 GHz and 2.490 GHz, with the frozen-code amplitude, the tank loss and every node's sensitivity at each point, and the phase_noise row judges the worst point.
+     - Model bench in the CI run of 4fdbba8: worst points -113.6 dBc/Hz at tt (band code 3, 0.68 V), -114.0 at ss_cold, -112.7 at ss_hot, -113.6 at ff_cold and -112.1 at ff_hot (band code 4, 0.80 V), so phase_noise and the design target of -111.5 dBc/Hz are met at every corner. ``make pn`` prints L(1 MHz) against VTUNE; the datasheet plots it at tt and ff_hot.
+   * - R2
+     - The held transient left VTUNE at 0.95 V whatever tuning point was modelled, so the common mode's slope was always the one at 0.95 V (1.06 dB low against a tone at 1.45 V).
+     - moderate
+     - The held run takes VTUNE from the point that it models. The common mode's slope at each point is the sum of the groups' gate-to-well slopes, scaled by the ratio of the held run's VCM_REF step to that sum at the tuning point (0.91 at ff_hot).
+     - ``make tones`` at commit 40157e0, at the model's worst point of ff_hot (VTUNE 0.80 V, band code 4, tail code 8): the sidebands of 10 mV at 1 MHz agree with the model within 0.26 dB (VTUNE) and 0.25 dB (VCM_REF).
+   * - R3
+     - kvco_max was marked out of reach on an estimate of 140 MHz/V for a flat curve at ff_hot, which the build's own records disproved.
+     - serious
+     - The mark is withdrawn (Design notes 9.5), the bank re-spanned and the groups placed by ``make groups`` (Design notes 9.11 and 9.12).
+     - ``make tune`` at five corners: KVCO at most 123.4 MHz/V (ff_hot, band code 0, 1.45 V), 92.1 MHz/V at tt; overlap at least 18.6 MHz (ss_cold). kvco_max is met.
+   * - R4
+     - At ss, 1.98 V, -20 C the tune and model benches logged "out of range for cosh" in the first operating point.
+     - serious
+     - The tuning block sets TUNE, TUNEM and TUNED for the operating point (Design notes 9.10), and the common-mode benches step gmin more finely (9.16).
+     - ``python3 -m ikatank.crossings`` (the command of ``make crossings``) at ss_1v98_cold and ff_1v62_hot, commit f1d48e8, the model bench run again at 5a1f8ae after its fix: every bench ran with no ngspice error and a value for each row, and only the conduction rows, out of reach, are missed (table below).
+   * - R5
+     - .ci/run took 37 min 42 s and 243 CPU-minutes.
+     - serious
+     - The band bench steps the band code in one record, code 0 and pushing run at a 10 ps step cap, the tune and conduction rows run at the corners that their five-corner review runs showed worst, and the drawn core's configuration runs beside the whole circuit's. Each change was compared with the old bench first (README, section 2).
+     - Two runs of .ci/run on a clean clone: 6e9d8a8 took 38 min 21 s and 258 CPU-minutes, 4fdbba8 took 41 min 47 s and 248 CPU-minutes with a mismatch run beside it (README, section 2). Both are over the bounds, which stay open; 148 of the 258 CPU-minutes are the calibrate bench's 55 runs.
+   * - W1
+     - A common-mode loop slowed after DONE would let a TUNE move sit on the output common mode for microseconds, and the tune ramp and the amplitude windows would read it.
+     - serious
+     - The loop is not slowed. The OTA was quietened at full speed (Design notes 9.15), so the benches read a common mode that settles within nanoseconds, as before.
+     - cmloop at five corners: margin 47.6 deg (ss_cold) to 52.7 deg, crossover about 24 MHz to 35 MHz.
+   * - W2
+     - C-V steps slide with the corner by as much as a 0.35 V spacing, and with 62 MHz band steps no arrangement reached the 133 MHz/V target.
+     - serious
+     - The bank steps are about 40 MHz to 47 MHz, and ``make groups`` chose three groups (17, 8 and 13 units a side) from per-group curves at ss_cold and ff_hot.
+     - ``make groups`` (table in Design notes 9.12); band bench: band_high 26.4 MHz beyond its limit at ss_cold and band_low 25.6 MHz at ff_hot; ``make tune`` as in R3.
+   * - W3
+     - A low-pass on a well node does nothing at 1 MHz, and one low enough to matter lies inside a loop's bandwidth.
+     - serious
+     - No filter on the wells. The followers have 40 um2 of gate, their sinks about 90 uA, and each sink's gate takes NBIAS through 1.9 MOhm and 3.6 pF (Design notes 9.14).
+     - Model bench at ff_hot in the CI run of 4fdbba8: 13.5 nV/rtHz on the upper wells and 15.6 on the middle wells at 1 MHz; at the worst point their terms are -152.5 and -156.0 dBc/Hz, because that point lies on the lower group's step. The follower bench gives 10 and 8 nV/rtHz for the followers alone at 1.45 V.
+   * - W4
+     - At about 6.5 busy cores, 30 minutes allow about 193 CPU-minutes, before the sweep over tuning points adds any work.
+     - serious
+     - As R5. The sweep over tuning points and the common mode's slope are computed by the model from the tank's AC runs and the one held run, with no extra transient.
+     - as R5.
+   * - W5
+     - The first budget took VTUNE's noise at 27 C, the common mode's slope equal to KVCO and Leeson's term at the calibrated amplitude, about 1 dB optimistic.
+     - moderate
+     - The model takes every density from .noise at the corner's temperature, the common mode's slope from the groups (R2), and Leeson's term at the frozen-code amplitude of each point.
+     - Model bench at ff_hot in the CI run of 4fdbba8: at the worst point (0.80 V, band code 4) Leeson's term at the frozen-code amplitude of 0.577 V is -115.2 dBc/Hz, VTUNE's node (13.7 nV/rtHz at 85 C) -120.0 and the output common mode -116.7, for -112.1 dBc/Hz in total.
+
+``make tune`` at commit 1ca03b9 ran the tune bench at the five corners on
+the extracted core of the re-spanned bank and three groups. The table below
+gives its figures, which also choose the corners of the tune rows in CI
+(the overlap at ss_cold, the coverage and KVCO at ff_cold and ff_hot). The
+run took 1192 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least overlap
+     - Coverage margin
+     - Union of the ranges
+     - Largest KVCO
+   * - tt
+     - 36.3 MHz (codes 5 and 6)
+     - 126.5 MHz
+     - 2.263 GHz to 2.677 GHz
+     - 92.1 MHz/V (code 0, 1.37 V)
+   * - ss_cold
+     - 18.6 MHz (codes 5 and 6)
+     - 111.0 MHz
+     - 2.191 GHz to 2.601 GHz
+     - 70.3 MHz/V (code 0, 1.27 V)
+   * - ss_hot
+     - 20.5 MHz (codes 5 and 6)
+     - 105.3 MHz
+     - 2.190 GHz to 2.595 GHz
+     - 71.1 MHz/V (code 0, 1.25 V)
+   * - ff_cold
+     - 50.3 MHz (codes 5 and 6)
+     - 47.4 MHz
+     - 2.343 GHz to 2.757 GHz
+     - 115.8 MHz/V (code 0, 1.49 V)
+   * - ff_hot
+     - 53.9 MHz (codes 6 and 7)
+     - 53.7 MHz
+     - 2.336 GHz to 2.753 GHz
+     - 123.4 MHz/V (code 0, 1.45 V)
+
+``make conduction`` at commit 40157e0 gave the NMOS pair 150.6 deg at tt,
+139.1 deg at ss_cold, 160.7 deg at ss_hot, 137.0 deg at ff_cold and
+175.0 deg at ff_hot, and the PMOS pair 178.0, 162.5, 199.0, 167.5 and
+220.3 deg, so the conduction rows run at tt and ff_hot in CI.
+
+The crossings of section 3 were run again with every bench that has a row,
+with the command of ``make crossings`` and
+``--corners "ss_1v98_cold ff_1v62_hot"``, three benches at once, at commit
+f1d48e8 on the extracted core, without mismatch. At ss, 1.98 V, -20 C the
+first run of the model bench failed its FM deck's operating point (Design
+notes 9.17), and that bench was run again at 5a1f8ae with ``--benches
+model``. The table below gives the figures of the rows. The buffer and
+threshold benches ran too (LO swing 0.710 V and 0.653 V, trip 0.546 V and
+0.573 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss, 1.98 V, -20 C
+     - ff, 1.62 V, 85 C
+     - Row
+   * - standby
+     - supply current with EN low
+     - 0.455 uA
+     - 0.946 uA
+     - at most 5 uA
+   * - cmloop
+     - common-mode margin
+     - 46.6 deg
+     - 53.2 deg
+     - at least 45 deg
+   * - startup
+     - EN to 90 % of final amplitude
+     - 8.6 ns
+     - 9.3 ns
+     - at most 100 ns
+   * - startup
+     - envelope after the allowance
+     - 3.32 %
+     - 0.41 %
+     - at most 5 %
+   * - code0
+     - amplitude at code 0
+     - 0.468 V
+     - 0.282 V
+     - at least 0.1 V
+   * - conduction
+     - NMOS pair's angle
+     - 138.4 deg
+     - 182.6 deg
+     - at most 150 deg, out of reach
+   * - conduction
+     - PMOS pair's angle
+     - 156.5 deg
+     - 236.4 deg
+     - at most 150 deg, out of reach
+   * - calibrate
+     - calibrated amplitude (code)
+     - 0.566 V (3)
+     - 0.595 V (9)
+     - 0.48 V to 0.72 V
+   * - calibrate
+     - EN to DONE
+     - 418.2 ns
+     - 418.5 ns
+     - at most 500 ns
+   * - calibrate
+     - LO swing
+     - 0.728 V
+     - 0.666 V
+     - at least 0.42 V
+   * - calibrate
+     - power after DONE
+     - 4.58 mW
+     - 3.89 mW
+     - at most 8 mW
+   * - calibrate
+     - amplitude after VTUNE steps to 0.2 V and 1.6 V
+     - 0.539 V, 0.594 V
+     - 0.561 V, 0.649 V
+     - no row without samples
+   * - tune
+     - least overlap
+     - 18.2 MHz
+     - 53.9 MHz
+     - at least 15 MHz
+   * - tune
+     - coverage margin
+     - 114.7 MHz
+     - 57.3 MHz
+     - at least 0 MHz
+   * - tune
+     - largest KVCO
+     - 71.5 MHz/V
+     - 129.0 MHz/V
+     - at most 150 MHz/V
+   * - band
+     - band code 7, band code 0
+     - 2.211 GHz, 2.503 GHz
+     - 2.377 GHz, 2.655 GHz
+     - at most 2.40 GHz, at least 2.48 GHz
+   * - band
+     - largest step
+     - 48.5 MHz
+     - 45.2 MHz
+     - at most 80 MHz
+   * - model
+     - phase noise at 1 MHz, worst tuning point
+     - -113.6 dBc/Hz
+     - -111.9 dBc/Hz
+     - at most -110 dBc/Hz
+   * - model
+     - model against the whole circuit
+     - 2.8 %
+     - 0.3 %
+     - at most 10 %
+   * - pushing
+     - supply pushing
+     - 14.3 MHz/V
+     - 13.2 MHz/V
+     - at most 40 MHz/V
+
+``make tones`` at commit 40157e0 ran the model bench at ff_hot, took its
+worst tuning point (VTUNE 0.80 V, band code 4, tail code 8, carrier
+2.4841 GHz in the model and 2.4829 GHz in the transient), and put 10 mV at
+1 MHz on VTUNE and on VCM_REF in two transients of the whole analog part.
+The table below compares the first FM sideband. The run took 3876 s of CPU.
+The stretch row of the model bench is missed in that run, which is only
+printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone on
+     - Model
+     - Transistors
+     - Difference
+   * - VTUNE
+     - -5.78 dBc
+     - -5.51 dBc
+     - +0.26 dB
+   * - VCM_REF
+     - -6.62 dBc
+     - -6.36 dBc
+     - +0.25 dB

@@ -661,6 +661,15 @@ def shown_path(path):
 # Datasheet
 # -----------------------------------------------------------------------------
 
+def row_corners(row, corners):
+    """The corners that a row runs at, in the configuration's order."""
+    chosen = row.get("corners", corners)
+    unknown = [corner for corner in chosen if corner not in corners]
+    if unknown:
+        raise MeasureError(f"row {row['name']}: no corner {', '.join(unknown)}")
+    return [corner for corner in corners if corner in chosen]
+
+
 def gather(run, samples, config, curves=CURVES, readme=ROOT / README):
     """Every input, read and checked ahead of any output."""
     rows = config_entries(config, "spec")
@@ -687,8 +696,10 @@ def gather(run, samples, config, curves=CURVES, readme=ROOT / README):
         "mismatch": mismatch_samples(samples),
         "mismatch_limits": (mismatch["min"], mismatch["max"]),
         "tuning": tuning_inputs(run, Path(curves), rows, values, corners),
+        # the conduction rows run at the corners of their own rows only
         "conduction": {corner: figures(run, "conduction", corner, CONDUCTION, "command.log")
-                       for corner in corners},
+                       for corner in row_corners(next((row for row in rows if row["name"] == "conduction_nmos"),
+                                                     {"name": "conduction_nmos"}), corners)},
     }
 
 

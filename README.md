@@ -48,59 +48,59 @@ script, and every bench of the whole circuit simulates it from its extracted lay
 
 ## 2. Results
 
-The table below gives each figure with the run and bench that made it and its source. Unless a
-row says otherwise, every figure comes from the CI run of commit 713362f on a clean clone with an
-empty HOME, which ran `signoff run signoff/ikatank.toml` at the five corners with 10 fixed
-mismatch samples at each corner for the calibrated amplitude. osc_core is simulated from its
-extracted layout (capacitance only, with each varactor group's parallel fingers merged into one
-instance) in every bench of the whole circuit, and the other blocks from their schematics with
-junction areas and wire estimates. In that run the model bench failed at tt and one more corner
-(an operating point of its noise deck) and the conduction bench at every corner (an outdated
-port list). Both were mended in the next commit, and their figures come from `signoff sim` runs
-of that commit, named in the table; CI was not run again on it. The model's figures are
-estimates from ikatank/model.py with parameters that the model bench simulated at the same
-corner. Rows not met stand in signoff/pending: the two conduction rows and kvco_max (out of
-reach, with their records in doc/attempts), and amplitude_tuned_low and amplitude_tuned_high.
+The table below gives each figure with the bench that made it and its source. Every figure comes
+from the CI run of commit 4fdbba8 on a clean clone with an empty HOME, which ran `signoff run
+signoff/ikatank.toml` at the five corners with 10 fixed mismatch samples at each corner for the
+calibrated amplitude. osc_core is simulated from its extracted layout (capacitance only, with each
+varactor group's parallel fingers merged into one instance) in every bench of the whole circuit,
+and the other blocks from their schematics with junction areas and wire estimates. The model's
+figures are estimates from ikatank/model.py with parameters that the model bench simulated at the
+same corner. The tune rows run at the corners where `make tune` found each worst, and the
+conduction rows at tt and ff_hot (section 5 of doc/design_review.rst). Rows not met stand in
+signoff/pending: the two conduction rows (out of reach, with their records in doc/attempts), and
+amplitude_tuned_low and amplitude_tuned_high.
 
-| Figure | Limit | tt | Five corners, worst | Bench | Source |
+| Figure | Limit | tt | Corners, worst | Bench | Source |
 |---|---|---|---|---|---|
-| Start-up, EN to 90 % of final amplitude, full code | at most 100 ns | 9.1 ns | 26.1 ns (ss_cold) | startup | extracted core |
-| Envelope after the start-up allowance, full code | at most 5 % | 0.86 % | 2.85 % (ss_cold) | startup | extracted core |
-| Amplitude at tail code 0, half the peak-to-peak swing | at least 0.1 V | 0.390 V | 0.290 V (ff_hot) | code0 | extracted core |
-| Calibrated differential peak amplitude | 0.48 V to 0.72 V | 0.586 V | 0.565 V to 0.605 V | calibrate | extracted core |
-| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.527 V to 0.623 V | 0.498 V (ff_cold) to 0.668 V (ss_hot) | calibrate | extracted core |
-| Amplitude after DONE with VTUNE at 0.2 V, mean and three sigma | 0.48 V to 0.72 V | 0.497 V to 0.581 V | 0.468 V (ff_cold), unmet | calibrate | extracted core |
-| Amplitude after DONE with VTUNE at 1.6 V, mean and three sigma | 0.48 V to 0.72 V | 0.576 V to 0.667 V | 0.728 V (ff_hot), unmet | calibrate | extracted core |
+| Start-up, EN to 90 % of final amplitude, full code | at most 100 ns | 8.5 ns | 22.5 ns (ss_cold) | startup | extracted core |
+| Envelope after the start-up allowance, full code | at most 5 % | 0.98 % | 2.57 % (ss_cold) | startup | extracted core |
+| Amplitude at tail code 0, half the peak-to-peak swing | at least 0.1 V | 0.418 V | 0.331 V (ff_hot) | code0 | extracted core |
+| Calibrated differential peak amplitude | 0.48 V to 0.72 V | 0.586 V (code 5) | 0.567 V (ff_cold) to 0.649 V (ff_hot) | calibrate | extracted core |
+| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.548 V to 0.614 V | 0.503 V (ss_cold) to 0.715 V (ff_hot) | calibrate | extracted core |
+| Amplitude after DONE with VTUNE at 0.2 V, mean and three sigma | 0.48 V to 0.72 V | 0.508 V to 0.594 V | 0.464 V (ff_hot), 0.467 V (ss_hot), 0.474 V (ss_cold), unmet | calibrate | extracted core |
+| Amplitude after DONE with VTUNE at 1.6 V, mean and three sigma | 0.48 V to 0.72 V | 0.584 V to 0.659 V | 0.782 V (ff_hot), 0.742 V (ss_hot), unmet | calibrate | extracted core |
 | EN to DONE | at most 500 ns | 418.3 ns | 418.5 ns (ss_hot) | calibrate | extracted core |
-| Supply power after DONE | at most 8 mW | 4.01 mW | tt only | calibrate | extracted core |
-| Frequency at band code 7, full code, VTUNE node at 0.95 V | at most 2.40 GHz | 2.228 GHz | 2.302 GHz (ff_hot) | band | extracted core |
-| Frequency at band code 0, full code, VTUNE node at 0.95 V | at least 2.48 GHz | 2.598 GHz | 2.536 GHz (ss_cold) | band | extracted core |
-| Largest step between adjacent band codes | at most 80 MHz | 62.3 MHz | 63.8 MHz (ss_hot) | band | extracted core |
-| Least overlap of adjacent band codes over VTUNE 0.2 V to 1.6 V | at least 15 MHz | 37.7 MHz | 17.7 MHz (ss_cold) | tune | extracted core |
-| Margin of the eight ranges over 2.390 GHz to 2.490 GHz | at least 0 MHz | 203 MHz | 130 MHz (ff_cold) | tune | extracted core |
-| Largest KVCO, any band code, VTUNE 0.2 V to 1.6 V | at most 150 MHz/V | 113.8 MHz/V | 158.1 MHz/V (ff_hot), out of reach | tune | extracted core |
-| Supply pushing, worst of codes 0, 5 and 31 | at most 40 MHz/V | 16.4 MHz/V | tt only | pushing | extracted core |
-| Common-mode loop phase margin | at least 45 deg | 49.5 deg | 47.4 deg (ss_cold) | cmloop | extracted core |
+| Supply power after DONE | at most 8 mW | 4.23 mW | tt only | calibrate | extracted core |
+| Frequency at band code 7, full code, tuning node at 0.95 V | at most 2.40 GHz | 2.293 GHz | 2.374 GHz (ff_hot) | band | extracted core |
+| Frequency at band code 0, full code, tuning node at 0.95 V | at least 2.48 GHz | 2.578 GHz | 2.506 GHz (ss_cold) | band | extracted core |
+| Largest step between adjacent band codes | at most 80 MHz | 47.2 MHz | 48.1 MHz (ss_hot) | band | extracted core |
+| Least overlap of adjacent band codes over VTUNE 0.2 V to 1.6 V | at least 15 MHz | ss_cold only | 18.6 MHz (ss_cold) | tune | extracted core |
+| Margin of the eight ranges over 2.390 GHz to 2.490 GHz | at least 0 MHz | ff_cold and ff_hot only | 47.4 MHz (ff_cold) | tune | extracted core |
+| Largest KVCO, any band code, VTUNE 0.2 V to 1.6 V | at most 150 MHz/V | ff_cold and ff_hot only | 123.4 MHz/V (ff_hot) | tune | extracted core |
+| Supply pushing, worst of codes 0, 5 and 31 | at most 40 MHz/V | 16.5 MHz/V | tt only | pushing | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 49.7 deg | 47.6 deg (ss_cold) | cmloop | extracted core |
 | Common-mode loop sign at 10 kHz (negative feedback) | at least 1 | 1 | 1 | cmloop | extracted core |
-| LO differential peak into 50 fF a side | at least 0.42 V | 0.722 V | 0.682 V (ss_hot) | calibrate | extracted core |
-| Envelope after DONE at the calibrated code | at most 5 % | 0.24 % | 0.24 % (tt) | calibrate | extracted core |
-| Supply current with EN low (IREF excluded) | at most 5 uA | 0.53 uA | 0.89 uA (ff_hot) | standby | extracted core |
-| NMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 155 deg (I1/I0 1.64) | 183 deg (ff_hot), out of reach | conduction | extracted core, commit 9a83425 |
-| PMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 184 deg (I1/I0 1.49) | 234 deg (ff_hot), out of reach | conduction | extracted core, commit 9a83425 |
+| LO differential peak into 50 fF a side | at least 0.42 V | 0.719 V | 0.698 V (ss_hot) | calibrate | extracted core |
+| Envelope after DONE at the calibrated code | at most 5 % | 0.15 % | 0.17 % (ss_cold) | calibrate | extracted core |
+| Supply current with EN low (IREF excluded) | at most 5 uA | 0.53 uA | 1.32 uA (ff_hot) | standby | extracted core |
+| NMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 150.6 deg (I1/I0 1.66) | 175 deg (ff_hot), out of reach | conduction | extracted core |
+| PMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 178 deg (I1/I0 1.52) | 220 deg (ff_hot), out of reach | conduction | extracted core |
 | Failed checks of the logic bench | 0 | 0 | RTL, no corner | logic | RTL |
 | Outputs unknown after reset (Icarus) | 0 | 0 | RTL, no corner | logic | RTL |
-| DRC errors, LVS of the core | 0, match | KLayout 0, Magic 92 licon.16 (tool row), LVS 35 devices and 12 ports | | signoff/osc_core.toml | layout |
-| Phase noise at 1 MHz offset, estimate with FM terms | at most -110 dBc/Hz (stretch -116 at tt) | -114.2 dBc/Hz (stretch missed) | -111.0 dBc/Hz (ff_hot) | model | model, commit 9a83425 |
-| Model against the whole circuit, calibrated amplitude | at most 10 % | 2.2 % | 5.9 % (ff_cold) | model | model, commit 9a83425 |
+| DRC errors, LVS of the core | 0, match | KLayout 0, Magic licon.16 only (tool row), LVS match | | signoff/osc_core.toml | layout |
+| Phase noise at 1 MHz, worst tuning point, estimate with FM terms | at most -110 dBc/Hz (stretch -116 at tt) | -113.6 dBc/Hz (stretch missed) | -112.1 dBc/Hz (ff_hot) | model | model |
+| Model against the whole circuit, calibrated amplitude | at most 10 % | 2.8 % | 8.7 % (ff_hot) | model | model |
 | Detailed-routing violations of the logic | 0 | 0 | flow's slow and fast corners | flow | routed cal_fsm |
 | Worst setup slack of the logic, 5 % derate | at least 0 ns | 2.843 ns (slow) | flow's slow and fast corners | flow | routed cal_fsm |
 | Worst hold slack of the logic, 5 % derate | at least 0 ns | 0.163 ns (fast) | flow's slow and fast corners | flow | routed cal_fsm |
 
 The calibrate bench caps its step at 20 ps, which lowers the frequency that it prints by about
-0.6 %, so frequencies come from the band bench (5 ps). The tune bench caps its step at 10 ps,
-which lowers its frequencies by about 0.16 %, alike for adjacent codes. The conduction angles are
-held at code 5, the calibrated code of tt, at every corner. The drawn core measures 140.5 um by
-185.5 um, and extraction adds 1483 fF of wiring and MIM fringe. Magic's full DRC rules flag the
+0.6 %, so frequencies come from the band bench (5 ps), which starts the core at band code 0 and
+steps through codes 1 to 7 and back to 0 in 40 ns segments, each read over its last 20 ns. The
+tune bench caps its step at 10 ps, which lowers its frequencies by about 0.16 %, alike for adjacent
+codes. The code 0 and pushing benches cap theirs at 10 ps (comparisons below). The conduction
+angles are held at code 5, the calibrated code of tt, at every corner. The drawn core measures
+140.5 um by 181.1 um. Magic's full DRC rules flag the
 channel of every kit varactor as a tap without a contact (licon.16), one marker a unit, including
 a lone unit from Magic's own generator; the kit's KLayout deck passes them, and the item stands in
 signoff/pending with a reason that starts with 'tool:'.
@@ -121,89 +121,104 @@ from an AC run of the extracted core with its loads and both pairs held off, I_t
 sweeps of the tail DAC (code 0 and each bit), and the current efficiency alpha_I from a held-code
 run of the whole analog part. The trip is 2 (VPK_REF - VCM_REF) plus the detector's error and
 twice the comparator's offset, both read from the threshold bench at the trip, and the search
-of the logic is repeated on the model's amplitude against code. Phase noise is Leeson's equation
-at the calibrated amplitude plus an FM term for every node on the varactors' terminals. Leeson's
-noise factor adds to the tank's 4kT/R_tank (which counts the varactors' loss, since their
-behavioural series resistance makes no noise in ngspice) the drain noise of each pair at its
-conduction point, weighted by an impulse sensitivity function taken from the held waveform, and
-the tail DAC's noise near 2 f0. Each FM term is (K v)^2 / (2 fm^2), with v from one .noise run at
-1 MHz and K the node's sensitivity: the tuning node (VTUNE's 10 kOhm and the hand-over switch),
-the upper group's wells on the follower, and the output common mode inside the common-mode
-loop's bandwidth. ngspice has no periodic noise analysis, so the figure is an estimate. `make pn
-CORNER=ss_hot` prints it with every input. The model bench gave, in `signoff sim
-signoff/ikatank.toml model` runs of commit 9a83425 on the extracted core:
+of the logic is repeated on the model's amplitude against code. The detector's error adds the
+deficit of the outputs' single-ended peaks below half the differential amplitude in the held run
+(5 mV to 11 mV), since the detector's followers track those peaks and the threshold bench drives a
+pure sine (Design notes, section 9.18). Phase noise is Leeson's equation plus an FM term for every node on the varactors' terminals,
+evaluated at every tuning point from 0.2 V to 1.6 V in steps of 0.01 V on every band code whose
+carrier there lies between 2.390 GHz and 2.490 GHz, where a loop locks a BLE channel. At each point
+the tail code is the one that the search found at that band code with the tuning node at 0.95 V,
+and the amplitude, the tank loss and the carrier follow from the tank's C-V and loss tables (AC
+runs of the extracted core against the tuning node and the output common mode), each band code's
+own loss and the coil's loss at the running frequency. Leeson's noise factor adds to the tank's
+4kT/R_tank (which counts the varactors' loss, since their behavioural series resistance makes no
+noise in ngspice) the drain noise of each pair at its conduction point, weighted by an impulse
+sensitivity function taken from the held waveform, and the tail DAC's noise near 2 f0. Each FM
+term is K' S K / (2 fm^2), with S the cross density of the varactor nodes of one source group
+from one .noise run at 1 MHz at the corner, and K the nodes' sensitivities at the point: the
+tuning node (VTUNE's 10 kOhm and the hand-over switch), the middle and upper groups' wells on their
+followers, and the output common mode inside the common-mode loop's bandwidth. The common mode's
+sensitivity is the sum of the groups' gate-to-well slopes, scaled by the ratio of the held run's
+VCM_REF step to that sum at 0.95 V. The phase-noise figure is the worst point, printed with its
+tuning voltage and band code, and `make pn` prints L(1 MHz) against VTUNE. ngspice has no periodic
+noise analysis, so the figure is an estimate. The model bench gave, in the CI run
+of 4fdbba8 on the extracted core:
 
-| Corner | f0 | R_tank | Q | alpha_I | F | Model code and amplitude | Whole circuit | Error | Phase noise at 1 MHz |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.499 GHz | 313.9 ohm | 6.61 | 1.53 | 3.73 | 6, 0.573 V | 6, 0.586 V | 2.2 % | -114.2 dBc/Hz |
-| ss_cold | 2.428 GHz | 297.6 ohm | 6.44 | 1.61 | 3.43 | 5, 0.565 V | 5, 0.565 V | 0.0 % | -116.0 dBc/Hz |
-| ss_hot | 2.430 GHz | 287.3 ohm | 6.21 | 1.49 | 3.50 | 8, 0.565 V | 9, 0.600 V | 5.9 % | -113.6 dBc/Hz |
-| ff_cold | 2.563 GHz | 336.3 ohm | 6.91 | 1.57 | 4.08 | 4, 0.566 V | 5, 0.601 V | 5.9 % | -112.7 dBc/Hz |
-| ff_hot | 2.560 GHz | 327.1 ohm | 6.73 | 1.33 | 4.02 | 10, 0.573 V | 9, 0.605 V | 5.3 % | -111.0 dBc/Hz |
+| Corner | f0 | R_tank | Q | alpha_I | F | Model code and amplitude | Whole circuit | Error | Worst point | Phase noise at 1 MHz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.530 GHz | 327.3 ohm | 6.81 | 1.59 | 3.63 | 4, 0.570 V | 5, 0.586 V | 2.8 % | band 3, 0.68 V | -113.6 dBc/Hz |
+| ss_cold | 2.453 GHz | 310.0 ohm | 6.65 | 1.65 | 3.57 | 4, 0.577 V | 5, 0.594 V | 2.8 % | band 1, 0.56 V | -114.0 dBc/Hz |
+| ss_hot | 2.455 GHz | 300.6 ohm | 6.43 | 1.54 | 3.73 | 7, 0.588 V | 9, 0.632 V | 7.0 % | band 1, 0.56 V | -112.7 dBc/Hz |
+| ff_cold | 2.602 GHz | 349.8 ohm | 7.08 | 1.63 | 3.93 | 3, 0.583 V | 3, 0.567 V | 2.9 % | band 4, 0.79 V | -113.6 dBc/Hz |
+| ff_hot | 2.598 GHz | 342.6 ohm | 6.94 | 1.47 | 3.94 | 7, 0.592 V | 9, 0.649 V | 8.7 % | band 4, 0.80 V | -112.1 dBc/Hz |
 
-At tt the terms are -116.7 dBc/Hz (Leeson), -124.1 (tuning node), -130.9 (upper wells) and
--119.4 (output common mode), and at ff_hot -115.4, -119.1, -132.3 and -114.3. The common mode's
-term took ff_hot to -109.9 dBc/Hz before the sense resistors and the OTA's input pair were changed
-(Design notes, section 9.7). `make tones` at commit 878fa8a, before that change, found the FM
-sidebands of 10 mV tones at 1 MHz on VTUNE and on VCM_REF within 0.15 dB and 0.76 dB of the
+At the worst point of tt the terms are -116.2 dBc/Hz (Leeson), -121.9 (tuning node), -118.7
+(output common mode), -155.7 (upper wells) and -161.0 (middle wells), and at ff_hot -115.2,
+-120.0, -116.7, -152.5 and -156.0. The worst points lie on the lower group's C-V step, where the
+followers' groups are flat, and the output common mode (21.9 nV/rtHz at 1 MHz at ff_hot, from the
+OTA's input pair and the sense resistors) gives the largest FM term. `make tones` at commit
+40157e0, at the worst point of ff_hot (VTUNE 0.80 V, band code 4, tail code 8), found the FM
+sidebands of 10 mV tones at 1 MHz on VTUNE and on VCM_REF within 0.26 dB and 0.25 dB of the
 model's conversion.
 
-Five planted faults are in place, each a patch applied to a copy by `signoff run`: the
+Six planted faults are in place, each a patch applied to a copy by `signoff run`: the
 common-mode OTA's inputs exchanged (caught by cm_loop_feedback), the tail DAC's base segment
 drawn at a tenth of its width (caught by code0_oscillates, and the model's amplitude against code
 moves with it), the logic's final code left at the search result (caught by the logic bench), a
 band switch's drain bands cut short in the layout script (caught by LVS in signoff/osc_core.toml),
-and the gates of the two hand-over switches exchanged, so that VTUNE no longer tunes after DONE
-(aimed at tune_overlap). In the CI run of 713362f the first four were caught. The fifth was not:
-the stuck tuning node left the tune bench without a curve, which signoff counts as no value
-rather than a failed row. The tune bench now judges overlap and coverage on the frequencies of
-the cycles when the node does not cover the range. Its post, run again on the tune record of that
-fault at tt (patched copy of 9a83425), printed an overlap of -72.8 MHz and a coverage margin of
--50 MHz, which fail tune_overlap, and printed no KVCO; CI was not run again to show the catch.
+the gates of the two hand-over switches exchanged, so that VTUNE no longer tunes after DONE
+(caught by tune_overlap), and the middle follower's source left on the upper group's wells, so
+that the middle group no longer tunes (caught by tune_overlap, 7.6 MHz at ss_cold in a `signoff
+sim` run of the patched copy). In the CI run of 4fdbba8 all six were caught.
 
 `signoff run signoff/ikatank.toml --release` was not run on this commit. The IP is not released,
 because rows stand in signoff/pending.
 
-doc/datasheet.rst and its plots were written by `make datasheet` on a clean clone of commit
-4a17aed, before the tuning mode, and were not written again. The generator now has the
-fine-tuning section, the VTUNE pin and the measured conduction.
+doc/datasheet.rst and its plots were written by `make datasheet`'s generator (`python3 -m
+ikatank.datasheet`) from the CI run of 4fdbba8, copied into build/signoff/ikatank, with the
+tuning curves of `make tune` at 1ca03b9 and mismatch samples of the mismatch run with 20 samples a
+corner instead of make mc's 100 (commit 4fdbba8), for lack of time.
 
 The review runs below are make targets outside CI. Each figure names its target and commit.
 
 | Review run | Result |
 |---|---|
-| `make settle` (commit 37441af) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.05 % at ss_cold (code 5, 0.579 V) and -0.48 % at ff_hot (code 6, 0.606 V), within 1 % |
-| `make mc` (commit 4a17aed, run by `make datasheet`) | trip over 100 samples: mean 0.557 V and sigma 15.2 mV at tt, 0.547 V and 14.6 mV at ss_cold; implied calibrated amplitude (lowest held-code amplitude at or above each trip, step 33.1 mV and 30.0 mV per LSB): mean 0.571 V and 0.563 V, three sigma 0.519 V to 0.623 V at tt and 0.513 V to 0.612 V at ss_cold. The whole-circuit search ends one code higher at tt (code 5) than this ideal search (code 4), as it does against the model |
-| `make review` (commit 37441af, tt) | band 0 then EN pulse and band 7: codes 1 and 10, 0.616 V and 0.584 V; band 7 without the pulse: code kept at 1 and 0.322 V, out of the window as expected; a 22 ns EN pulse in the MSB window: the search restarts and ends at code 5 as undisturbed; EN 0.4 ns before and 0.6 ns after a CLK edge: code 5 both times |
-| `make crossings` (commit b44e53c, VPK_REF 1.151 V) | every block within its row at the four crossings; the thinnest figure is the common-mode margin, 48.4 deg at ss, 1.98 V, -20 C (table in doc/design_review.rst) |
-| `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot) |
+| `make tune` (commit 1ca03b9) | least overlap 18.6 MHz (ss_cold), 20.5 MHz (ss_hot), 36.3 MHz (tt); coverage margin at least 47.4 MHz (ff_cold); largest KVCO 123.4 MHz/V (ff_hot, band code 0, 1.45 V), 115.8 MHz/V (ff_cold), 92.1 MHz/V (tt); table in doc/design_review.rst, section 5 |
+| `make groups` (commit cedcaf7) | the chosen groups (17 units on TUNE, 13 on a follower 0.74 V below it and 8 on one 0.59 V below, a side) give 54.9 MHz of fine range at ss_cold for a KVCO peak of 119.2 MHz/V at ff_hot, against 120.7 MHz/V for the first build's arrangement scaled to the same range; table in doc/design_notes.rst, section 9.12 |
+| `make conduction` (commit 40157e0) | NMOS pair 137 deg (ff_cold) to 175 deg (ff_hot), 150.6 deg at tt; PMOS pair 162.5 deg (ss_cold) to 220.3 deg (ff_hot), 178 deg at tt |
+| `make tones` (commit 40157e0) | at the model's worst point of ff_hot (VTUNE 0.80 V, band code 4, tail code 8) the FM sidebands of 10 mV at 1 MHz agree with the model within 0.26 dB (VTUNE) and 0.25 dB (VCM_REF); 3876 s of CPU |
+| `make crossings` with `CORNERS="ss_1v98_cold ff_1v62_hot"` (commit f1d48e8, the model bench again at 5a1f8ae) | every bench with a row ran with no ngspice error and a value for each row; only the conduction rows (out of reach) are missed; phase noise -113.6 dBc/Hz and -111.9 dBc/Hz, overlap 18.2 MHz at ss, 1.98 V, -20 C, KVCO 129.0 MHz/V at ff, 1.62 V, 85 C; table in doc/design_review.rst, section 5 |
+| `make settle` (commit 37441af) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.05 % at ss_cold (code 5, 0.579 V) and -0.48 % at ff_hot (code 6, 0.606 V), within 1 %; not run again on the present core |
+| `python3 -m ikatank.mismatch --samples 20`, make mc's command with 20 samples (commit 4fdbba8) | trip over 20 samples: mean 0.556 V and sigma 13.7 mV at tt, 0.547 V and 13.2 mV at ss_cold; implied calibrated amplitude: mean 0.574 V and 0.560 V, three sigma 0.527 V to 0.621 V at tt and 0.510 V to 0.611 V at ss_cold; the 100-sample make mc was not run on the present core |
+| `make review` (commit 37441af, tt) | band 0 then EN pulse and band 7: codes 1 and 10, 0.616 V and 0.584 V; band 7 without the pulse: code kept at 1 and 0.322 V, out of the window as expected; a 22 ns EN pulse in the MSB window: the search restarts and ends at code 5 as undisturbed; EN 0.4 ns before and 0.6 ns after a CLK edge: code 5 both times; not run again on the present core |
+| `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot); not run again on the present core |
 
 .ci/run on a clean clone with an empty HOME, with a copy of the shared folder beside it, at
-commit 713362f took 35 min 23 s of wall time and 219 min 21 s of user CPU on this 8-core machine,
-with other simulations of the same work running beside it for part of the time, and ended with
-exit code 1. Both figures are over the project's bounds of 30 minutes and 200 CPU-minutes. The
-calibrate bench's 55 whole-circuit runs took about 2 min of CPU each with eight at once, against
-about 80 s with two at once. It failed on the model bench at two corners and the conduction bench
-at every corner, and on the tune fault not counted as caught; the three were mended afterwards
-(commits 9a83425 and after) and shown with `signoff sim` runs, but .ci/run was not run again.
-signoff/osc_core.toml ended SIGNOFF OPEN in that run, with only the licon.16 tool row open. The
-table below gives the CPU time of each bench run alone at tt with `signoff sim`; the older
-figures were taken at commit 37441af and are kept where no run of this work replaced them.
+commit 4fdbba8 took 41 min 47 s of wall time and 247 min 58 s of user CPU on this 8-core machine, and ended
+with exit code 0: signoff/ikatank.toml SIGNOFF OPEN with only the pending rows open, and all six faults caught. The mismatch run of the datasheet (two simulations at a time) ran beside it for the last 30 minutes. Both times are over the project's bounds of 30 minutes and 200
+CPU-minutes. The run before it, at commit 6e9d8a8 with nothing else running, took 38 min 21 s and
+258 min 15 s, and failed on model_agreement at ss_hot (10.7 %, Design notes, section 9.18); the
+two commits differ only in the model. In that run the calibrate bench's 55 whole-circuit runs
+took about 161 s each with eight at once, 148 of the 258 CPU-minutes, the model bench 28, band 22,
+startup 18, code0 10, tune 8, pushing 6 and conduction 5. The spec stage took 1908 s and the
+faults 316 s. signoff/osc_core.toml, run beside it on one core, ended SIGNOFF OPEN with only the
+licon.16 tool row open.
 
-| Bench | Runs in one call | CPU time at tt |
-|---|---|---|
-| calibrate | 1 | about 80 s, two at once |
-| startup | 1 | 126 s (ss_cold, five at once) |
-| code0 | 1 | 116 s (ss_hot, five at once) |
-| band | 8 | 255 s |
-| pushing | 6 | 456 s (five at once) |
-| tune | 1 (eight segments) | 126 s (five at once) |
-| conduction | 1 | 92 s |
-| cmloop | 1 (AC) | 3 s |
-| standby | 1 | 5 s |
-| core (signoff/osc_core.toml) | 1 | 41 s |
-| model (tank, DAC, trip, held code, noise, FM noise, calibrate) | 8 decks | about 200 s to 260 s, with about nine runs on eight cores |
-| flow (ORFS, two cores) | 1 | 75 s (commit f013f82) |
+Before CI was run, each change of a bench's record or step was compared with the bench as it was,
+on the same circuit and corner, with `signoff sim` runs (extracted core, no mismatch). The table
+below gives the comparisons. The band bench's old runs read each code 60 ns to 100 ns after its own
+start-up, when the frequency was still settling at ss_cold (band code 1 fell from 2474.9 MHz at
+60 ns to 2471.3 MHz at 100 ns), while each 40 ns segment of the stepped record is flat within
+0.1 MHz over its reading window, so the stepped record's figures are the settled ones.
+
+| Bench | Change | Compared at | Figures, before and after | CPU time, before and after |
+|---|---|---|---|---|
+| band | eight start-ups of 100 ns, one record of 420 ns with the code stepped every 40 ns and code 0 read last | tt and ss_cold, commit 2620ebc circuits | tt: every code within 0.4 MHz, largest step 62.25 and 62.42 MHz; ss_cold: codes 1 to 7 0.7 MHz to 1.5 MHz lower, code 0 1.6 MHz lower, largest step 63.63 and 63.53 MHz | 419 s and 242 s (tt, two at once) |
+| band | 30 ns segments instead of 40 ns (not taken) | ss_cold and ff_hot, commit 1ca03b9 | largest step 47.02 and 47.29 MHz (ss_cold), 45.35 and 45.92 MHz (ff_hot, 1.3 %) | |
+| code0 | step cap 5 ps to 10 ps | tt, ss_cold, ff_hot, commit 2620ebc circuits | 0.38973 and 0.38954 V, 0.41326 and 0.41322 V, 0.29003 and 0.28956 V | 235 s and 85 s (tt, under load) |
+| pushing | step cap 5 ps to 10 ps | tt, commit 2620ebc circuits | worst 16.385 and 16.507 MHz/V (0.7 %), code 0 11.475 and 11.396, code 5 11.176 and 11.127 | 709 s and 390 s |
+| startup | step cap 5 ps to 10 ps (not taken) | tt, ss_cold, ff_hot, commit 2620ebc circuits | t90 at ss_cold 26.12 and 25.71 ns (1.6 %), envelope at ff_hot 0.349 and 0.360 % (3 %) | 235 s and 88 s (tt) |
+| calibrate | step cap 20 ps to 25 ps and 30 ps (not taken) | tt, commit 2620ebc circuits | amplitude 0.5858, 0.5854 and 0.5851 V | 219 s, 206 s and 221 s of wall time with three at once, so no saving |
 
 ## 3. Set-up
 
