@@ -661,12 +661,13 @@ def shown_path(path):
 # Datasheet
 # -----------------------------------------------------------------------------
 
-def row_corners(row, corners):
-    """The corners that a row runs at, in the configuration's order."""
-    chosen = row.get("corners", corners)
+def row_corners(rows, name, corners):
+    """The corners that the row of this name runs at, in the configuration's order; every
+    corner where the configuration has no such row."""
+    chosen = next((row.get("corners", corners) for row in rows if row["name"] == name), corners)
     unknown = [corner for corner in chosen if corner not in corners]
     if unknown:
-        raise MeasureError(f"row {row['name']}: no corner {', '.join(unknown)}")
+        raise MeasureError(f"row {name}: no corner {', '.join(unknown)}")
     return [corner for corner in corners if corner in chosen]
 
 
@@ -698,8 +699,7 @@ def gather(run, samples, config, curves=CURVES, readme=ROOT / README):
         "tuning": tuning_inputs(run, Path(curves), rows, values, corners),
         # the conduction rows run at the corners of their own rows only
         "conduction": {corner: figures(run, "conduction", corner, CONDUCTION, "command.log")
-                       for corner in row_corners(next((row for row in rows if row["name"] == "conduction_nmos"),
-                                                     {"name": "conduction_nmos"}), corners)},
+                       for corner in row_corners(rows, "conduction_nmos", corners)},
     }
 
 
@@ -836,8 +836,8 @@ def fine_tuning(found):
             "tune the frequency within a band code. The wells of the lower group sit on the "
             "tuning node, and those of the middle and upper groups on followers about 0.59 V and "
             "0.74 V below it, so the C-V steps of the three groups fall in turn across the tuning "
-            "range and KVCO stays nearly flat. The tuning node is held at VCM_REF while DONE is low, so every calibration is "
-            "made at the same tuning point, and VTUNE then carries leakage only. At DONE the node "
+            "range and KVCO stays nearly flat. The tuning node is held at VCM_REF while DONE is "
+            "low, so every calibration is made at the same tuning point, and VTUNE then carries leakage only. At DONE the node "
             "is switched to VTUNE, whose range is 0.2 V to 1.6 V."),
         *paragraph(
             f"The ranges of adjacent band codes must overlap, and together they must cover {low} GHz "
