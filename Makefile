@@ -157,11 +157,14 @@ pn: build
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/pn/$(CORNER)
 	$(PYTHON) -m ikatank.model build/pn/$(CORNER)/spec/model/$(CORNER)/parameters.json --inputs
 
-# The model at ff_hot, then 1 MHz tones of 10 mV on VTUNE and on VCM_REF at
-# the tuning point, band code and tail code of its worst phase noise; the FM
+# The model at one corner (TONE_CORNER, ff_hot unless given), then 1 MHz tones
+# of 10 mV on VTUNE, on VCM_REF and in series with the core's VBN port at the
+# tuning point, band code and tail code of its worst phase noise; the FM
 # sidebands must agree within 1 dB
+TONE_CORNER ?= ff_hot
+
 tones: build
-	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.tones
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m ikatank.tones --corner $(TONE_CORNER) --build build/tones/$(TONE_CORNER)
 
 # ----------------------------------------------------------------------------
 # Flow of the calibration logic

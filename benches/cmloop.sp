@@ -13,7 +13,7 @@
 .param t_en=1n en0=1 code_a=5 code_b=5
 
 * blocks wired as in ikatank_analog, with VBP split into VBPA (amplifier) and VBPB (core)
-XDAC  TAIL IREF EN D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac
+XDAC  TAIL IREF EN DONE D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac
 XCORE OUTP OUTN TAIL VBPB VBN TUNE TUNEM TUNED B0 B1 B2 VDD 0 osc_core
 XTUNE VTUNE TUNE TUNEM TUNED VCM_REF DONE EN NBIAS VDD 0 tune_bias
 XCM   OUTP OUTN VCM_REF VBPA EN D0 D1 D2 D3 D4 NBIAS VDD 0 cm_loop

@@ -21,7 +21,7 @@ VRST   RST    0 0
 VSTB   STROBE 0 0
 VDONE  DONE   0 {vdd}
 
-XDAC  TAIL IREF EN D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac
+XDAC  TAIL IREF EN DONE D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac
 XCORE OUTP OUTN TAIL VBP VBN TUNE TUNEM TUNED B0 B1 B2 VDD 0 osc_core
 XTUNE VTUNE TUNE TUNEM TUNED VCM_REF DONE EN NBIAS VDD 0 tune_bias
 XCM   OUTP OUTN VCM_REF VBP EN D0 D1 D2 D3 D4 NBIAS VDD 0 cm_loop

@@ -2,7 +2,7 @@
 * tail_dac.sp    5-bit cascoded NMOS tail current DAC
 * ============================================================================
 
-.subckt tail_dac TAIL IREF EN D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD VSS
+.subckt tail_dac TAIL IREF EN DONE D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference and bias branches
@@ -29,12 +29,12 @@ XMSD DPD EN PBIAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * 3 kOhm and 300 ohm at ss_cold (0.17 V and 30 mV), which the mirrors'
 * headroom still absorbs. L = 0.18 leaks 300x less than 0.15 at ff_hot.
 XMSPC DPC ENB VCAS VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMSPN DPN ENB VBN VDD sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMSPN DPN ENB VBNG VDD sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * The diode stacks are opened at the bottom while EN is low, and VCAS and VBN
 * are parked on the reference pins closest to their working levels, which
 * carry leakage only. VBN then restarts within about 0.1 V of its level
-* instead of charging its 3 pF from VSS at 100 uA.
+* instead of charging its 1.8 pF from VSS at 100 uA.
 
 * cascode gate: VGS of a cascode-density diode plus about 0.23 V, so the
 * mirrors keep some 60 mV above their 0.16 V saturation voltage at ss_cold
@@ -48,11 +48,26 @@ XCCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * pair gate bias near 1.12 V: VGS of a pair-density diode plus about 0.35 V,
 * so TAIL sits near 0.4 V and the DAC keeps its compliance
-XMND VBN VBN SVBN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMND VBNG VBNG SVBN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRBN SVBN SVBNB VSS sky130_fd_pr__res_high_po W=2.82 L=34
 XMSN SVBNB EN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMKN VBN ENB VPK_REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN VBNG ENB VPK_REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Low-pass from the generator VBNG to the pair's gate resistors. The
+* reference branch, mirrored ten times into the diode, puts some 230 nV/rtHz
+* at 1 MHz on VBNG, and the carrier moves with VBN by 10 MHz/V to 25 MHz/V.
+* 1.9 MOhm and 1.8 pF put the pole near 47 kHz, a twentieth of that noise at
+* 1 MHz, and the resistor's own noise is some 8 nV/rtHz there.
+XRFN VBNG VBN VSS sky130_fd_pr__res_high_po W=0.35 L=2000
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* While DONE is low the PMOS bypasses the resistor, so VBN follows the
+* generator through the start and the kicks of every code step; from DONE on
+* the code holds and the filter takes over at VBNG's level. Its well on VBNG
+* spares it the body effect. Wide, so that its 0.4 kOhm at ss_cold adds only
+* 7 % to the generator's 5.7 kOhm, since the start-up envelope follows VBN's
+* recovery from the start's kick. Its channel and overlap charge lift VBN by
+* 1 mV to 3 mV as it opens.
+XMBY VBNG DONE VBN VBNG sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -156,6 +171,7 @@ XMC4 TAIL G4 X4 VSS sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 p
 * TAIL and VBN run some 100 um to the core, NBIAS to every block
 C1    TAIL     VSS    20f
 C2    VBN      VSS    10f
+C12   VBNG     VSS    5f
 C3    NBIAS    VSS    10f
 C4    VCAS     VSS    5f
 C5    GBASE    VSS    2f

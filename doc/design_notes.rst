@@ -471,6 +471,143 @@ the plot numbers that the bench reads after each run shifted and the run
 stopped. Every noise run now sweeps 1 kHz to 10 f0 by decades, and the
 bench interpolates the density at f0 and 2 f0.
 
+7.3 VBN's noise left out of the phase noise
+-------------------------------------------
+
+The model counted FM terms for the varactors' terminals and the output
+common mode only, but the carrier also moves with the NMOS pair's gate bias
+VBN, which sets the pair's capacitance over the cycle. VBN came from a
+diode fed through a tenfold PMOS mirror from a 10 uA branch, with nothing
+to filter it below the diode's own node. The model bench now takes VBN's
+density from its noise runs (VBN is a node of the FM deck, with its cross
+densities and a tone source in series with the core's VBN port) and the
+carrier's slope from a step of that source in the held run, and adds the
+term to the phase noise. On the circuit as it was, the model bench at five
+corners (extracted core, no mismatch) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBN at 1 MHz
+     - Slope, held run
+     - VBN's group
+     - Phase noise
+   * - tt
+     - 233.6 nV/rtHz
+     - -14.1 MHz/V
+     - -112.8 dBc/Hz
+     - -110.3 dBc/Hz
+   * - ss_cold
+     - 234.3 nV/rtHz
+     - -13.8 MHz/V
+     - -112.1 dBc/Hz
+     - -110.4 dBc/Hz
+   * - ss_hot
+     - 232.2 nV/rtHz
+     - -25.6 MHz/V
+     - -106.7 dBc/Hz
+     - -106.0 dBc/Hz, over the limit
+   * - ff_cold
+     - 214.8 nV/rtHz
+     - -6.7 MHz/V
+     - -121.6 dBc/Hz
+     - -113.0 dBc/Hz
+   * - ff_hot
+     - 214.5 nV/rtHz
+     - -8.1 MHz/V
+     - -120.1 dBc/Hz
+     - -111.3 dBc/Hz
+
+The generator's node VBNG now reaches the core's VBN through 1.9 MOhm
+(res_high_po, 2000 um by 0.35 um) with the 1.8 pF MIM on the core's side,
+a pole near 47 kHz. A filter that slow cannot follow the start or the kicks
+of the search's code steps, so a PMOS bypasses the resistor while DONE is
+low, and the filter takes over at DONE, when the code no longer changes.
+The bypass's width took three tries, each run with the calibrate bench at
+ss_hot and the startup bench at ss_cold:
+
+- W = 2, well on VDD (5.2 kOhm at ss_hot, 9.4 kOhm at ss_cold): the
+  start's kick through the coupling capacitors left the core's VBN 0.17 V
+  below VBNG at 40 ns at ss_hot.
+- W = 8, well on VBNG (1.55 kOhm at ss_cold): VBN followed VBNG within
+  0.5 mV before DONE, but the startup bench's envelope deviation at ss_cold
+  rose from 2.57 % to 4.38 %, because it follows VBN's recovery from the
+  start's kick through the generator's 5.7 kOhm and the bypass.
+- W = 24, well on VBNG (0.51 kOhm at ss_cold), taken: 3.18 % at ss_cold,
+  2.50 % at ss_hot and 1.13 % at tt, against 2.57 %, 2.21 % and 0.98 %
+  before. The bypass's channel and overlap charge lift VBN by 1.4 mV
+  (ss_cold), 2.2 mV (ss_hot) and 3.2 mV (ff_hot) as DONE rises, which then
+  decays with the filter's 3.4 us; the held run gives -0.19 V/V to
+  +0.09 V/V of amplitude against VBN, so under 1 mV of amplitude.
+
+The calibrate bench at ss_cold, ss_hot and ff_hot ends on the same codes
+with amplitudes within 0.6 mV of the circuit as it was, and the codestep
+bench at ss_cold and ff_hot gives the common mode at the strobe within
+0.09 mV and HOLD within 1.6 mV of the circuit as it was at every step (HOLD
+within 6.8 mV of settled at ff_hot, against 6.7 mV).
+
+Three benches raised DONE early to hand the tuning node over, and with the
+filter that also froze VBN during the start. In the tune bench, with DONE at
+15 ns, VBN stayed near 0.80 V at ss_cold while VBNG sat at 1.19 V, TAIL
+fell to 0.1 V and the envelope swung between 0.41 V and 0.79 V; band code
+0's KVCO read 186.9 MHz/V against 70.3 MHz/V before. The tune bench, the
+held run and the tones bench now raise DONE at 150 ns, when VBN lies within
+about 12 mV of its settled level at ss_hot, and the tune record starts 130
+ns later.
+
+Behind its filter VBN no longer holds against the output common mode: a
+step of the common mode carries the core's VBN with it by about 0.6 through
+the coupling capacitors. The held run therefore takes both slopes from its
+two steps, each step's moves of the common mode and of VBN less the drift
+of the window before it. That drift had also inflated the common mode's
+slope: at ss_hot, on the circuit as it was, the held run as it was (DONE at
+15 ns, a plain difference of window means) gave -57.7 MHz/V, and the
+present held run -31.6 MHz/V. With
+the filter, the common mode's group at ss_hot rises from -123.0 dBc/Hz to
+-119.3 dBc/Hz, since its noise now also moves VBN, and VBN's group falls to
+-134.5 dBc/Hz. The model bench at five corners then gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBN at 1 MHz
+     - Slope, held run
+     - VBN's group
+     - Output common mode's group
+     - Phase noise
+   * - tt
+     - 13.6 nV/rtHz
+     - -12.6 MHz/V
+     - -135.5 dBc/Hz
+     - -119.1 dBc/Hz
+     - -113.7 dBc/Hz
+   * - ss_cold
+     - 12.6 nV/rtHz
+     - -11.4 MHz/V
+     - -137.0 dBc/Hz
+     - -121.0 dBc/Hz
+     - -114.9 dBc/Hz
+   * - ss_hot
+     - 14.9 nV/rtHz
+     - -23.0 MHz/V
+     - -134.5 dBc/Hz
+     - -119.3 dBc/Hz
+     - -113.5 dBc/Hz
+   * - ff_cold
+     - 12.7 nV/rtHz
+     - -5.5 MHz/V
+     - -133.9 dBc/Hz
+     - -118.1 dBc/Hz
+     - -113.5 dBc/Hz
+   * - ff_hot
+     - 14.9 nV/rtHz
+     - -5.3 MHz/V
+     - -132.4 dBc/Hz
+     - -115.8 dBc/Hz
+     - -111.8 dBc/Hz
+
 8. Planted faults
 =================
 

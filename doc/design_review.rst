@@ -258,8 +258,9 @@ point.
 ==============
 
 The plan of the fine-tuning mode was read by a third reviewer. The table
-below keeps its findings V1 to V4, the fix taken and the run that covers
-each. Figures of sign-off rows come from the CI run named in the README.
+below keeps its findings V1 to V4 and a later one, V5, the fix taken and the
+run that covers each. Figures of sign-off rows come from the CI run named in
+the README.
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +291,11 @@ each. Figures of sign-off rows come from the CI run named in the README.
      - moderate
      - One tune transient a corner with eight ramped segments at a 10 ps step (126 s of CPU a corner), and the calibrate record extended by 75 ns for the two tuning steps.
      - .ci/run on a clean clone, wall and CPU time in the README.
+   * - V5
+     - VBN's reference noise, 230 nV/rtHz at 1 MHz, was left out of the model: -106.0 dBc/Hz at ss_hot.
+     - serious
+     - 47 kHz low-pass on VBN, bypassed until DONE; the model adds VBN's term.
+     - Model bench, five corners; Design notes 7.3.
 
 The tuning curves and the hand-over of the tuning node were run outside CI
 with the commands of ``make tune``, ``make railtune`` and ``make railband``

@@ -752,8 +752,11 @@ def description(found):
             "differential peak amplitude reaches the trip set by VPK_REF. A peak detector, a "
             "replica follower and a StrongARM comparator give each decision, and a common-mode "
             "loop holds the outputs at VCM_REF. DONE is asserted when the code is final, and the "
-            "code then stays fixed until EN falls. A resistor-loaded buffer drives the LO "
-            "outputs. While EN is low every bias branch is off."),
+            "code then stays fixed until EN falls. The NMOS pair's gate bias VBN reaches the core "
+            "through a low-pass near 47 kHz, which a switch bypasses until DONE, so that VBN "
+            "follows the search's code steps and its reference noise is filtered afterwards. A "
+            "resistor-loaded buffer drives the LO outputs. While EN is low every bias branch is "
+            "off."),
         *paragraph(
             "B[2:0] selects one of eight bands of the tank's switched capacitance, and VTUNE then "
             "tunes the frequency within the band through varactors (section 5)."),
@@ -942,10 +945,12 @@ def fm_section(found):
     return [
         "",
         *paragraph(
-            "Noise on the varactors' terminals moves the frequency through their sensitivity, "
-            "and a frequency-noise density S_f adds S_f / (2 df^2) to the estimate. Each term is "
-            "taken from .noise at 1 MHz on the corner's own operating point. The terms at 1 MHz "
-            "are given below in dBc/Hz, by source group, with the total estimate."),
+            "Noise on the varactors' terminals and on the NMOS pair's gate bias VBN moves the "
+            "frequency through their sensitivity, and a frequency-noise density S_f adds "
+            "S_f / (2 df^2) to the estimate. Each term is taken from .noise at 1 MHz on the "
+            "corner's own operating point. The terms at 1 MHz are given below in dBc/Hz, by "
+            "source group (vbn: the VBN generator, its mirror and the reference), with the total "
+            "estimate."),
         *simple_table(["Source", *names], lines),
     ]
 

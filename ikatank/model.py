@@ -59,6 +59,7 @@ TUNING = {
     "coil_r_ohm":           "coil series resistance",
     "running_f_hz":         "frequency of the held transient",
     "cm_slope_hz_per_v":    "frequency against output common mode, across the held run's VCM_REF step",
+    "vbn_slope_hz_per_v":   "frequency against the pair's gate bias VBN, across the held run's VBN step",
     "cv_frequency_hz":      "frequency of the C-V and loss tables",
     "cv_tune_v":            "tuning voltages of the C-V table",
     "cv_cm_v":              "output common modes of the C-V table",
@@ -431,10 +432,28 @@ def common_mode_ratio(p):
     return ratio
 
 
+def vbn_capacitance_slope(p):
+    """dC/dVBN of the running pairs, from the held run's VBN step at the tuning point.
+
+    VBN sets the NMOS pair's bias and with it the pair's mean capacitance over
+    the cycle: K_VBN = (df/dC) dC/dVBN.
+    """
+    t = p["tuning"]
+    point, band = [t["tune_point_v"]], int(t["tank_band"])
+    capacitance = running_capacitance(p, point, band, p["held_amplitude_v"])
+    return t["vbn_slope_hz_per_v"] / float(frequency_slope(capacitance, t["coil_l_h"], t["coil_r_ohm"])[0])
+
+
 def node_sensitivities(p, volts, amplitude, capacitance):
-    """Frequency against each varactor terminal node, in Hz/V, at each tuning voltage."""
+    """Frequency against each node of the FM runs, in Hz/V, at each tuning voltage.
+
+    The varactors' terminals come from the tank's tables, and VBN from the
+    pairs' dC/dVBN of the held run, which is taken alike at every point.
+    """
+    t = p["tuning"]
     groups = group_sensitivities(p, volts, amplitude, capacitance)
-    return {**groups, "cm": -common_mode_ratio(p) * sum(groups.values())}
+    vbn = frequency_slope(capacitance, t["coil_l_h"], t["coil_r_ohm"]) * vbn_capacitance_slope(p)
+    return {**groups, "cm": -common_mode_ratio(p) * sum(groups.values()), "vbn": vbn}
 
 
 def fm_noise(density_hz2, offset=OFFSET_HZ):
@@ -452,6 +471,13 @@ def fm_terms(t, sensitivities, offset=OFFSET_HZ):
     k = np.array([np.asarray(sensitivities[node], dtype=float) for node in t["fm_nodes"]])
     return {group: fm_noise(np.einsum("i...,ij,j...->...", k, np.asarray(cross, dtype=float), k), offset)
             for group, cross in t["fm_cross_v2"].items()}
+
+
+def node_fm_term(t, sensitivities, node, offset=OFFSET_HZ):
+    """L = K^2 S / (2 fm^2) of one node's whole density, every group's share on it summed."""
+    index = t["fm_nodes"].index(node)
+    density = sum(np.asarray(cross, dtype=float)[index, index] for cross in t["fm_cross_v2"].values())
+    return fm_noise(np.asarray(sensitivities[node], dtype=float) ** 2 * density, offset)
 
 
 def tone_deviation(t, sensitivities, source):
@@ -551,7 +577,7 @@ def check_tuning(t, path):
     if len(t["port_slopes_f_per_v"]) != ports or not all(_shape(table, rows, columns)
                                                          for table in t["port_slopes_f_per_v"]):
         raise ModelError(f"{path}: port_slopes_f_per_v is not {ports} by {rows} by {columns}")
-    nodes = ["tune", *(port.lower() for port in t["bias_ports"]), "cm"]
+    nodes = ["tune", *(port.lower() for port in t["bias_ports"]), "cm", "vbn"]
     if t["fm_nodes"] != nodes:
         raise ModelError(f"{path}: fm_nodes are {', '.join(t['fm_nodes'])}, expected {', '.join(nodes)}")
     for group, cross in t["fm_cross_v2"].items():
@@ -650,6 +676,7 @@ def phase_noise_sweep(p):
         leeson = leeson_dbc(OFFSET_HZ, p["f0_hz"], point_q(p, f, r_tank), power, factor, p["temperature_c"], corner)
         sensitivities = node_sensitivities(p, volts, amplitude_v, capacitance)
         terms = fm_terms(t, sensitivities)
+        vbn_alone = node_fm_term(t, sensitivities, "vbn")
         total = 10 * np.log10(10 ** (leeson / 10) + sum(terms.values()))
         for index in np.flatnonzero(inside):
             rows.append({
@@ -658,6 +685,7 @@ def phase_noise_sweep(p):
                 "noise_factor": float(factor[index]), "power_dbm": float(10 * np.log10(power[index] / 1e-3)),
                 "pn_leeson_dbc": float(leeson[index]),
                 **{f"pn_fm_{group}_dbc": float(10 * np.log10(term[index])) for group, term in terms.items()},
+                "pn_vbn_alone_dbc": float(10 * np.log10(vbn_alone[index])),
                 **{f"k_{node}_hz_per_v": float(value[index]) for node, value in sensitivities.items()},
                 **{f"tone_{source}_hz_per_v": float(tone_deviation(t, sensitivities, source)[index])
                    for source in t["tone_gains"]},

@@ -16,7 +16,8 @@ import numpy as np
 
 from ikatank import model, post
 from ikatank.conduction import SPICEINIT, conduction, current_vector, cycle_grid, pair_devices, subckt_lines
-from ikatank.measure import MeasureError, crossings, emit, frequency_hz, peak_amplitude_v, read_raw, window_mean
+from ikatank.measure import MeasureError, crossings, cycle_peaks, emit, peak_amplitude_v, read_raw
+from ikatank.tuning import cycle_frequencies
 
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "circuits/ikatank.sp"
@@ -31,10 +32,19 @@ FIRST_EFFICIENCY = 1.4
 TAIL_SWEEP = (0.1, 1.0, 0.02)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-# Held run, then a step of VCM_REF
-HELD_WINDOW = (110e-9, 150e-9)
+# Held run. DONE rises 150 ns after EN, when VBN lies within about 12 mV of
+# its settled level at ss_hot (its generator recovers from the start's kick
+# through the pair's gate network for some 300 ns), and the frequency has
+# settled from it 25 ns later. Then VCM_REF steps, and then a source in
+# series with the core's VBN port. Each step's window starts 20 ns to 25 ns
+# after it. From DONE on the source's step is shared between the core's gate
+# network and VBN's filter capacitor, so the port moves by some 40 % of it.
+HELD_DONE = 150e-9
+HELD_WINDOW = (175e-9, 205e-9)
 CM_STEP = 0.02
-STEPPED_WINDOW = (170e-9, 195e-9)
+STEPPED_WINDOW = (225e-9, 250e-9)
+VBN_STEP = 0.05
+VBN_WINDOW = (275e-9, 300e-9)
 
 # Tank band and tuning point, as the fixture sets them
 TANK_BITS = (1, 1, 0)
@@ -52,9 +62,13 @@ PROBE_STEP = 0.005
 # stepping drove a varactor model's cosh out of range on the way (ss_cold)
 STEPPING = ".option gminsteps=0"
 
-# FM noise and tones
+# FM noise and tones. The core's VBN port sits on a net of its own, VBNC, with
+# a source in series from the DAC's VBN, which carries the held run's step and
+# the noise deck's tone.
 TONE_V = 0.01
-TONE_SOURCES = {"vtune": "vtunes", "vcm_ref": "vcms"}
+TONE_SOURCES = {"vtune": "vtunes", "vcm_ref": "vcms", "vbn": "vbns"}
+VBN_PORT = "VBNC"
+VBN_SPLIT = {("osc_core", "VBN"): VBN_PORT}
 
 
 # -----------------------------------------------------------------------------
@@ -154,11 +168,12 @@ def cell_library(netlist):
     return cells, extra
 
 
-def analog_blocks(cells, rewire=()):
-    """Blocks of ikatank_analog at the top level, with some block ports tied elsewhere.
+def analog_blocks(cells, rewire=(), ground="0"):
+    """Blocks of ikatank_analog, with some block ports tied elsewhere.
 
     rewire maps (cell, port) to a net. The analog part's own pins keep their
-    names, except VSS, which becomes ground.
+    names, except VSS, which becomes ground: the bench's node 0 at the top
+    level, or VSS inside a subcircuit.
     """
     rewire = dict(rewire)
     blocks = []
@@ -168,7 +183,7 @@ def analog_blocks(cells, rewire=()):
         ports = cells[cell][0]
         if len(ports) != len(nets):
             raise MeasureError(f"{instance} has {len(nets)} nets, but {cell} has {len(ports)} ports")
-        nets = [rewire.pop((cell, port), "0" if net.upper() == "VSS" else net) for port, net in zip(ports, nets)]
+        nets = [rewire.pop((cell, port), ground if net.upper() == "VSS" else net) for port, net in zip(ports, nets)]
         blocks.append(Block(instance, cell, ports, nets))
     if rewire:
         raise MeasureError("no port " + ", ".join(f"{cell}.{port}" for cell, port in rewire) + " to tie")
@@ -581,22 +596,32 @@ def bench_deck(bench, header, netlist, folder, extra=()):
 # Held transient: amplitude and conduction point
 # -----------------------------------------------------------------------------
 
-def held_deck(header, netlist, files, devices, gates, code):
-    """Whole analog part at a held tail code and the modelled tuning point, then VCM_REF stepped up.
+def held_deck(header, netlist, files, blocks, devices, gates, code):
+    """Whole analog part at a held tail code and the modelled tuning point, then VCM_REF stepped
+    up, then the core's VBN port.
 
-    DONE rises early, so that the tuning node sits on the VTUNE pin and
-    stays there when VCM_REF steps.
+    DONE rises before the window, so that the tuning node sits on the VTUNE
+    pin and stays there when VCM_REF steps, and VBN's filter holds the level
+    that the start left, as at the end of a search. The analog part is the
+    top level's blocks with a source in series with the core's VBN port,
+    which steps the port and nothing else.
     """
     saves = " ".join(current_vector(name, kind) for kind, name, _ in devices)
     nodes = " ".join(f"v(xdut.xcore.{gate})" for gate in gates)
-    vectors = f"v(outp) v(outn) v(xdut.tail) {nodes} {saves}"
+    vectors = f"v(outp) v(outn) v(xdut.tail) v(xdut.{VBN_PORT.lower()}) {nodes} {saves}"
     step = HELD_WINDOW[1]
+    vbn_step = STEPPED_WINDOW[1]
+    pins = definitions(ANALOG)["ikatank_analog"][0]
     return "\n".join([
-        "* model: whole analog part at a held tail code, and a step of VCM_REF",
+        "* model: whole analog part at a held tail code, a step of VCM_REF, then one of VBN",
         *includes(header, netlist, *files),
-        f".param t_en=2n code_a={code} code_b={code} t_done=15n vtune={TUNE_POINT:g}",
-        f"XDUT {' '.join(analog_pins())} ikatank_analog",
-        f".tran 5p {STEPPED_WINDOW[1]:g}",
+        f".subckt ikatank_held {' '.join(pins)}",
+        *block_lines(blocks),
+        f"VBNS {VBN_PORT} VBN pwl(0 0 {vbn_step:g} 0 {vbn_step + 0.1e-9:g} {VBN_STEP:g})",
+        ".ends ikatank_held",
+        f".param t_en=2n code_a={code} code_b={code} t_done={HELD_DONE:g} vtune={TUNE_POINT:g}",
+        f"XDUT {' '.join(analog_pins())} ikatank_held",
+        f".tran 5p {VBN_WINDOW[1]:g}",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -639,8 +664,48 @@ def peak_deficit(time, outp, outn, edges, amplitude):
     return amplitude - excursion(outp) - excursion(outn)
 
 
+def step_change(times, values, before, after):
+    """Change of sampled values across a step: their mean over the window after it less
+    the line through the window before it, at the same times.
+
+    The held run's bias nodes are still settling, and a plain difference of
+    means would count their drift as the step's.
+    """
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    first = (times >= before[0]) & (times <= before[1])
+    second = (times >= after[0]) & (times <= after[1])
+    if first.sum() < 3 or second.sum() < 1:
+        raise MeasureError("too few samples on either side of the step")
+    line = np.polyfit(times[first], values[first], 1)
+    return float(np.mean(values[second] - np.polyval(line, times[second])))
+
+
+def step_slopes(time, differential, nodes):
+    """Partial slopes of frequency against the common mode and VBN from the held run's two
+    steps, and the amplitude's slope against VBN.
+
+    Across each step df = K_cm dcm + K_vbn dvbn, so the two steps' moves
+    give the two slopes.
+    """
+    steps = (("cm", HELD_WINDOW, STEPPED_WINDOW, CM_STEP / 2), ("vbn", STEPPED_WINDOW, VBN_WINDOW, VBN_STEP / 4))
+    moves, changes, amplitude = [], [], {}
+    for name, before, after, least in steps:
+        instants = np.linspace(before[0], after[1], 2001)
+        move = {node: step_change(instants, np.interp(instants, time, nodes[node]), before, after)
+                for node in ("cm", "vbn")}
+        if abs(move[name]) < least:
+            raise MeasureError(f"the held run's {name} step moved {name} by {1e3 * move[name]:.1f} mV")
+        moves.append([move["cm"], move["vbn"]])
+        changes.append(step_change(*cycle_frequencies(time, differential, before[0], after[1]), before, after))
+        amplitude[name] = step_change(*cycle_peaks(time, differential, before[0], after[1]), before, after)
+    k_cm, k_vbn = np.linalg.solve(np.array(moves), np.array(changes))
+    return {"cm_slope": float(k_cm), "vbn_slope": float(k_vbn), "vbn_amp_slope": amplitude["vbn"] / moves[1][1],
+            "cm_carries_vbn": moves[0][1] / moves[0][0]}
+
+
 def held(folder, devices, gates):
-    names = ["v(outp)", "v(outn)", "v(xdut.tail)"] + [f"v(xdut.xcore.{gate})" for gate in gates.values()]
+    names = ["v(outp)", "v(outn)", "v(xdut.tail)", f"v(xdut.{VBN_PORT.lower()})"]
+    names += [f"v(xdut.xcore.{gate})" for gate in gates.values()]
     names += [f"i({current_vector(name, kind)})" for kind, name, _ in devices]
     time, v = read_raw(folder / "held.raw", names)
     start, stop = HELD_WINDOW
@@ -659,13 +724,13 @@ def held(folder, devices, gates):
 
     result["peak_deficit"] = peak_deficit(time, v["v(outp)"], v["v(outn)"], edges, amplitude)
 
-    # frequency against the output common mode, across the step of VCM_REF
-    common = (v["v(outp)"] + v["v(outn)"]) / 2
-    moved = window_mean(time, common, *STEPPED_WINDOW) - window_mean(time, common, start, stop)
-    if abs(moved) < CM_STEP / 2:
-        raise MeasureError(f"a {1e3 * CM_STEP:g} mV step of VCM_REF moved the output common mode by "
-                           f"{1e3 * moved:.1f} mV")
-    result["cm_slope"] = (frequency_hz(time, differential, *STEPPED_WINDOW) - result["frequency"]) / moved
+    # frequency against the output common mode and against the core's VBN.
+    # From DONE on VBN sits behind its filter, so the common mode's step
+    # carries VBN with it through the coupling capacitors, and VBN's step
+    # moves the common mode a little: the two steps give the two partial
+    # slopes, each move taken less the drift of the window before its step.
+    result.update(step_slopes(time, differential, {
+        "cm": (v["v(outp)"] + v["v(outn)"]) / 2, "vbn": v[f"v(xdut.{VBN_PORT.lower()})"]}))
     for side, kind in (("n", "nfet"), ("p", "pfet")):
         current = sum(v[f"i({current_vector(name, kind_)})"]
                       for kind_, name, side_ in devices if side_ == side)
@@ -750,7 +815,7 @@ def noise_deck(header, netlist, lines, devices, held_result, vdd, gates, v_tail,
         f"VPK VPK_REF 0 {VPK_REF}",
         f"VENT ENT 0 {vdd}",
         *bits,
-        "XDAC TN IREF ENT D0 D1 D2 D3 D4 VBNT NBIAST VCM_REF VPK_REF VDDT 0 tail_dac",
+        "XDAC TN IREF ENT VDDT D0 D1 D2 D3 D4 VBNT NBIAST VCM_REF VPK_REF VDDT 0 tail_dac",
         *tail_caps,
         f"ITS 0 TN dc {tail_sink} ac 0",
         f"VTS TS 0 {v_tail}",
@@ -919,6 +984,7 @@ def fm_deck(header, netlist, extra, blocks, biased, nodes, code, vdd, guesses=No
         "* DONE high: the tuning node follows the VTUNE pin",
         f"VDONE DONE 0 {vdd}",
         "VNIN NIN 0 dc 0 ac 1",
+        f"VBNS {VBN_PORT} VBN dc 0 ac 0",
         *sums,
         *(guessed(guesses) if guesses else [nodeset(fm_core, biased)]),
         ".control",
@@ -1010,12 +1076,14 @@ def run(folder, header, netlist, vdd, temperature):
     # first estimate of the calibrated code, then the amplitude held there
     base, bits = dac_currents(folder, 0.5)
     first = model.search(lambda code: model.amplitude(code, FIRST_EFFICIENCY, r_tank, base, bits), trip_v)[1]
-    ngspice(folder, "held", held_deck(header, netlist, held_files, devices, set(gates.values()), first))
+    held_blocks = analog_blocks(cells, VBN_SPLIT, ground="VSS")
+    ngspice(folder, "held", held_deck(header, netlist, held_files, held_blocks, devices, set(gates.values()), first))
     result = held(folder, devices, gates)
     base, bits = dac_currents(folder, result["v_tail"])
     tail_sink = model.tail_current(first, base, bits)
     tuning["running_f_hz"] = result["frequency"]
     tuning["cm_slope_hz_per_v"] = result["cm_slope"]
+    tuning["vbn_slope_hz_per_v"] = result["vbn_slope"]
 
     # noise at the conduction point
     noise = ngspice(folder, "noise", noise_deck(header, netlist, core, devices, result, vdd, gates,
@@ -1048,11 +1116,12 @@ def run(folder, header, netlist, vdd, temperature):
 
     # FM noise of the varactors' terminal nodes at the model's calibrated code
     code = model.calibration(parameters)[2]
-    fm_blocks = analog_blocks(cells)
+    fm_blocks = analog_blocks(cells, VBN_SPLIT)
     fm_core = block_of(fm_blocks, "osc_core")
     nodes = {"tune": bias_nodes(fm_core, {TUNE_PORT: biased[TUNE_PORT]})[TUNE_PORT],
              **{port.lower(): bias_nodes(fm_core, {port: biased[port]})[port] for port in others},
-             "cm": f"(v({net_of(fm_core, 'OUTP')}) + v({net_of(fm_core, 'OUTN')})) / 2"}
+             "cm": f"(v({net_of(fm_core, 'OUTP')}) + v({net_of(fm_core, 'OUTN')})) / 2",
+             "vbn": f"v({VBN_PORT})"}
     for name in Path(folder).glob("fm_*_*.txt"):
         name.unlink()
     def deck_of(trial, guesses=None):
@@ -1062,8 +1131,11 @@ def run(folder, header, netlist, vdd, temperature):
     level = need(fm, "fm_cm_v", "fm")
     if abs(level - VCM_REF) > 0.05:
         raise MeasureError(f"fm: the operating point holds the output common mode at {level:.3f} V")
+    # the VBN group: the generator and its mirror, and the reference that
+    # feeds it; the output common mode's group takes the rest
     seeds = {"tune": {net_of(fm_core, TUNE_PORT), TUNE_PIN},
-             **{port.lower(): {net_of(fm_core, port)} for port in others}}
+             **{port.lower(): {net_of(fm_core, port)} for port in others},
+             "vbn": {VBN_PORT, "VBN", f"{block_of(fm_blocks, 'tail_dac').instance}.PBIAS", "IREF"}}
     groups = source_groups(noise_devices(fm_blocks, cells), seeds)
     tuning.update({
         "fm_code": code,
@@ -1110,6 +1182,8 @@ def run(folder, header, netlist, vdd, temperature):
     emit(f"kvco{band}_max_mhz_per_v", estimate["kvco_band_max_hz_per_v"] / 1e6)
     emit("kvco_max_mhz_per_v", estimate["kvco_max_hz_per_v"] / 1e6)
     emit("k_cm_held_mhz_per_v", tuning["cm_slope_hz_per_v"] / 1e6)
+    emit("k_vbn_held_mhz_per_v", tuning["vbn_slope_hz_per_v"] / 1e6)
+    emit("amp_vbn_held_v_per_v", result["vbn_amp_slope"])
     emit("cm_ratio", estimate["cm_ratio"])
     for index, name in enumerate(nodes):
         density = sum(cross[index][index] for cross in tuning["fm_cross_v2"].values())
@@ -1130,6 +1204,7 @@ def run(folder, header, netlist, vdd, temperature):
     emit("pn_leeson_dbc", estimate["pn_leeson_dbc"])
     for group in tuning["fm_cross_v2"]:
         emit(f"pn_fm_{group}_dbc", estimate[f"pn_fm_{group}_dbc"])
+    emit("pn_vbn_alone_dbc", estimate["pn_vbn_alone_dbc"])
     emit("pn_1mhz_dbc", estimate["pn_1mhz_dbc"])
 
 

@@ -27,7 +27,7 @@ BAND_WINDOWS = [(400e-9, 420e-9)] + [(100e-9 + 40e-9 * k - 20e-9, 100e-9 + 40e-9
 
 # Segments of the tune record, one a band code, and the part of each that
 # holds the ramp
-TUNE_FIRST = 55e-9
+TUNE_FIRST = 185e-9
 TUNE_SEGMENT = 62e-9
 TUNE_WINDOW = (16e-9, 60e-9)
 

@@ -367,15 +367,18 @@ def tuning_table():
     common = [round(0.55 + 0.1 * column, 2) for column in range(9)]
     return {
         "tank_band": 3, "tune_point_v": 0.95, "cm_point_v": 0.95, "coil_l_h": 3e-9, "coil_r_ohm": 0.0,
-        "running_f_hz": 2.45e9, "cm_slope_hz_per_v": -50e6, "cv_frequency_hz": 2.44e9,
+        "running_f_hz": 2.45e9, "cm_slope_hz_per_v": -50e6, "vbn_slope_hz_per_v": -20e6,
+        "cv_frequency_hz": 2.44e9,
         "cv_tune_v": tune, "cv_cm_v": common,
         "cv_c_f": [[1.3e-12 - 40e-15 * (well - gate) for gate in common] for well in tune],
         "cv_g_s": [[0.3e-3] * len(common) for _ in tune],
         "band_c_f": [1.3e-12 + 0.1e-12 * (band - 3) for band in range(8)], "band_g_s": [0.5e-3] * 8,
         "bias_ports": [], "port_levels_v": [], "port_slopes_f_per_v": [],
-        "fm_code": 5, "fm_nodes": ["tune", "cm"],
-        "fm_cross_v2": {"tune": [[4e-16, 0.0], [0.0, 0.0]], "cm": [[0.0, 0.0], [0.0, 9e-16]]},
-        "tone_gains": {"vtune": [[1.0, 0.0], [0.0, 0.0]], "vcm_ref": [[0.0, 0.0], [1.0, 0.0]]},
+        "fm_code": 5, "fm_nodes": ["tune", "cm", "vbn"],
+        "fm_cross_v2": {"tune": [[4e-16, 0, 0], [0, 0, 0], [0, 0, 0]], "cm": [[0, 0, 0], [0, 9e-16, 0], [0, 0, 0]],
+                        "vbn": [[0, 0, 0], [0, 0, 0], [0, 0, 1e-20]]},
+        "tone_gains": {"vtune": [[1.0, 0.0], [0.0, 0.0], [0.0, 0.0]], "vcm_ref": [[0.0, 0.0], [1.0, 0.0], [0.0, 0.0]],
+                       "vbn": [[0.0, 0.0], [0.0, 0.0], [1.0, 0.0]]},
     }
 
 

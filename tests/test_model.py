@@ -194,7 +194,7 @@ def test_missing_or_garbled_spectrum_fails(tmp_path):
 INDUCTANCE = 3e-9
 TUNE_V = [round(0.15 + 0.1 * row, 2) for row in range(16)]
 CM_V = [round(0.55 + 0.1 * column, 2) for column in range(9)]
-NODES = ["tune", "vtuned", "cm"]
+NODES = ["tune", "vtuned", "cm", "vbn"]
 
 
 def linear_tuning(base=1.3e-12, slope=40e-15, gain=0.8, port_slope=30e-15, loss=0.3e-3):
@@ -209,18 +209,20 @@ def linear_tuning(base=1.3e-12, slope=40e-15, gain=0.8, port_slope=30e-15, loss=
     return {
         "tank_band": 3, "tune_point_v": 0.95, "cm_point_v": 0.95, "coil_l_h": INDUCTANCE, "coil_r_ohm": 0.0,
         "running_f_hz": model.resonance_hz(INDUCTANCE, base + 0.1e-12), "cm_slope_hz_per_v": -50e6,
-        "cv_frequency_hz": 2.44e9, "cv_tune_v": TUNE_V, "cv_cm_v": CM_V,
+        "vbn_slope_hz_per_v": -20e6, "cv_frequency_hz": 2.44e9, "cv_tune_v": TUNE_V, "cv_cm_v": CM_V,
         "cv_c_f": table, "cv_g_s": [[loss] * len(CM_V) for _ in TUNE_V],
         "band_c_f": [base + 0.1e-12 * (band - 3) for band in range(8)],
         "band_g_s": [0.5e-3] * 8,
         "bias_ports": ["VTUNED"], "port_levels_v": [[gain * tune - 0.6 for tune in TUNE_V]],
         "port_slopes_f_per_v": [[[-port_slope] * len(CM_V) for _ in TUNE_V]],
         "fm_code": 5, "fm_nodes": NODES,
-        "fm_cross_v2": {"tune": [[1e-16, 0.8e-16, 0], [0.8e-16, 0.64e-16, 0], [0, 0, 0]],
-                        "vtuned": [[0, 0, 0], [0, 4e-16, 0], [0, 0, 0]],
-                        "cm": [[0, 0, 0], [0, 0, 0], [0, 0, 9e-16]]},
-        "tone_gains": {"vtune": [[1.0, 0.0], [0.8, 0.0], [0.0, 0.0]],
-                       "vcm_ref": [[0.0, 0.0], [0.0, 0.0], [1.0, 0.0]]},
+        "fm_cross_v2": {"tune": [[1e-16, 0.8e-16, 0, 0], [0.8e-16, 0.64e-16, 0, 0], [0, 0, 0, 0], [0, 0, 0, 0]],
+                        "vtuned": [[0, 0, 0, 0], [0, 4e-16, 0, 0], [0, 0, 0, 0], [0, 0, 0, 0]],
+                        "vbn": [[0, 0, 0, 0], [0, 0, 0, 0], [0, 0, 0, 0], [0, 0, 0, 25e-16]],
+                        "cm": [[0, 0, 0, 0], [0, 0, 0, 0], [0, 0, 9e-16, 0], [0, 0, 0, 0]]},
+        "tone_gains": {"vtune": [[1.0, 0.0], [0.8, 0.0], [0.0, 0.0], [0.0, 0.0]],
+                       "vcm_ref": [[0.0, 0.0], [0.0, 0.0], [1.0, 0.0], [0.0, 0.0]],
+                       "vbn": [[0.0, 0.0], [0.0, 0.0], [0.0, 0.0], [1.0, 0.0]]},
     }
 
 
@@ -291,6 +293,14 @@ def test_node_sensitivities_of_linear_varactors():
     assert model.common_mode_ratio(p) == pytest.approx(50e6 / (-slope * 70e-15), rel=1e-6)
     assert found["cm"][0] == pytest.approx(-50e6, rel=1e-6)
 
+    # VBN keeps the held run's slope at the held point, and scales as df/dC
+    # elsewhere, since the pairs' dC/dVBN is taken alike everywhere
+    held = model.running_capacitance(p, point, 3, p["held_amplitude_v"])
+    assert model.node_sensitivities(p, point, p["held_amplitude_v"], held)["vbn"][0] == pytest.approx(-20e6, rel=1e-9)
+    lower = model.running_capacitance(p, point, 5, 0.6)
+    ratio = model.frequency_slope(lower, INDUCTANCE, 0.0) / model.frequency_slope(held, INDUCTANCE, 0.0)
+    assert model.node_sensitivities(p, point, 0.6, lower)["vbn"][0] == pytest.approx(-20e6 * ratio[0], rel=1e-9)
+
     # a held slope of the wrong sign fails
     p["tuning"]["cm_slope_hz_per_v"] = 50e6
     with pytest.raises(model.ModelError):
@@ -332,8 +342,14 @@ def test_sweep_over_the_lock_range():
     assert rows and all(model.LOCK_RANGE_HZ[0] <= row["f_hz"] <= model.LOCK_RANGE_HZ[1] for row in rows)
     assert {row["band"] for row in rows} >= {3}
     for row in rows:
-        terms = [row["pn_leeson_dbc"], row["pn_fm_tune_dbc"], row["pn_fm_vtuned_dbc"], row["pn_fm_cm_dbc"]]
+        terms = [row["pn_leeson_dbc"], row["pn_fm_tune_dbc"], row["pn_fm_vtuned_dbc"], row["pn_fm_cm_dbc"],
+                 row["pn_fm_vbn_dbc"]]
         assert row["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(sum(10 ** (term / 10) for term in terms)))
+        # VBN's density is the vbn group's alone, so its own term is that group's:
+        # (K_VBN 50 nV/rtHz)^2 / (2 fm^2)
+        assert row["pn_vbn_alone_dbc"] == pytest.approx(row["pn_fm_vbn_dbc"], abs=1e-9)
+        assert 10 ** (row["pn_vbn_alone_dbc"] / 10) == pytest.approx(
+            (row["k_vbn_hz_per_v"] * 50e-9) ** 2 / 2e12, rel=1e-9)
 
     # at the tuning point of the tank band the frozen code keeps the calibrated amplitude
     calibrated = model.calibration(p)
@@ -360,7 +376,8 @@ def test_sweep_with_no_carrier_in_the_lock_range_fails():
 
 
 @pytest.mark.parametrize("damage", ["missing_key", "short_row", "text_port", "band_count", "loss_rows",
-                                    "levels", "nodes", "asymmetric", "negative_density", "tone_shape"])
+                                    "levels", "nodes", "no_vbn", "no_vbn_slope", "asymmetric", "negative_density",
+                                    "tone_shape"])
 def test_garbled_tuning_table_fails(tmp_path, damage):
     data = parameters()
     tuning = linear_tuning()
@@ -377,13 +394,19 @@ def test_garbled_tuning_table_fails(tmp_path, damage):
     elif damage == "levels":
         tuning["port_levels_v"][0] = tuning["port_levels_v"][0][:-1]
     elif damage == "nodes":
-        tuning["fm_nodes"] = ["tune", "cm", "vtuned"]
+        tuning["fm_nodes"] = ["tune", "cm", "vtuned", "vbn"]
+    elif damage == "no_vbn":
+        tuning["fm_nodes"] = NODES[:-1]
+        tuning["fm_cross_v2"] = {group: [row[:-1] for row in cross[:-1]] for group, cross in tuning["fm_cross_v2"].items()}
+        tuning["tone_gains"] = {source: gains[:-1] for source, gains in tuning["tone_gains"].items()}
+    elif damage == "no_vbn_slope":
+        del tuning["vbn_slope_hz_per_v"]
     elif damage == "asymmetric":
         tuning["fm_cross_v2"]["tune"][0][1] = 0.0
     elif damage == "negative_density":
         tuning["fm_cross_v2"]["cm"][2][2] = -1e-16
     else:
-        tuning["tone_gains"]["vtune"] = [[1.0], [0.8], [0.0]]
+        tuning["tone_gains"]["vtune"] = [[1.0], [0.8], [0.0], [0.0]]
     data["tuning"] = tuning
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(data))
@@ -576,3 +599,47 @@ def test_peak_deficit_needs_a_cycle():
     time = np.linspace(0, 1e-9, 100)
     with pytest.raises(MeasureError):
         modelbench.peak_deficit(time, time, time, np.array([0.5e-9]), 0.6)
+
+
+def test_step_change_takes_out_the_drift_before_the_step():
+    # a line of 2 per unit time plus a step of 0.5 at t = 10: a plain
+    # difference of the window means (0-8 and 12-20) would read 0.5 + 24
+    times = np.linspace(0, 20, 2001)
+    values = 1.0 + 2 * times + 0.5 * (times > 10)
+    assert modelbench.step_change(times, values, (0, 8), (12, 20)) == pytest.approx(0.5, abs=1e-9)
+    # with no drift it is the difference of the means
+    flat = 3.0 - 0.2 * (times > 10)
+    assert modelbench.step_change(times, flat, (0, 8), (12, 20)) == pytest.approx(-0.2, abs=1e-12)
+    with pytest.raises(MeasureError):
+        modelbench.step_change(times, values, (0, 0.01), (12, 20))
+
+
+def test_vbn_split_moves_the_core_port_alone():
+    cells, _ = modelbench.cell_library(Path(__file__).resolve().parent.parent / "circuits/ikatank.sp")
+    blocks = modelbench.analog_blocks(cells, modelbench.VBN_SPLIT, ground="VSS")
+    core = modelbench.block_of(blocks, "osc_core")
+    dac = modelbench.block_of(blocks, "tail_dac")
+    assert modelbench.net_of(core, "VBN") == modelbench.VBN_PORT
+    assert modelbench.net_of(dac, "VBN") == "VBN"
+    assert modelbench.net_of(core, "VSS") == "VSS"
+    # at the top level VSS is the bench's ground
+    top = modelbench.analog_blocks(cells, modelbench.VBN_SPLIT)
+    assert modelbench.net_of(modelbench.block_of(top, "osc_core"), "VSS") == "0"
+
+
+def test_step_slopes_split_the_two_nodes():
+    # the carrier follows -40 MHz/V of common mode and -10 MHz/V of VBN; the
+    # common mode's step carries VBN by 0.6 and VBN's step moves the common
+    # mode by a tenth, and both nodes drift before the steps
+    time = np.arange(0, modelbench.VBN_WINDOW[1] + 1e-12, 2e-12)
+    cm_step, vbn_step = modelbench.HELD_WINDOW[1], modelbench.STEPPED_WINDOW[1]
+    cm = 0.95 + 2e4 * time * 1e-3 + 0.02 * (time > cm_step) + 0.002 * (time > vbn_step)
+    vbn = 1.18 + 1e5 * time * 1e-3 + 0.012 * (time > cm_step) + 0.02 * (time > vbn_step)
+    frequency = 2.45e9 - 40e6 * (cm - 0.95) - 10e6 * (vbn - 1.18)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))))
+    amplitude = 0.6 - 0.1 * (vbn - 1.18)
+    found = modelbench.step_slopes(time, amplitude * np.sin(phase), {"cm": cm, "vbn": vbn})
+    assert found["cm_slope"] == pytest.approx(-40e6, rel=0.01)
+    assert found["vbn_slope"] == pytest.approx(-10e6, rel=0.01)
+    assert found["vbn_amp_slope"] == pytest.approx(-0.1, rel=0.05)
+    assert found["cm_carries_vbn"] == pytest.approx(0.6, rel=0.01)

@@ -3,11 +3,13 @@
 # =============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ikatank.measure import MeasureError
+from ikatank.modelbench import definitions, spice_lines
 from ikatank.tones import comparison, model_sidebands, post, sideband_dbc, tone_fit
 
 CARRIER = 2.55e9
@@ -83,11 +85,12 @@ def test_zero_deviation_has_no_sideband():
 
 def test_model_sidebands_at_the_worst_point():
     estimate = {"worst_tune_v": 1.45, "worst_band": 0, "worst_code": 10, "worst_f_hz": 2.43e9,
-                "tone_vtune_hz_per_v": 100e6, "tone_vcm_ref_hz_per_v": 50e6}
+                "tone_vtune_hz_per_v": 100e6, "tone_vcm_ref_hz_per_v": 50e6, "tone_vbn_hz_per_v": 20e6}
     point, sidebands = model_sidebands(estimate)
     assert (point["tune_v"], point["band"], point["code"]) == (1.45, 0, 10)
     assert sidebands["vtune"] == pytest.approx(20 * math.log10(0.5), abs=1e-9)
     assert sidebands["vtune"] - sidebands["vcm_ref"] == pytest.approx(6.02, abs=0.01)
+    assert sidebands["vbn"] == pytest.approx(20 * math.log10(0.1), abs=1e-9)
     with pytest.raises(MeasureError):
         model_sidebands({})
     del estimate["tone_vcm_ref_hz_per_v"]
@@ -105,3 +108,25 @@ def test_comparison_judges_the_difference_either_way():
         comparison({"vtune": -8.0}, {"vcm_ref": -6.5})
     with pytest.raises(MeasureError):
         comparison({"vtune": -8.0}, {})
+
+
+# -----------------------------------------------------------------------------
+# The bench's blocks against the top level
+# -----------------------------------------------------------------------------
+
+def test_tone_bench_wires_the_blocks_as_the_top_level_does():
+    """The tones bench instantiates the analog part's blocks itself, so that a tone
+    can sit in series with the core's VBN port. Its blocks must be the top level's,
+    with only the three tone nets moved."""
+    root = Path(__file__).resolve().parent.parent
+    top = definitions(root / "circuits/ikatank.sp")["ikatank_analog"][1]
+    bench = [line for line in spice_lines(root / "benches/tones.sp")
+             if line.split()[0].upper() in {line.split()[0].upper() for line in top}]
+    assert len(bench) == len(top)
+    moved = {"VTUNE": "VTUNEP", "VCM_REF": "VCM_REFP", "VSS": "0"}
+    for wanted, found in zip(top, bench):
+        words = wanted.split()
+        nets = [moved.get(net.upper(), net) for net in words[1:-1]]
+        if words[-1].lower() == "osc_core":
+            nets[words[1:-1].index("VBN")] = "VBNP"
+        assert found.split() == [words[0], *nets, words[-1]]

@@ -9,7 +9,10 @@ deg at ff_cold and up to 175 deg at ff_hot, and the PMOS pair for 178 deg at tt 
 220 deg at ff_hot, against 168.5 deg for a half sine. Neither pair runs in class C at every corner,
 and the PMOS pair runs in class B. At every rising edge of EN the core starts at full tail code, and
 a binary search then finds the lowest tail code whose differential peak amplitude reaches the
-target, using a peak detector, a replica follower and a StrongARM comparator. The search logic is
+target, using a peak detector, a replica follower and a StrongARM comparator. The NMOS pair's gate
+bias VBN reaches the core through a low-pass near 47 kHz (1.9 MOhm and 1.8 pF), which a switch
+bypasses until DONE, so that VBN follows the start and the search's code steps and its reference
+noise is filtered afterwards. The search logic is
 synthesisable SystemVerilog and runs inside the ngspice transient through d_cosim and Verilator. A
 resistor-loaded differential buffer drives the LO outputs.
 
@@ -36,7 +39,7 @@ script, and every bench of the whole circuit simulates it from its extracted lay
                |  Ctail on TAIL                                         |
                |  varactors <-- TUNE, TUNEM, TUNED <-- tune_bias <--    |
                |     VTUNE, VCM_REF, DONE                               |
-               |  tail_dac <-- CODE[4:0], EN, IREF;  --> VBN, NBIAS     |
+               |  tail_dac <-- CODE[4:0], EN, DONE, IREF; --> VBN, NBIAS|
                |                                                        |
                |  peak_detector  OUTP, OUTN --> HOLD  <-- RST           |
                |  comparator     HOLD vs replica(VPK_REF) --> DEC       |
@@ -134,12 +137,17 @@ own loss and the coil's loss at the running frequency. Leeson's noise factor add
 4kT/R_tank (which counts the varactors' loss, since their behavioural series resistance makes no
 noise in ngspice) the drain noise of each pair at its conduction point, weighted by an impulse
 sensitivity function taken from the held waveform, and the tail DAC's noise near 2 f0. Each FM
-term is K' S K / (2 fm^2), with S the cross density of the varactor nodes of one source group
-from one .noise run at 1 MHz at the corner, and K the nodes' sensitivities at the point: the
-tuning node (VTUNE's 10 kOhm and the hand-over switch), the middle and upper groups' wells on their
-followers, and the output common mode inside the common-mode loop's bandwidth. The common mode's
-sensitivity is the sum of the groups' gate-to-well slopes, scaled by the ratio of the held run's
-VCM_REF step to that sum at 0.95 V. The phase-noise figure is the worst point, printed with its
+term is K' S K / (2 fm^2), with S the cross density of the nodes of one source group from one
+.noise run at 1 MHz at the corner, and K the nodes' sensitivities at the point: the tuning node
+(VTUNE's 10 kOhm and the hand-over switch), the middle and upper groups' wells on their followers,
+the output common mode inside the common-mode loop's bandwidth, and the NMOS pair's gate bias VBN
+at the core's port. The held run steps VCM_REF and then a source in series with the core's VBN
+port, and the two steps give the carrier's partial slopes against the common mode and VBN, each
+move taken less the drift of the window before its step (Design notes, section 7.3). The common
+mode's sensitivity is the sum of the groups' gate-to-well slopes, scaled by the ratio of its
+partial slope to that sum at 0.95 V. VBN's is the pairs' dC/dVBN from its partial slope, turned
+into frequency at each point. The vbn source group holds the VBN generator, its mirror and the
+reference that feeds them. The phase-noise figure is the worst point, printed with its
 tuning voltage and band code, and `make pn` prints L(1 MHz) against VTUNE. ngspice has no periodic
 noise analysis, so the figure is an estimate. The model bench gave, in the CI run
 of 4fdbba8 on the extracted core:
@@ -188,7 +196,7 @@ The review runs below are make targets outside CI. Each figure names its target 
 | `make conduction` (commit 40157e0) | NMOS pair 137 deg (ff_cold) to 175 deg (ff_hot), 150.6 deg at tt; PMOS pair 162.5 deg (ss_cold) to 220.3 deg (ff_hot), 178 deg at tt |
 | `make tones` (commit 40157e0) | at the model's worst point of ff_hot (VTUNE 0.80 V, band code 4, tail code 8) the FM sidebands of 10 mV at 1 MHz agree with the model within 0.26 dB (VTUNE) and 0.25 dB (VCM_REF); 3876 s of CPU |
 | `make crossings` with `CORNERS="ss_1v98_cold ff_1v62_hot"` (commit f1d48e8, the model bench again at 5a1f8ae) | every bench with a row ran with no ngspice error and a value for each row; only the conduction rows (out of reach) are missed; phase noise -113.6 dBc/Hz and -111.9 dBc/Hz, overlap 18.2 MHz at ss, 1.98 V, -20 C, KVCO 129.0 MHz/V at ff, 1.62 V, 85 C; table in doc/design_review.rst, section 5 |
-| `make settle` (commit 37441af) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.05 % at ss_cold (code 5, 0.579 V) and -0.48 % at ff_hot (code 6, 0.606 V), within 1 %; not run again on the present core |
+| `make settle` (circuits of COMMIT1, run before the commit) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.04 % at ss_cold (code 5, 0.594 V) and -0.07 % at ff_hot (code 9, 0.649 V); VBN moves by 0.6 mV at ss_cold between the two windows; 775 s of CPU |
 | `python3 -m ikatank.mismatch --samples 20`, make mc's command with 20 samples (commit 4fdbba8) | trip over 20 samples: mean 0.556 V and sigma 13.7 mV at tt, 0.547 V and 13.2 mV at ss_cold; implied calibrated amplitude: mean 0.574 V and 0.560 V, three sigma 0.527 V to 0.621 V at tt and 0.510 V to 0.611 V at ss_cold; the 100-sample make mc was not run on the present core |
 | `make review` (commit 37441af, tt) | band 0 then EN pulse and band 7: codes 1 and 10, 0.616 V and 0.584 V; band 7 without the pulse: code kept at 1 and 0.322 V, out of the window as expected; a 22 ns EN pulse in the MSB window: the search restarts and ends at code 5 as undisturbed; EN 0.4 ns before and 0.6 ns after a CLK edge: code 5 both times; not run again on the present core |
 | `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot); not run again on the present core |
@@ -219,6 +227,8 @@ start-up, when the frequency was still settling at ss_cold (band code 1 fell fro
 | pushing | step cap 5 ps to 10 ps | tt, commit 2620ebc circuits | worst 16.385 and 16.507 MHz/V (0.7 %), code 0 11.475 and 11.396, code 5 11.176 and 11.127 | 709 s and 390 s |
 | startup | step cap 5 ps to 10 ps (not taken) | tt, ss_cold, ff_hot, commit 2620ebc circuits | t90 at ss_cold 26.12 and 25.71 ns (1.6 %), envelope at ff_hot 0.349 and 0.360 % (3 %) | 235 s and 88 s (tt) |
 | calibrate | step cap 20 ps to 25 ps and 30 ps (not taken) | tt, commit 2620ebc circuits | amplitude 0.5858, 0.5854 and 0.5851 V | 219 s, 206 s and 221 s of wall time with three at once, so no saving |
+| model (held run) | DONE at 150 ns instead of 15 ns, windows 30 ns later, a step of VBN after that of VCM_REF, and the two partial slopes taken less each window's drift | ss_hot, circuits of commit 02eacfd | held amplitude 0.6347 and 0.6322 V, model code 7 and 7, error 7.02 and 7.38 %; common-mode slope -57.7 and -31.6 MHz/V, the first inflated by VBN's drift after the start | not measured |
+| tune | DONE at 150 ns instead of 15 ns, record 130 ns later (680 ns) | ss_cold, circuits of 02eacfd and then with VBN's filter; ff_cold and ff_hot against the CI run of 4fdbba8 | ss_cold: overlap 18.58 and 18.62 MHz, largest KVCO 70.3 and 71.5 MHz/V, and with the filter and DONE at 15 ns 186.9 MHz/V (Design notes, section 7.3); coverage margin 47.4 and 47.4 MHz (ff_cold); largest KVCO 115.8 and 115.7 MHz/V (ff_cold), 123.4 and 122.7 MHz/V (ff_hot) | not measured |
 
 ## 3. Set-up
 
@@ -253,7 +263,7 @@ print a table at the end.
 | `make review` | the band change with and without an EN pulse, a 22 ns EN pulse in the MSB window, and EN just before and after a CLK edge (`CORNERS="tt ss_cold ff_hot"` for more corners) |
 | `make tune` | the tune bench at the five corners, a table of overlap, coverage and KVCO, and the curves in build/tune/curves.csv |
 | `make railtune`, `make railband` | calibration, and the band change through an EN pulse, with the VTUNE pin at 0 V, 0.95 V and VDD from t = 0, at ss_cold and ff_hot |
-| `make tones` | the model at ff_hot, then 10 mV tones at 1 MHz on VTUNE and on VCM_REF at the model's worst tuning point and band code, whose FM sidebands are compared with the model's conversion |
+| `make tones` | the model at one corner (`TONE_CORNER=ss_hot`; ff_hot unless given), then 10 mV tones at 1 MHz on VTUNE, on VCM_REF and in series with the core's VBN port at the model's worst tuning point and band code, whose FM sidebands are compared with the model's conversion |
 | `make crossings` | every bench with a row, and the buffer and threshold benches, at the four crossings of the ranges (`CORNERS="ss_1v98_cold ff_1v62_hot"` for two), four benches at once |
 | `make blocks` | codestep, threshold and held codes at ss_cold and ff_hot |
 | `make groups` | one varactor finger and the candidate well followers at tt, ss_cold and ff_hot, then the search over group sizes and followers for the least KVCO peak at ff_hot at a given fine range at ss_cold |
@@ -282,7 +292,7 @@ The table below lists the pins of `ikatank` in circuits/ikatank.sp.
 | OUTP, OUTN | inout | tank nodes, to the 3 nH differential coil; they rest at VDD while EN is low |
 | LOP, LON | output | LO outputs, up to 50 fF a side |
 | CODE[4:0] | output | tail code, 31 while EN is low, final after DONE |
-| DONE | output | calibration finished; the code then stays fixed until EN falls |
+| DONE | output | calibration finished; the code then stays fixed until EN falls, and VBN's filter holds the pair's gate bias |
 
 While EN is low every bias branch, the tail DAC, the common-mode OTA, the detector, the replica,
 the comparator's sinks, the buffer and the well followers of the middle and upper varactor groups
