@@ -482,8 +482,9 @@ to filter it below the diode's own node. The model bench now takes VBN's
 density from its noise runs (VBN is a node of the FM deck, with its cross
 densities and a tone source in series with the core's VBN port) and the
 carrier's slope from a step of that source in the held run, and adds the
-term to the phase noise. On the circuit as it was, the model bench at five
-corners (extracted core, no mismatch) gave:
+term to the phase noise. On the circuits of commit 02eacfd, ``signoff sim``
+runs of that model bench at five corners (extracted core, no mismatch)
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -566,7 +567,8 @@ slope: at ss_hot, on the circuit as it was, the held run as it was (DONE at
 present held run -31.6 MHz/V. With
 the filter, the common mode's group at ss_hot rises from -123.0 dBc/Hz to
 -119.3 dBc/Hz, since its noise now also moves VBN, and VBN's group falls to
--134.5 dBc/Hz. The model bench at five corners then gives:
+-134.5 dBc/Hz. ``signoff sim`` runs of the model bench at five corners on
+the circuits of commit 9ebff21 gave:
 
 .. list-table::
    :header-rows: 1

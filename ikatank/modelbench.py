@@ -16,8 +16,7 @@ import numpy as np
 
 from ikatank import model, post
 from ikatank.conduction import SPICEINIT, conduction, current_vector, cycle_grid, pair_devices, subckt_lines
-from ikatank.measure import MeasureError, crossings, cycle_peaks, emit, peak_amplitude_v, read_raw
-from ikatank.tuning import cycle_frequencies
+from ikatank.measure import MeasureError, crossings, emit, frequency_hz, peak_amplitude_v, read_raw, window_mean
 
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "circuits/ikatank.sp"
@@ -34,17 +33,19 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Held run. DONE rises 150 ns after EN, when VBN lies within about 12 mV of
 # its settled level at ss_hot (its generator recovers from the start's kick
-# through the pair's gate network for some 300 ns), and the frequency has
-# settled from it 25 ns later. Then VCM_REF steps, and then a source in
-# series with the core's VBN port. Each step's window starts 20 ns to 25 ns
-# after it. From DONE on the source's step is shared between the core's gate
-# network and VBN's filter capacitor, so the port moves by some 40 % of it.
+# through the pair's gate network for some 300 ns). Then VCM_REF steps, and
+# then a source in series with the core's VBN port. The frequency settles
+# some 40 ns after DONE and after each step, and each window starts 40 ns
+# after its event: a window that still held the last event's settling and was
+# extrapolated as a drift misread VBN's slope by up to half. From DONE on the
+# source's step is shared between the core's gate network and VBN's filter
+# capacitor, so the port moves by some 40 % of it.
 HELD_DONE = 150e-9
-HELD_WINDOW = (175e-9, 205e-9)
+HELD_WINDOW = (190e-9, 230e-9)
 CM_STEP = 0.02
-STEPPED_WINDOW = (225e-9, 250e-9)
+STEPPED_WINDOW = (270e-9, 300e-9)
 VBN_STEP = 0.05
-VBN_WINDOW = (275e-9, 300e-9)
+VBN_WINDOW = (340e-9, 370e-9)
 
 # Tank band and tuning point, as the fixture sets them
 TANK_BITS = (1, 1, 0)
@@ -664,40 +665,24 @@ def peak_deficit(time, outp, outn, edges, amplitude):
     return amplitude - excursion(outp) - excursion(outn)
 
 
-def step_change(times, values, before, after):
-    """Change of sampled values across a step: their mean over the window after it less
-    the line through the window before it, at the same times.
-
-    The held run's bias nodes are still settling, and a plain difference of
-    means would count their drift as the step's.
-    """
-    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
-    first = (times >= before[0]) & (times <= before[1])
-    second = (times >= after[0]) & (times <= after[1])
-    if first.sum() < 3 or second.sum() < 1:
-        raise MeasureError("too few samples on either side of the step")
-    line = np.polyfit(times[first], values[first], 1)
-    return float(np.mean(values[second] - np.polyval(line, times[second])))
-
-
 def step_slopes(time, differential, nodes):
     """Partial slopes of frequency against the common mode and VBN from the held run's two
     steps, and the amplitude's slope against VBN.
 
-    Across each step df = K_cm dcm + K_vbn dvbn, so the two steps' moves
-    give the two slopes.
+    Across each step df = K_cm dcm + K_vbn dvbn, so the two steps' moves,
+    each the difference of the settled windows on either side, give the two
+    slopes.
     """
     steps = (("cm", HELD_WINDOW, STEPPED_WINDOW, CM_STEP / 2), ("vbn", STEPPED_WINDOW, VBN_WINDOW, VBN_STEP / 4))
     moves, changes, amplitude = [], [], {}
     for name, before, after, least in steps:
-        instants = np.linspace(before[0], after[1], 2001)
-        move = {node: step_change(instants, np.interp(instants, time, nodes[node]), before, after)
+        move = {node: window_mean(time, nodes[node], *after) - window_mean(time, nodes[node], *before)
                 for node in ("cm", "vbn")}
         if abs(move[name]) < least:
             raise MeasureError(f"the held run's {name} step moved {name} by {1e3 * move[name]:.1f} mV")
         moves.append([move["cm"], move["vbn"]])
-        changes.append(step_change(*cycle_frequencies(time, differential, before[0], after[1]), before, after))
-        amplitude[name] = step_change(*cycle_peaks(time, differential, before[0], after[1]), before, after)
+        changes.append(frequency_hz(time, differential, *after) - frequency_hz(time, differential, *before))
+        amplitude[name] = peak_amplitude_v(time, differential, *after) - peak_amplitude_v(time, differential, *before)
     k_cm, k_vbn = np.linalg.solve(np.array(moves), np.array(changes))
     return {"cm_slope": float(k_cm), "vbn_slope": float(k_vbn), "vbn_amp_slope": amplitude["vbn"] / moves[1][1],
             "cm_carries_vbn": moves[0][1] / moves[0][0]}

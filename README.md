@@ -196,7 +196,7 @@ The review runs below are make targets outside CI. Each figure names its target 
 | `make conduction` (commit 40157e0) | NMOS pair 137 deg (ff_cold) to 175 deg (ff_hot), 150.6 deg at tt; PMOS pair 162.5 deg (ss_cold) to 220.3 deg (ff_hot), 178 deg at tt |
 | `make tones` (commit 40157e0) | at the model's worst point of ff_hot (VTUNE 0.80 V, band code 4, tail code 8) the FM sidebands of 10 mV at 1 MHz agree with the model within 0.26 dB (VTUNE) and 0.25 dB (VCM_REF); 3876 s of CPU |
 | `make crossings` with `CORNERS="ss_1v98_cold ff_1v62_hot"` (commit f1d48e8, the model bench again at 5a1f8ae) | every bench with a row ran with no ngspice error and a value for each row; only the conduction rows (out of reach) are missed; phase noise -113.6 dBc/Hz and -111.9 dBc/Hz, overlap 18.2 MHz at ss, 1.98 V, -20 C, KVCO 129.0 MHz/V at ff, 1.62 V, 85 C; table in doc/design_review.rst, section 5 |
-| `make settle` (circuits of COMMIT1, run before the commit) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.04 % at ss_cold (code 5, 0.594 V) and -0.07 % at ff_hot (code 9, 0.649 V); VBN moves by 0.6 mV at ss_cold between the two windows; 775 s of CPU |
+| `make settle` (circuits of 9ebff21, run before the commit) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.04 % at ss_cold (code 5, 0.594 V) and -0.07 % at ff_hot (code 9, 0.649 V); VBN moves by 0.6 mV at ss_cold between the two windows; 775 s of CPU |
 | `python3 -m ikatank.mismatch --samples 20`, make mc's command with 20 samples (commit 4fdbba8) | trip over 20 samples: mean 0.556 V and sigma 13.7 mV at tt, 0.547 V and 13.2 mV at ss_cold; implied calibrated amplitude: mean 0.574 V and 0.560 V, three sigma 0.527 V to 0.621 V at tt and 0.510 V to 0.611 V at ss_cold; the 100-sample make mc was not run on the present core |
 | `make review` (commit 37441af, tt) | band 0 then EN pulse and band 7: codes 1 and 10, 0.616 V and 0.584 V; band 7 without the pulse: code kept at 1 and 0.322 V, out of the window as expected; a 22 ns EN pulse in the MSB window: the search restarts and ends at code 5 as undisturbed; EN 0.4 ns before and 0.6 ns after a CLK edge: code 5 both times; not run again on the present core |
 | `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot); not run again on the present core |
