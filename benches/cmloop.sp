@@ -2,6 +2,7 @@
 .include circuits/osc_core.sp
 .include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
+.include circuits/vbn_filter.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
 .include circuits/comparator.sp
@@ -13,13 +14,14 @@
 .param t_en=1n en0=1 code_a=5 code_b=5
 
 * blocks wired as in ikatank_analog, with VBP split into VBPA (amplifier) and VBPB (core)
-XDAC  TAIL IREF EN DONE D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac
+XDAC  TAIL IREF EN D0 D1 D2 D3 D4 VBNG VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac
 XCORE OUTP OUTN TAIL VBPB VBN TUNE TUNEM TUNED B0 B1 B2 VDD 0 osc_core
 XTUNE VTUNE TUNE TUNEM TUNED VCM_REF DONE EN NBIAS VDD 0 tune_bias
 XCM   OUTP OUTN VCM_REF VBPA EN D0 D1 D2 D3 D4 NBIAS VDD 0 cm_loop
 XDET  OUTP OUTN VCM_REF RST HOLD EN NBIAS VDD 0 peak_detector
 XCMP  HOLD VPK_REF STROBE DEC EN NBIAS VDD 0 comparator
 XBUF  OUTP OUTN LOP LON EN NBIAS VDD 0 out_buffer
+XVBF  VBNG VBN DONE 0 vbn_filter
 
 * Middlebrook injection: series voltage, then shunt current into the core side
 VINJ VBPB VBPA DC 0 AC 1

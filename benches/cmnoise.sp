@@ -2,6 +2,7 @@
 .include circuits/osc_core.sp
 .include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
+.include circuits/vbn_filter.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
 .include circuits/comparator.sp
@@ -21,13 +22,14 @@ VRST   RST    0 0
 VSTB   STROBE 0 0
 VDONE  DONE   0 {vdd}
 
-XDAC  TAIL IREF EN DONE D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac
+XDAC  TAIL IREF EN D0 D1 D2 D3 D4 VBNG VBN NBIAS VCM_REF VPK_REF VDD 0 tail_dac
 XCORE OUTP OUTN TAIL VBP VBN TUNE TUNEM TUNED B0 B1 B2 VDD 0 osc_core
 XTUNE VTUNE TUNE TUNEM TUNED VCM_REF DONE EN NBIAS VDD 0 tune_bias
 XCM   OUTP OUTN VCM_REF VBP EN D0 D1 D2 D3 D4 NBIAS VDD 0 cm_loop
 XDET  OUTP OUTN VCM_REF RST HOLD EN NBIAS VDD 0 peak_detector
 XCMP  HOLD VPK_REF STROBE DEC EN NBIAS VDD 0 comparator
 XBUF  OUTP OUTN LOP LON EN NBIAS VDD 0 out_buffer
+XVBF  VBNG VBN DONE 0 vbn_filter
 
 * output common mode, and a dummy input for the noise analysis
 BCM  CM 0 V = (v(outp) + v(outn)) / 2

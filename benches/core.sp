@@ -2,6 +2,7 @@
 .include circuits/osc_core.sp
 .include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
+.include circuits/vbn_filter.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
 .include circuits/comparator.sp

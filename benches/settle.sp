@@ -7,6 +7,7 @@
 .include circuits/osc_core.sp
 .include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
+.include circuits/vbn_filter.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
 .include circuits/comparator.sp
@@ -42,7 +43,7 @@ set filetype=binary
 save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) v(vdd)
 
 * tail DAC
-save v(xdut.xana.vbn) v(xdut.xana.xdac.vbng) v(xdut.xana.tail) v(xdut.xana.nbias) v(xdut.xana.xdac.pbias)
+save v(xdut.xana.vbn) v(xdut.xana.vbng) v(xdut.xana.tail) v(xdut.xana.nbias) v(xdut.xana.xdac.pbias)
 save v(xdut.xana.xdac.vcas) v(xdut.xana.xdac.scas) v(xdut.xana.xdac.svbn)
 save v(xdut.xana.xdac.gbase) v(xdut.xana.xdac.g0) v(xdut.xana.xdac.g1) v(xdut.xana.xdac.g2)
 save v(xdut.xana.xdac.g3) v(xdut.xana.xdac.g4)

@@ -2,6 +2,7 @@
 .include circuits/osc_core.sp
 .include circuits/tune_bias.sp
 .include circuits/tail_dac.sp
+.include circuits/vbn_filter.sp
 .include circuits/cm_loop.sp
 .include circuits/peak_detector.sp
 .include circuits/comparator.sp
@@ -25,13 +26,14 @@
 * sits in series with the fixture's source, between its resistor and the pin
 * (the same as adding the tone to the source), or between the DAC's VBN and
 * the core. tests/test_tones.py holds these lines to the top level's.
-XDAC  TAIL IREF EN DONE D0 D1 D2 D3 D4 VBN NBIAS VCM_REFP VPK_REF VDD 0 tail_dac
+XDAC  TAIL IREF EN D0 D1 D2 D3 D4 VBNG VBN NBIAS VCM_REFP VPK_REF VDD 0 tail_dac
 XCORE OUTP OUTN TAIL VBP VBNP TUNE TUNEM TUNED B0 B1 B2 VDD 0 osc_core
 XTUNE VTUNEP TUNE TUNEM TUNED VCM_REFP DONE EN NBIAS VDD 0 tune_bias
 XCM   OUTP OUTN VCM_REFP VBP EN D0 D1 D2 D3 D4 NBIAS VDD 0 cm_loop
 XDET  OUTP OUTN VCM_REFP RST HOLD EN NBIAS VDD 0 peak_detector
 XCMP  HOLD VPK_REF STROBE DEC EN NBIAS VDD 0 comparator
 XBUF  OUTP OUTN LOP LON EN NBIAS VDD 0 out_buffer
+XVBF  VBNG VBN DONE 0 vbn_filter
 VTONET VTUNEP  VTUNE   sin(0 {tone_node == 1 ? tone_v : 0} {tone_f})
 VTONEC VCM_REFP VCM_REF sin(0 {tone_node == 2 ? tone_v : 0} {tone_f})
 VTONEB VBNP    VBN     sin(0 {tone_node == 3 ? tone_v : 0} {tone_f})

@@ -7,13 +7,14 @@
 * ----------------------------------------------------------------------------
 .subckt ikatank_analog OUTP OUTN LOP LON EN D0 D1 D2 D3 D4 B0 B1 B2 VTUNE RST STROBE DEC
 + DONE VCM_REF VPK_REF IREF VDD VSS
-XDAC  TAIL IREF EN DONE D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD VSS tail_dac
+XDAC  TAIL IREF EN D0 D1 D2 D3 D4 VBNG VBN NBIAS VCM_REF VPK_REF VDD VSS tail_dac
 XCORE OUTP OUTN TAIL VBP VBN TUNE TUNEM TUNED B0 B1 B2 VDD VSS osc_core
 XTUNE VTUNE TUNE TUNEM TUNED VCM_REF DONE EN NBIAS VDD VSS tune_bias
 XCM   OUTP OUTN VCM_REF VBP EN D0 D1 D2 D3 D4 NBIAS VDD VSS cm_loop
 XDET  OUTP OUTN VCM_REF RST HOLD EN NBIAS VDD VSS peak_detector
 XCMP  HOLD VPK_REF STROBE DEC EN NBIAS VDD VSS comparator
 XBUF  OUTP OUTN LOP LON EN NBIAS VDD VSS out_buffer
+XVBF  VBNG VBN DONE VSS vbn_filter
 .ends ikatank_analog
 
 * ----------------------------------------------------------------------------

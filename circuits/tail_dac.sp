@@ -2,7 +2,7 @@
 * tail_dac.sp    5-bit cascoded NMOS tail current DAC
 * ============================================================================
 
-.subckt tail_dac TAIL IREF EN DONE D0 D1 D2 D3 D4 VBN NBIAS VCM_REF VPK_REF VDD VSS
+.subckt tail_dac TAIL IREF EN D0 D1 D2 D3 D4 VBNG VBN NBIAS VCM_REF VPK_REF VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference and bias branches
@@ -53,21 +53,9 @@ XRBN SVBN SVBNB VSS sky130_fd_pr__res_high_po W=2.82 L=34
 XMSN SVBNB EN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMKN VBNG ENB VPK_REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Low-pass from the generator VBNG to the pair's gate resistors. The
-* reference branch, mirrored ten times into the diode, puts some 230 nV/rtHz
-* at 1 MHz on VBNG, and the carrier moves with VBN by 10 MHz/V to 25 MHz/V.
-* 1.9 MOhm and 1.8 pF put the pole near 47 kHz, a twentieth of that noise at
-* 1 MHz, and the resistor's own noise is some 8 nV/rtHz there.
-XRFN VBNG VBN VSS sky130_fd_pr__res_high_po W=0.35 L=2000
+* 1.8 pF on the core's side of VBN's filter (vbn_filter), which holds VBN
+* at RF and with the filter's 1.9 MOhm sets its pole near 47 kHz
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* While DONE is low the PMOS bypasses the resistor, so VBN follows the
-* generator through the start and the kicks of every code step; from DONE on
-* the code holds and the filter takes over at VBNG's level. Its well on VBNG
-* spares it the body effect. Wide, so that its 0.4 kOhm at ss_cold adds only
-* 7 % to the generator's 5.7 kOhm, since the start-up envelope follows VBN's
-* recovery from the start's kick. Its channel and overlap charge lift VBN by
-* 1 mV to 3 mV as it opens.
-XMBY VBNG DONE VBN VBNG sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -171,7 +159,6 @@ XMC4 TAIL G4 X4 VSS sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 p
 * TAIL and VBN run some 100 um to the core, NBIAS to every block
 C1    TAIL     VSS    20f
 C2    VBN      VSS    10f
-C12   VBNG     VSS    5f
 C3    NBIAS    VSS    10f
 C4    VCAS     VSS    5f
 C5    GBASE    VSS    2f

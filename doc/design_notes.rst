@@ -559,56 +559,25 @@ ns later.
 
 Behind its filter VBN no longer holds against the output common mode: a
 step of the common mode carries the core's VBN with it by about 0.6 through
-the coupling capacitors. The held run therefore takes both slopes from its
-two steps, each step's moves of the common mode and of VBN less the drift
-of the window before it. That drift had also inflated the common mode's
-slope: at ss_hot, on the circuit as it was, the held run as it was (DONE at
-15 ns, a plain difference of window means) gave -57.7 MHz/V, and the
-present held run -31.6 MHz/V. With
-the filter, the common mode's group at ss_hot rises from -123.0 dBc/Hz to
--119.3 dBc/Hz, since its noise now also moves VBN, and VBN's group falls to
--134.5 dBc/Hz. ``signoff sim`` runs of the model bench at five corners on
-the circuits of commit 9ebff21 gave:
+the coupling capacitors, and a step of VBN moves the common mode a little.
+The held run therefore takes both slopes from its two steps, solving
+df = K_cm dcm + K_vbn dvbn for the moves across each. Its first cut took
+each move less a line through the window before the step, as a drift. But
+those windows still held the settling of the last event (DONE, then the
+common mode's step), which the line carried forward: against 1 MHz tones of
+10 mV in series with the core's VBN port at the held run's own point (band
+code 3, 0.95 V, its tail code), ``make tones`` at commit 9ebff21 found the
+model's conversion 1.81 dB low at ss_hot and 6.53 dB low at ff_hot. A held
+run continued to 700 ns showed the frequency settled some 40 ns after each
+event and flat after it, and its plain step of VBN gave -28.5 MHz/V at
+ss_hot and -12.0 MHz/V at ff_hot, which the tones gave as -28.4 MHz/V and
+-11.0 MHz/V. Each window now starts 40 ns after its event, and the moves
+are plain differences of the settled windows (DONE at 150 ns, the common
+mode's step at 230 ns, VBN's at 300 ns, the record to 370 ns).
 
-.. list-table::
-   :header-rows: 1
+@@TONES@@
 
-   * - Corner
-     - VBN at 1 MHz
-     - Slope, held run
-     - VBN's group
-     - Output common mode's group
-     - Phase noise
-   * - tt
-     - 13.6 nV/rtHz
-     - -12.6 MHz/V
-     - -135.5 dBc/Hz
-     - -119.1 dBc/Hz
-     - -113.7 dBc/Hz
-   * - ss_cold
-     - 12.6 nV/rtHz
-     - -11.4 MHz/V
-     - -137.0 dBc/Hz
-     - -121.0 dBc/Hz
-     - -114.9 dBc/Hz
-   * - ss_hot
-     - 14.9 nV/rtHz
-     - -23.0 MHz/V
-     - -134.5 dBc/Hz
-     - -119.3 dBc/Hz
-     - -113.5 dBc/Hz
-   * - ff_cold
-     - 12.7 nV/rtHz
-     - -5.5 MHz/V
-     - -133.9 dBc/Hz
-     - -118.1 dBc/Hz
-     - -113.5 dBc/Hz
-   * - ff_hot
-     - 14.9 nV/rtHz
-     - -5.3 MHz/V
-     - -132.4 dBc/Hz
-     - -115.8 dBc/Hz
-     - -111.8 dBc/Hz
+@@AFTER@@
 
 8. Planted faults
 =================

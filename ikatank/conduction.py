@@ -13,7 +13,7 @@ import numpy as np
 from ikatank.measure import MeasureError, crossings, emit, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["tune_bias", "tail_dac", "cm_loop", "peak_detector", "comparator", "out_buffer"]
+BLOCKS = ["tune_bias", "tail_dac", "cm_loop", "peak_detector", "comparator", "out_buffer", "vbn_filter"]
 SIDES = {"n": ("nfet", "TAIL"), "p": ("pfet", "VDD")}
 THRESHOLD = 0.1
 SPICEINIT = """set num_threads=1

@@ -800,7 +800,7 @@ def noise_deck(header, netlist, lines, devices, held_result, vdd, gates, v_tail,
         f"VPK VPK_REF 0 {VPK_REF}",
         f"VENT ENT 0 {vdd}",
         *bits,
-        "XDAC TN IREF ENT VDDT D0 D1 D2 D3 D4 VBNT NBIAST VCM_REF VPK_REF VDDT 0 tail_dac",
+        "XDAC TN IREF ENT D0 D1 D2 D3 D4 VBNT VBNT NBIAST VCM_REF VPK_REF VDDT 0 tail_dac",
         *tail_caps,
         f"ITS 0 TN dc {tail_sink} ac 0",
         f"VTS TS 0 {v_tail}",
@@ -1120,7 +1120,7 @@ def run(folder, header, netlist, vdd, temperature):
     # feeds it; the output common mode's group takes the rest
     seeds = {"tune": {net_of(fm_core, TUNE_PORT), TUNE_PIN},
              **{port.lower(): {net_of(fm_core, port)} for port in others},
-             "vbn": {VBN_PORT, "VBN", f"{block_of(fm_blocks, 'tail_dac').instance}.PBIAS", "IREF"}}
+             "vbn": {VBN_PORT, "VBN", "VBNG", f"{block_of(fm_blocks, 'tail_dac').instance}.PBIAS", "IREF"}}
     groups = source_groups(noise_devices(fm_blocks, cells), seeds)
     tuning.update({
         "fm_code": code,

@@ -39,7 +39,8 @@ script, and every bench of the whole circuit simulates it from its extracted lay
                |  Ctail on TAIL                                         |
                |  varactors <-- TUNE, TUNEM, TUNED <-- tune_bias <--    |
                |     VTUNE, VCM_REF, DONE                               |
-               |  tail_dac <-- CODE[4:0], EN, DONE, IREF; --> VBN, NBIAS|
+               |  tail_dac <-- CODE[4:0], EN, IREF;  --> VBNG, NBIAS    |
+               |  vbn_filter VBNG --> VBN, bypassed while DONE is low   |
                |                                                        |
                |  peak_detector  OUTP, OUTN --> HOLD  <-- RST           |
                |  comparator     HOLD vs replica(VPK_REF) --> DEC       |
