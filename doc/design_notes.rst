@@ -522,7 +522,7 @@ gave:
 
 The generator's node VBNG now reaches the core's VBN through 1.9 MOhm
 (res_high_po, 2000 um by 0.35 um) with the 1.8 pF MIM on the core's side,
-a pole near 47 kHz. A filter that slow cannot follow the start or the kicks
+a pole near 47 kHz (vbn_filter, section 7.4). A filter that slow cannot follow the start or the kicks
 of the search's code steps, so a PMOS bypasses the resistor while DONE is
 low, and the filter takes over at DONE, when the code no longer changes.
 The bypass's width took three tries, each run with the calibrate bench at
@@ -578,6 +578,22 @@ mode's step at 230 ns, VBN's at 300 ns, the record to 370 ns).
 @@TONES@@
 
 @@AFTER@@
+
+7.4 A new device inside a block redrew the mismatch samples
+------------------------------------------------------------
+
+The CI run of e4c56ae failed amplitude_mismatch at ff_hot: mean plus three
+sigma of the ten samples 0.732 V against 0.72 V, where the CI run of
+4fdbba8 gave 0.715 V. The filter's resistor and bypass then stood inside
+tail_dac, and the kit's models draw each device's mismatch in the order of
+the netlist from a fixed seed, so every device after them drew other
+numbers and the ten samples were ten other circuits. The filter is now a
+block of its own, vbn_filter, the last instance of the top level, and
+tail_dac keeps its devices in their order. ``signoff sim`` of the calibrate
+bench at ff_hot with ten samples then gave 0.714 V, and 0.465 V and 0.781 V
+for amplitude_tuned_low and amplitude_tuned_high, against 0.715 V, 0.464 V
+and 0.782 V at 4fdbba8. The row holds by 6 mV on ten samples, and any
+device added ahead of the others draws a new set.
 
 8. Planted faults
 =================

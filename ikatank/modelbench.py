@@ -316,10 +316,14 @@ def guessed(guesses, per_line=20):
 # Tank impedance, C-V table and tail DAC
 # -----------------------------------------------------------------------------
 
-# pairs held off, the amplifier's output left open, detector and comparator idle
+# pairs held off, the amplifier's output left open, detector and comparator
+# idle; the VBN generator, its capacitor and its filter on one node, for a
+# filter node with only a capacitor on it sent Newton through gmin stepping
+# and a varactor's cosh out of range at ss_cold
 TANK_REWIRE = {
     ("osc_core", "TAIL"): "0", ("osc_core", "VBP"): "VDD", ("osc_core", "VBN"): "0",
-    ("tail_dac", "TAIL"): "TAILD", ("tail_dac", "VBN"): "VBND",
+    ("tail_dac", "TAIL"): "TAILD", ("tail_dac", "VBN"): "VBND", ("tail_dac", "VBNG"): "VBND",
+    ("vbn_filter", "VBNG"): "VBND", ("vbn_filter", "VBN"): "VBND",
     ("cm_loop", "VBP"): "VBPX",
     ("peak_detector", "RST"): "0", ("comparator", "STROBE"): "0",
 }
