@@ -483,8 +483,8 @@ density from its noise runs (VBN is a node of the FM deck, with its cross
 densities and a tone source in series with the core's VBN port) and the
 carrier's slope from a step of that source in the held run, and adds the
 term to the phase noise. On the circuits of commit 02eacfd, ``signoff sim``
-runs of that model bench at five corners (extracted core, no mismatch)
-gave:
+runs of that model bench at five corners (extracted core, no mismatch,
+the held run's first cut described below) gave:
 
 .. list-table::
    :header-rows: 1
@@ -575,9 +575,60 @@ ss_hot and -12.0 MHz/V at ff_hot, which the tones gave as -28.4 MHz/V and
 are plain differences of the settled windows (DONE at 150 ns, the common
 mode's step at 230 ns, VBN's at 300 ns, the record to 370 ns).
 
-@@TONES@@
+Against the sidebands of those runs, the model of the CI run of 3b83f82
+gives, in dB of transistors over model: at ss_hot's worst point (band code 1, 0.56 V, tail code 4) +0.01 on VTUNE, +3.21 on VCM_REF and -6.62 on VBN, at ff_hot's (band code 4, 0.80 V, tail code 8) +0.28, +0.66 and -3.96, and on VBN at the held run's point (band code 3, 0.95 V, tail code 9 and 8) +0.11 at ss_hot and -0.17 at ff_hot. At the held run's
+point the VBN tone agrees within 0.2 dB. At the worst points the model
+carries the held run's slopes to another band code and tail code as
+capacitance slopes (tail code 4 at ss_hot's worst point against the held
+run's 9), and held runs with the first cut's windows at those points gave
+slopes several times apart, so both slopes follow the operating point more
+than the capacitance does. The VBN terms there are overestimates, and the
+common mode's at ss_hot an underestimate. With VBN's group at least
+20 dB below the total, its errors move the phase noise by less than
+0.1 dB; the common mode's 3.2 dB at ss_hot would put ss_hot at -113.0 dBc/Hz against -113.8 dBc/Hz, within the
+limit and below ff_hot's -112.2 dBc/Hz. That miss stands in signoff/pending.
 
-@@AFTER@@
+The model bench of the CI run of 3b83f82 (extracted core, no mismatch) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBN at 1 MHz
+     - Slope, held run
+     - VBN's group
+     - Output common mode's group
+     - Phase noise
+   * - tt
+     - 13.6 nV/rtHz
+     - -16.0 MHz/V
+     - -135.6 dBc/Hz
+     - -119.7 dBc/Hz
+     - -113.9 dBc/Hz
+   * - ss_cold
+     - 12.6 nV/rtHz
+     - -15.1 MHz/V
+     - -136.5 dBc/Hz
+     - -121.0 dBc/Hz
+     - -114.9 dBc/Hz
+   * - ss_hot
+     - 14.9 nV/rtHz
+     - -28.0 MHz/V
+     - -134.3 dBc/Hz
+     - -120.9 dBc/Hz
+     - -113.8 dBc/Hz
+   * - ff_cold
+     - 12.7 nV/rtHz
+     - -8.7 MHz/V
+     - -134.0 dBc/Hz
+     - -118.4 dBc/Hz
+     - -113.6 dBc/Hz
+   * - ff_hot
+     - 14.9 nV/rtHz
+     - -11.3 MHz/V
+     - -133.0 dBc/Hz
+     - -116.9 dBc/Hz
+     - -112.2 dBc/Hz
 
 7.4 A new device inside a block redrew the mismatch samples
 ------------------------------------------------------------

@@ -53,7 +53,7 @@ script, and every bench of the whole circuit simulates it from its extracted lay
 ## 2. Results
 
 The table below gives each figure with the bench that made it and its source. Every figure comes
-from the CI run of commit 4fdbba8 on a clean clone with an empty HOME, which ran `signoff run
+from the CI run of commit 3b83f82 on a clean clone with an empty HOME, which ran `signoff run
 signoff/ikatank.toml` at the five corners with 10 fixed mismatch samples at each corner for the
 calibrated amplitude. osc_core is simulated from its extracted layout (capacitance only, with each
 varactor group's parallel fingers merged into one instance) in every bench of the whole circuit,
@@ -62,38 +62,39 @@ figures are estimates from ikatank/model.py with parameters that the model bench
 same corner. The tune rows run at the corners where `make tune` found each worst, and the
 conduction rows at tt and ff_hot (section 5 of doc/design_review.rst). Rows not met stand in
 signoff/pending: the two conduction rows (out of reach, with their records in doc/attempts), and
-amplitude_tuned_low and amplitude_tuned_high.
+amplitude_tuned_low and amplitude_tuned_high. It also holds the project's own make tones check at
+the model's worst points (below).
 
 | Figure | Limit | tt | Corners, worst | Bench | Source |
 |---|---|---|---|---|---|
-| Start-up, EN to 90 % of final amplitude, full code | at most 100 ns | 8.5 ns | 22.5 ns (ss_cold) | startup | extracted core |
-| Envelope after the start-up allowance, full code | at most 5 % | 0.98 % | 2.57 % (ss_cold) | startup | extracted core |
+| Start-up, EN to 90 % of final amplitude, full code | at most 100 ns | 8.6 ns | 22.7 ns (ss_cold) | startup | extracted core |
+| Envelope after the start-up allowance, full code | at most 5 % | 1.13 % | 3.18 % (ss_cold) | startup | extracted core |
 | Amplitude at tail code 0, half the peak-to-peak swing | at least 0.1 V | 0.418 V | 0.331 V (ff_hot) | code0 | extracted core |
 | Calibrated differential peak amplitude | 0.48 V to 0.72 V | 0.586 V (code 5) | 0.567 V (ff_cold) to 0.649 V (ff_hot) | calibrate | extracted core |
-| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.548 V to 0.614 V | 0.503 V (ss_cold) to 0.715 V (ff_hot) | calibrate | extracted core |
-| Amplitude after DONE with VTUNE at 0.2 V, mean and three sigma | 0.48 V to 0.72 V | 0.508 V to 0.594 V | 0.464 V (ff_hot), 0.467 V (ss_hot), 0.474 V (ss_cold), unmet | calibrate | extracted core |
-| Amplitude after DONE with VTUNE at 1.6 V, mean and three sigma | 0.48 V to 0.72 V | 0.584 V to 0.659 V | 0.782 V (ff_hot), 0.742 V (ss_hot), unmet | calibrate | extracted core |
-| EN to DONE | at most 500 ns | 418.3 ns | 418.5 ns (ss_hot) | calibrate | extracted core |
+| Calibrated amplitude, mean and three sigma of 10 mismatch samples | 0.48 V to 0.72 V | 0.544 V to 0.624 V | 0.503 V (ss_cold) to 0.714 V (ff_hot) | calibrate | extracted core |
+| Amplitude after DONE with VTUNE at 0.2 V, mean and three sigma | 0.48 V to 0.72 V | 0.507 V to 0.602 V | 0.465 V (ff_hot), 0.467 V (ss_hot), 0.474 V (ss_cold), unmet | calibrate | extracted core |
+| Amplitude after DONE with VTUNE at 1.6 V, mean and three sigma | 0.48 V to 0.72 V | 0.580 V to 0.670 V | 0.781 V (ff_hot), 0.741 V (ss_hot), unmet | calibrate | extracted core |
+| EN to DONE | at most 500 ns | 418.4 ns | 418.7 ns (ss_hot) | calibrate | extracted core |
 | Supply power after DONE | at most 8 mW | 4.23 mW | tt only | calibrate | extracted core |
 | Frequency at band code 7, full code, tuning node at 0.95 V | at most 2.40 GHz | 2.293 GHz | 2.374 GHz (ff_hot) | band | extracted core |
 | Frequency at band code 0, full code, tuning node at 0.95 V | at least 2.48 GHz | 2.578 GHz | 2.506 GHz (ss_cold) | band | extracted core |
-| Largest step between adjacent band codes | at most 80 MHz | 47.2 MHz | 48.1 MHz (ss_hot) | band | extracted core |
+| Largest step between adjacent band codes | at most 80 MHz | 47.0 MHz | 47.7 MHz (ss_hot) | band | extracted core |
 | Least overlap of adjacent band codes over VTUNE 0.2 V to 1.6 V | at least 15 MHz | ss_cold only | 18.6 MHz (ss_cold) | tune | extracted core |
 | Margin of the eight ranges over 2.390 GHz to 2.490 GHz | at least 0 MHz | ff_cold and ff_hot only | 47.4 MHz (ff_cold) | tune | extracted core |
-| Largest KVCO, any band code, VTUNE 0.2 V to 1.6 V | at most 150 MHz/V | ff_cold and ff_hot only | 123.4 MHz/V (ff_hot) | tune | extracted core |
-| Supply pushing, worst of codes 0, 5 and 31 | at most 40 MHz/V | 16.5 MHz/V | tt only | pushing | extracted core |
+| Largest KVCO, any band code, VTUNE 0.2 V to 1.6 V | at most 150 MHz/V | ff_cold and ff_hot only | 122.7 MHz/V (ff_hot) | tune | extracted core |
+| Supply pushing, worst of codes 0, 5 and 31 | at most 40 MHz/V | 16.2 MHz/V | tt only | pushing | extracted core |
 | Common-mode loop phase margin | at least 45 deg | 49.7 deg | 47.6 deg (ss_cold) | cmloop | extracted core |
 | Common-mode loop sign at 10 kHz (negative feedback) | at least 1 | 1 | 1 | cmloop | extracted core |
 | LO differential peak into 50 fF a side | at least 0.42 V | 0.719 V | 0.698 V (ss_hot) | calibrate | extracted core |
-| Envelope after DONE at the calibrated code | at most 5 % | 0.15 % | 0.17 % (ss_cold) | calibrate | extracted core |
+| Envelope after DONE at the calibrated code | at most 5 % | 0.14 % | 0.16 % (ss_cold) | calibrate | extracted core |
 | Supply current with EN low (IREF excluded) | at most 5 uA | 0.53 uA | 1.32 uA (ff_hot) | standby | extracted core |
-| NMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 150.6 deg (I1/I0 1.66) | 175 deg (ff_hot), out of reach | conduction | extracted core |
-| PMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 178 deg (I1/I0 1.52) | 220 deg (ff_hot), out of reach | conduction | extracted core |
+| NMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 150.5 deg | 175 deg (ff_hot), out of reach | conduction | extracted core |
+| PMOS pair above 10 % of peak drain current, code 5 | at most 150 deg | 178 deg | 220 deg (ff_hot), out of reach | conduction | extracted core |
 | Failed checks of the logic bench | 0 | 0 | RTL, no corner | logic | RTL |
 | Outputs unknown after reset (Icarus) | 0 | 0 | RTL, no corner | logic | RTL |
 | DRC errors, LVS of the core | 0, match | KLayout 0, Magic licon.16 only (tool row), LVS match | | signoff/osc_core.toml | layout |
-| Phase noise at 1 MHz, worst tuning point, estimate with FM terms | at most -110 dBc/Hz (stretch -116 at tt) | -113.6 dBc/Hz (stretch missed) | -112.1 dBc/Hz (ff_hot) | model | model |
-| Model against the whole circuit, calibrated amplitude | at most 10 % | 2.8 % | 8.7 % (ff_hot) | model | model |
+| Phase noise at 1 MHz, worst tuning point, estimate with FM terms, VBN's among them | at most -110 dBc/Hz (stretch -116 at tt) | -113.9 dBc/Hz (stretch missed) | -112.2 dBc/Hz (ff_hot) | model | model |
+| Model against the whole circuit, calibrated amplitude | at most 10 % | 2.8 % | 8.6 % (ff_hot) | model | model |
 | Detailed-routing violations of the logic | 0 | 0 | flow's slow and fast corners | flow | routed cal_fsm |
 | Worst setup slack of the logic, 5 % derate | at least 0 ns | 2.843 ns (slow) | flow's slow and fast corners | flow | routed cal_fsm |
 | Worst hold slack of the logic, 5 % derate | at least 0 ns | 0.163 ns (fast) | flow's slow and fast corners | flow | routed cal_fsm |
@@ -151,24 +152,37 @@ into frequency at each point. The vbn source group holds the VBN generator, its 
 reference that feeds them. The phase-noise figure is the worst point, printed with its
 tuning voltage and band code, and `make pn` prints L(1 MHz) against VTUNE. ngspice has no periodic
 noise analysis, so the figure is an estimate. The model bench gave, in the CI run
-of 4fdbba8 on the extracted core:
+of 3b83f82 on the extracted core:
 
-| Corner | f0 | R_tank | Q | alpha_I | F | Model code and amplitude | Whole circuit | Error | Worst point | Phase noise at 1 MHz |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.530 GHz | 327.3 ohm | 6.81 | 1.59 | 3.63 | 4, 0.570 V | 5, 0.586 V | 2.8 % | band 3, 0.68 V | -113.6 dBc/Hz |
-| ss_cold | 2.453 GHz | 310.0 ohm | 6.65 | 1.65 | 3.57 | 4, 0.577 V | 5, 0.594 V | 2.8 % | band 1, 0.56 V | -114.0 dBc/Hz |
-| ss_hot | 2.455 GHz | 300.6 ohm | 6.43 | 1.54 | 3.73 | 7, 0.588 V | 9, 0.632 V | 7.0 % | band 1, 0.56 V | -112.7 dBc/Hz |
-| ff_cold | 2.602 GHz | 349.8 ohm | 7.08 | 1.63 | 3.93 | 3, 0.583 V | 3, 0.567 V | 2.9 % | band 4, 0.79 V | -113.6 dBc/Hz |
-| ff_hot | 2.598 GHz | 342.6 ohm | 6.94 | 1.47 | 3.94 | 7, 0.592 V | 9, 0.649 V | 8.7 % | band 4, 0.80 V | -112.1 dBc/Hz |
+| Corner | f0 | R_tank | Q | alpha_I | F | Model code and amplitude | Whole circuit | Error | Worst point | VBN at 1 MHz, held slope | VBN's group | Phase noise at 1 MHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.530 GHz | 327.3 ohm | 6.81 | 1.58 | 3.64 | 4, 0.570 V | 5, 0.586 V | 2.8 % | band 3, 0.68 V | 13.6 nV/rtHz, -16.0 MHz/V | -135.6 dBc/Hz | -113.9 dBc/Hz |
+| ss_cold | 2.453 GHz | 310.0 ohm | 6.65 | 1.64 | 3.57 | 4, 0.575 V | 5, 0.594 V | 3.2 % | band 1, 0.55 V | 12.6 nV/rtHz, -15.1 MHz/V | -136.5 dBc/Hz | -114.9 dBc/Hz |
+| ss_hot | 2.455 GHz | 300.6 ohm | 6.43 | 1.53 | 3.76 | 7, 0.586 V | 9, 0.632 V | 7.2 % | band 1, 0.56 V | 14.9 nV/rtHz, -28.0 MHz/V | -134.3 dBc/Hz | -113.8 dBc/Hz |
+| ff_cold | 2.602 GHz | 349.8 ohm | 7.08 | 1.63 | 3.93 | 3, 0.583 V | 3, 0.567 V | 2.9 % | band 4, 0.79 V | 12.7 nV/rtHz, -8.7 MHz/V | -134.0 dBc/Hz | -113.6 dBc/Hz |
+| ff_hot | 2.598 GHz | 342.6 ohm | 6.94 | 1.47 | 3.94 | 7, 0.594 V | 9, 0.649 V | 8.6 % | band 4, 0.80 V | 14.9 nV/rtHz, -11.3 MHz/V | -133.0 dBc/Hz | -112.2 dBc/Hz |
 
-At the worst point of tt the terms are -116.2 dBc/Hz (Leeson), -121.9 (tuning node), -118.7
-(output common mode), -155.7 (upper wells) and -161.0 (middle wells), and at ff_hot -115.2,
--120.0, -116.7, -152.5 and -156.0. The worst points lie on the lower group's C-V step, where the
+At the worst point of tt the terms are -116.2 dBc/Hz (Leeson), -121.9 (tuning node), -119.7
+(output common mode), -135.6 (VBN), -155.7 (upper wells) and -161.0 (middle wells), and at ff_hot
+-115.2, -120.0, -116.9, -133.0, -152.5 and -156.0. The worst points lie on the lower group's C-V step, where the
 followers' groups are flat, and the output common mode (21.9 nV/rtHz at 1 MHz at ff_hot, from the
-OTA's input pair and the sense resistors) gives the largest FM term. `make tones` at commit
-40157e0, at the worst point of ff_hot (VTUNE 0.80 V, band code 4, tail code 8), found the FM
-sidebands of 10 mV tones at 1 MHz on VTUNE and on VCM_REF within 0.26 dB and 0.25 dB of the
-model's conversion.
+OTA's input pair and the sense resistors) gives the largest FM term. VBN's own group lies 20 dB or more
+below the total at every corner. `make tones` at commit 9ebff21 ran 10 mV tones at 1 MHz at the
+model's worst points of ss_hot and ff_hot and, for VBN, also at the held run's own point; their
+sidebands against the model of the CI run of 3b83f82 (compared with tones.py's functions, since
+make tones was not run again after the held run's windows changed) are:
+
+| Corner, point | VTUNE, transistors against model | VCM_REF | VBN |
+|---|---|---|---|
+| ss_hot, worst point (band code 1, 0.56 V, tail code 4) | -8.51 dBc against -8.52 (+0.01 dB) | -7.92 against -11.13 (+3.21 dB) | -30.81 against -24.19 (-6.62 dB) |
+| ss_hot, held run's point (band code 3, 0.95 V, tail code 9) | | | -24.92 against -25.03 (+0.11 dB) |
+| ff_hot, worst point (band code 4, 0.80 V, tail code 8) | -5.51 against -5.79 (+0.28 dB) | -6.03 against -6.69 (+0.66 dB) | -37.75 against -33.79 (-3.96 dB) |
+| ff_hot, held run's point (band code 3, 0.95 V, tail code 8) | | | -33.35 against -33.18 (-0.17 dB) |
+
+At the held run's point the VBN tone agrees with the held run's slope. At the worst points the
+model carries the held run's common-mode and VBN slopes to another band code and tail code as
+capacitance slopes, and both slopes change with the tail code (Design notes, section 7.3), so
+those two sources miss the 1 dB of `make tones`; the row stands in signoff/pending.
 
 Six planted faults are in place, each a patch applied to a copy by `signoff run`: the
 common-mode OTA's inputs exchanged (caught by cm_loop_feedback), the tail DAC's base segment
@@ -178,7 +192,7 @@ band switch's drain bands cut short in the layout script (caught by LVS in signo
 the gates of the two hand-over switches exchanged, so that VTUNE no longer tunes after DONE
 (caught by tune_overlap), and the middle follower's source left on the upper group's wells, so
 that the middle group no longer tunes (caught by tune_overlap, 7.6 MHz at ss_cold in a `signoff
-sim` run of the patched copy). In the CI run of 4fdbba8 all six were caught.
+sim` run of the patched copy). In the CI run of 3b83f82 all six were caught.
 
 `signoff run signoff/ikatank.toml --release` was not run on this commit. The IP is not released,
 because rows stand in signoff/pending.
@@ -186,7 +200,9 @@ because rows stand in signoff/pending.
 doc/datasheet.rst and its plots were written by `make datasheet`'s generator (`python3 -m
 ikatank.datasheet`) from the CI run of 4fdbba8, copied into build/signoff/ikatank, with the
 tuning curves of `make tune` at 1ca03b9 and mismatch samples of the mismatch run with 20 samples a
-corner instead of make mc's 100 (commit 4fdbba8), for lack of time.
+corner instead of make mc's 100 (commit 4fdbba8), for lack of time. They were not written again
+for VBN's filter: the datasheet's phase noise and FM terms leave VBN out and its description lacks
+the filter, because neither make mc nor make tune was run on the present circuits.
 
 The review runs below are make targets outside CI. Each figure names its target and commit.
 
@@ -195,7 +211,7 @@ The review runs below are make targets outside CI. Each figure names its target 
 | `make tune` (commit 1ca03b9) | least overlap 18.6 MHz (ss_cold), 20.5 MHz (ss_hot), 36.3 MHz (tt); coverage margin at least 47.4 MHz (ff_cold); largest KVCO 123.4 MHz/V (ff_hot, band code 0, 1.45 V), 115.8 MHz/V (ff_cold), 92.1 MHz/V (tt); table in doc/design_review.rst, section 5 |
 | `make groups` (commit cedcaf7) | the chosen groups (17 units on TUNE, 13 on a follower 0.74 V below it and 8 on one 0.59 V below, a side) give 54.9 MHz of fine range at ss_cold for a KVCO peak of 119.2 MHz/V at ff_hot, against 120.7 MHz/V for the first build's arrangement scaled to the same range; table in doc/design_notes.rst, section 9.12 |
 | `make conduction` (commit 40157e0) | NMOS pair 137 deg (ff_cold) to 175 deg (ff_hot), 150.6 deg at tt; PMOS pair 162.5 deg (ss_cold) to 220.3 deg (ff_hot), 178 deg at tt |
-| `make tones` (commit 40157e0) | at the model's worst point of ff_hot (VTUNE 0.80 V, band code 4, tail code 8) the FM sidebands of 10 mV at 1 MHz agree with the model within 0.26 dB (VTUNE) and 0.25 dB (VCM_REF); 3876 s of CPU |
+| `make tones` (commit 9ebff21, `TONE_CORNER=ss_hot` and `ff_hot`) | 3 tone runs at the model's worst point and one at the held run's point a corner; the comparison is the table of section 2; 5675 s and 5770 s of CPU |
 | `make crossings` with `CORNERS="ss_1v98_cold ff_1v62_hot"` (commit f1d48e8, the model bench again at 5a1f8ae) | every bench with a row ran with no ngspice error and a value for each row; only the conduction rows (out of reach) are missed; phase noise -113.6 dBc/Hz and -111.9 dBc/Hz, overlap 18.2 MHz at ss, 1.98 V, -20 C, KVCO 129.0 MHz/V at ff, 1.62 V, 85 C; table in doc/design_review.rst, section 5 |
 | `make settle` (circuits of 9ebff21, run before the commit) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.04 % at ss_cold (code 5, 0.594 V) and -0.07 % at ff_hot (code 9, 0.649 V); VBN moves by 0.6 mV at ss_cold between the two windows; 775 s of CPU |
 | `python3 -m ikatank.mismatch --samples 20`, make mc's command with 20 samples (commit 4fdbba8) | trip over 20 samples: mean 0.556 V and sigma 13.7 mV at tt, 0.547 V and 13.2 mV at ss_cold; implied calibrated amplitude: mean 0.574 V and 0.560 V, three sigma 0.527 V to 0.621 V at tt and 0.510 V to 0.611 V at ss_cold; the 100-sample make mc was not run on the present core |
@@ -203,15 +219,13 @@ The review runs below are make targets outside CI. Each figure names its target 
 | `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot); not run again on the present core |
 
 .ci/run on a clean clone with an empty HOME, with a copy of the shared folder beside it, at
-commit 4fdbba8 took 41 min 47 s of wall time and 247 min 58 s of user CPU on this 8-core machine, and ended
-with exit code 0: signoff/ikatank.toml SIGNOFF OPEN with only the pending rows open, and all six faults caught. The mismatch run of the datasheet (two simulations at a time) ran beside it for the last 30 minutes. Both times are over the project's bounds of 30 minutes and 200
-CPU-minutes. The run before it, at commit 6e9d8a8 with nothing else running, took 38 min 21 s and
-258 min 15 s, and failed on model_agreement at ss_hot (10.7 %, Design notes, section 9.18); the
-two commits differ only in the model. In that run the calibrate bench's 55 whole-circuit runs
-took about 161 s each with eight at once, 148 of the 258 CPU-minutes, the model bench 28, band 22,
-startup 18, code0 10, tune 8, pushing 6 and conduction 5. The spec stage took 1908 s and the
-faults 316 s. signoff/osc_core.toml, run beside it on one core, ended SIGNOFF OPEN with only the
-licon.16 tool row open.
+commit 3b83f82 took 38 min 1 s of wall time and 246 min 57 s of user CPU on this 8-core machine, with
+nothing else running, and ended with exit code 0: signoff/ikatank.toml SIGNOFF OPEN with only the
+pending rows open, all six faults caught, and signoff/osc_core.toml SIGNOFF OPEN with only the
+licon.16 tool row open. Both times are over the project's bounds of 30 minutes and 200
+CPU-minutes. Two runs before it failed: at e4c56ae on amplitude_mismatch at ff_hot (0.732 V,
+Design notes, section 7.4), in 38 min 47 s and 260 min 0 s, and at b864f2a on the model bench at
+ss_cold (the tank deck's rewiring, commit 3b83f82), in 34 min 57 s and 233 min 23 s.
 
 Before CI was run, each change of a bench's record or step was compared with the bench as it was,
 on the same circuit and corner, with `signoff sim` runs (extracted core, no mismatch). The table
