@@ -5,7 +5,7 @@
 * The tail DAC's generator VBNG reaches the core's VBN through 1.9 MOhm, with
 * the tail DAC's 1.8 pF on VBN: a pole near 47 kHz. The reference branch,
 * mirrored ten times into the generator's diode, puts some 230 nV/rtHz at
-* 1 MHz on VBNG, and the carrier moves with VBN by 10 MHz/V to 30 MHz/V; the
+* 1 MHz on VBNG, and the carrier moves with VBN by 9 MHz/V to 28 MHz/V; the
 * filter leaves a twentieth of that noise at 1 MHz, and the resistor's own
 * noise is some 8 nV/rtHz there. The block stands last in the top level, so
 * that the mismatch samples of every other device draw as they did before

@@ -535,7 +535,8 @@ ss_hot and the startup bench at ss_cold:
   0.5 mV before DONE, but the startup bench's envelope deviation at ss_cold
   rose from 2.57 % to 4.38 %, because it follows VBN's recovery from the
   start's kick through the generator's 5.7 kOhm and the bypass.
-- W = 24, well on VBNG (0.51 kOhm at ss_cold), taken: 3.18 % at ss_cold,
+- W = 24, well on VBNG (0.51 kOhm with 1.15 V across it at ss_cold, and
+  0.41 kOhm in the generator's impedance run there), taken: 3.18 % at ss_cold,
   2.50 % at ss_hot and 1.13 % at tt, against 2.57 %, 2.21 % and 0.98 %
   before. The bypass's channel and overlap charge lift VBN by 1.4 mV
   (ss_cold), 2.2 mV (ss_hot) and 3.2 mV (ff_hot) as DONE rises, which then

@@ -414,6 +414,13 @@ def group_sensitivities(p, volts, amplitude, capacitance):
     return {"tune": slope * own, **{name: slope * value for name, value in groups.items()}}
 
 
+def held_point(p):
+    """Tuning voltage, band code, amplitude and tank capacitance of the held run's point."""
+    t = p["tuning"]
+    point, band, amplitude = [t["tune_point_v"]], int(t["tank_band"]), p["held_amplitude_v"]
+    return point, band, amplitude, running_capacitance(p, point, band, amplitude)
+
+
 def common_mode_ratio(p):
     """Held run's common-mode slope over the varactors' own at the tuning point.
 
@@ -423,9 +430,8 @@ def common_mode_ratio(p):
     held run's VCM_REF step measures it as this ratio at the tuning point.
     """
     t = p["tuning"]
-    point, band = [t["tune_point_v"]], int(t["tank_band"])
-    amplitude = p["held_amplitude_v"]
-    groups = group_sensitivities(p, point, amplitude, running_capacitance(p, point, band, amplitude))
+    point, _, amplitude, capacitance = held_point(p)
+    groups = group_sensitivities(p, point, amplitude, capacitance)
     ratio = t["cm_slope_hz_per_v"] / -float(sum(groups.values())[0])
     if not ratio > 0:
         raise ModelError(f"the held run's common-mode slope {t['cm_slope_hz_per_v']:.4g} Hz/V has the wrong sign")
@@ -439,8 +445,7 @@ def vbn_capacitance_slope(p):
     the cycle: K_VBN = (df/dC) dC/dVBN.
     """
     t = p["tuning"]
-    point, band = [t["tune_point_v"]], int(t["tank_band"])
-    capacitance = running_capacitance(p, point, band, p["held_amplitude_v"])
+    capacitance = held_point(p)[3]
     return t["vbn_slope_hz_per_v"] / float(frequency_slope(capacitance, t["coil_l_h"], t["coil_r_ohm"])[0])
 
 

@@ -35,9 +35,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # its settled level at ss_hot (its generator recovers from the start's kick
 # through the pair's gate network for some 300 ns). Then VCM_REF steps, and
 # then a source in series with the core's VBN port. The frequency settles
-# some 40 ns after DONE and after each step, and each window starts 40 ns
-# after its event: a window that still held the last event's settling and was
-# extrapolated as a drift misread VBN's slope by up to half. From DONE on the
+# some 40 ns after DONE and after each step, so each window starts 40 ns
+# after its event (Design notes, section 7.3). From DONE on the
 # source's step is shared between the core's gate network and VBN's filter
 # capacitor, so the port moves by some 40 % of it.
 HELD_DONE = 150e-9
@@ -688,8 +687,7 @@ def step_slopes(time, differential, nodes):
         changes.append(frequency_hz(time, differential, *after) - frequency_hz(time, differential, *before))
         amplitude[name] = peak_amplitude_v(time, differential, *after) - peak_amplitude_v(time, differential, *before)
     k_cm, k_vbn = np.linalg.solve(np.array(moves), np.array(changes))
-    return {"cm_slope": float(k_cm), "vbn_slope": float(k_vbn), "vbn_amp_slope": amplitude["vbn"] / moves[1][1],
-            "cm_carries_vbn": moves[0][1] / moves[0][0]}
+    return {"cm_slope": float(k_cm), "vbn_slope": float(k_vbn), "vbn_amp_slope": amplitude["vbn"] / moves[1][1]}
 
 
 def held(folder, devices, gates):
@@ -717,7 +715,7 @@ def held(folder, devices, gates):
     # From DONE on VBN sits behind its filter, so the common mode's step
     # carries VBN with it through the coupling capacitors, and VBN's step
     # moves the common mode a little: the two steps give the two partial
-    # slopes, each move taken less the drift of the window before its step.
+    # slopes, from the settled windows on either side of each.
     result.update(step_slopes(time, differential, {
         "cm": (v["v(outp)"] + v["v(outn)"]) / 2, "vbn": v[f"v(xdut.{VBN_PORT.lower()})"]}))
     for side, kind in (("n", "nfet"), ("p", "pfet")):

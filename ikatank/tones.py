@@ -107,11 +107,10 @@ def held_sideband(parameters, source):
     There the model's slopes are the held run's, with no carry to another
     band code, tuning voltage or tail code.
     """
-    t = parameters["tuning"]
-    point, band, amplitude = [t["tune_point_v"]], int(t["tank_band"]), parameters["held_amplitude_v"]
-    sensitivities = model.node_sensitivities(parameters, point, amplitude,
-                                             model.running_capacitance(parameters, point, band, amplitude))
-    return sideband_dbc(float(model.tone_deviation(t, sensitivities, source)[0]) * TONE_V, TONE_HZ)
+    point, _, amplitude, capacitance = model.held_point(parameters)
+    sensitivities = model.node_sensitivities(parameters, point, amplitude, capacitance)
+    deviation = model.tone_deviation(parameters["tuning"], sensitivities, source)[0]
+    return sideband_dbc(float(deviation) * TONE_V, TONE_HZ)
 
 
 def tone_runs(out, corner, options, band, code, tune_v, nodes):

@@ -629,7 +629,6 @@ def test_step_slopes_split_the_two_nodes():
     assert found["cm_slope"] == pytest.approx(-40e6, rel=0.01)
     assert found["vbn_slope"] == pytest.approx(-10e6, rel=0.01)
     assert found["vbn_amp_slope"] == pytest.approx(-0.1, rel=0.05)
-    assert found["cm_carries_vbn"] == pytest.approx(0.6, rel=0.01)
 
     # a step that does not move its own node fails
     with pytest.raises(MeasureError):
