@@ -67,8 +67,9 @@ XMTE TS EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 
 * tail gate filter, 1 MOhm and 3.2 pF, corner near 50 kHz
 * It keeps the flicker noise of NBIAS out of the tail current. NBIAS stays up
-* while EN is low, so the capacitor is charged before EN and the tail starts
-* at its full current.
+* while EN is low, so the capacitor is charged before an EN that comes some
+* 16 us, five time constants, after VDD and IREF, and the tail starts at its
+* full current.
 XRTG NBIAS NBIASF VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XCTG NBIASF VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 

@@ -13,8 +13,9 @@ XMDN DONEB DONE  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as
 XMDP DONEB DONE  VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Low-threshold devices: a gate of nfet_01v8 and pfet_01v8 on 1.62 V at
-* ss_cold is open between 0.8 V and 1.1 V (400 kOhm at 0.9 V). These stay
-* under 1.7 kOhm over the whole range at every corner, 5.2 nV/rtHz beside the
+* ss_cold is open between 0.8 V and 1.1 V (400 kOhm at 0.9 V). These conduct
+* over the whole range at every corner, most resistive near mid-range at
+* ss_cold; the model counts their noise in the tuning node's term beside the
 * loop filter's 10 kOhm. Long channels, because at L = 0.35 the open PMOS let
 * 1.9 uA from a pin at 1.98 V into VCM_REF at ff_hot, enough to flip a search
 * decision; at L = 1 it lets 34 nA.
@@ -63,7 +64,8 @@ XMSU  SU    NBU   VSS   VSS sky130_fd_pr__nfet_01v8 W=48 L=4 nf=4 ad=6.96 as=10.
 
 * Each sink's gate takes NBIAS through its own low-pass, corner about
 * 20 kHz, so the DAC reference's flicker noise stays off the wells. NBIAS is
-* up while EN is low, so the filters are settled before EN.
+* up while EN is low, so the filters settle before EN if EN stays low some
+* 35 us, five time constants, after VDD and IREF come up.
 XRFM  NBIAS NBM   VSS sky130_fd_pr__res_high_po W=0.35 L=2000
 XCFM1 NBM   VSS       sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCFM2 NBM   VSS       sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -701,14 +701,14 @@ the gate read 404 kOhm at 0.9 V (67 kOhm at 1.0 V). The tuning node lagged
 the ramp and then jumped by 0.26 V in 5 ns, and the VCM_REF switch, which
 always passes 0.95 V, could not have held the node during the search either.
 The gates now use nfet_01v8_lvt and pfet_01v8_lvt, the only low-threshold
-devices of the IP. At W = 8, L = 0.15 and W = 16, L = 0.35 they stayed below
-1.3 kOhm over 0.2 V to 1.6 V at every corner, but with the VTUNE pin at
+devices of the IP. At W = 8, L = 0.15 and W = 16, L = 0.35 they conducted
+over 0.2 V to 1.6 V at every corner, but with the VTUNE pin at
 1.98 V at ff_hot the open PMOS let 1.9 uA through to VCM_REF while DONE was
 low. That lifted VCM_REF by 1.4 mV through the bench's 1 kOhm, and in the
 band change with an EN pulse at band code 7 the MSB decision, 0.1 mV from
 the replica, flipped and the search ended at code 14 instead of 17. At
-W = 16, L = 0.5 and W = 32, L = 1 the gates stay below 1.7 kOhm and the open
-switch passes 34 nA.
+W = 16, L = 0.5 and W = 32, L = 1 the open switch passes 34 nA, and the
+closed gate is most resistive near mid-range at ss_cold.
 
 9.3 Floating well node and the first operating point
 ----------------------------------------------------

@@ -258,8 +258,8 @@ point.
 ==============
 
 The plan of the fine-tuning mode was read by a third reviewer. The table
-below keeps its findings V1 to V4 and a later one, V5, the fix taken and the
-run that covers each. Figures of sign-off rows come from the CI run named in
+below keeps its findings V1 to V4 and later ones, V5 and V6, the fix taken and
+the run that covers each. Figures of sign-off rows come from the CI run named in
 the README.
 
 .. list-table::
@@ -279,7 +279,7 @@ the README.
    * - V2
      - The varactors convert the noise of VTUNE's resistor and of the output common mode with the full KVCO.
      - serious
-     - The model adds an FM term for every node on the varactors' terminals from .noise at the corner, and the phase_noise row holds with them. The tuning node's hand-over switch keeps below 1.7 kOhm beside the 10 kOhm.
+     - The model adds an FM term for every node on the varactors' terminals from .noise at the corner, and the phase_noise row holds with them. The tuning node's hand-over switch, a low-threshold transmission gate most resistive near mid-range at ss_cold, is part of the tuning node's term.
      - model bench at five corners; ``make tones`` at ff_hot (commit 878fa8a): the sidebands of 10 mV tones at 1 MHz on VTUNE and on VCM_REF agree with the model within 0.15 dB and 0.76 dB. The output common mode's term first took the total to -109.9 dBc/Hz at ff_hot; the sense resistors and the OTA pair were changed for it (Design notes 9.7).
    * - V3
      - With the code frozen, the amplitude follows the tank resistance over the tuning range, and calibrating at whatever the loop filter holds widens the spread further.
@@ -296,6 +296,11 @@ the README.
      - serious
      - 47 kHz low-pass on VBN, bypassed until DONE; the model adds VBN's term.
      - Model bench, five corners; Design notes 7.3.
+   * - V6
+     - The pin table gave a switch figure that fails at ss_cold, and omitted the reference pins' load, the wait before EN, EN at power-up and the benches' IREF.
+     - moderate
+     - Pin table and conditions corrected.
+     - No run; netlist values, standby bench.
 
 The tuning curves and the hand-over of the tuning node were run outside CI
 with the commands of ``make tune``, ``make railtune`` and ``make railband``

@@ -50,7 +50,8 @@ TUNE_ROWS = ("tune_overlap", "tune_coverage", "kvco_max", "amplitude_tuned_low",
 FM_PREFIX, FM_SUFFIX = "pn_fm_", "_dbc"
 
 # Bench conditions that the run does not record
-REFERENCE_CURRENT = "20 uA into IREF"
+REFERENCE_CURRENT = ("20 uA in parallel with 1 MOhm from a supply held at VDD, 20.8 uA to 21.2 uA "
+                     "into IREF over the corners (standby bench's operating point)")
 COIL = "3 nH differential, Q of 8, off chip"
 LO_LOAD = "50 fF on LOP and on LON"
 CLOCK = "32 MHz on CLK"

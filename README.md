@@ -59,8 +59,11 @@ calibrated amplitude. osc_core is simulated from its extracted layout (capacitan
 varactor group's parallel fingers merged into one instance) in every bench of the whole circuit,
 and the other blocks from their schematics with junction areas and wire estimates. The model's
 figures are estimates from ikatank/model.py with parameters that the model bench simulated at the
-same corner. The tune rows run at the corners where `make tune` found each worst, and the
-conduction rows at tt and ff_hot (section 5 of doc/design_review.rst). Rows not met stand in
+same corner. The benches feed IREF with 20 uA in parallel with 1 MOhm from the reference's own
+supply, which is held at VDD, so the pin receives 20.8 uA to 21.2 uA over the corners (the
+standby bench's operating point), and 1 uA/V of it follows VDD, in the pushing bench too. The
+tune rows run at the corners where `make tune` found each worst, and the conduction rows at tt
+and ff_hot (section 5 of doc/design_review.rst). Rows not met stand in
 signoff/pending: the two conduction rows (out of reach, with their records in doc/attempts), and
 amplitude_tuned_low and amplitude_tuned_high. It also holds the project's own make tones check at
 the model's worst points (below).
@@ -297,12 +300,12 @@ The table below lists the pins of `ikatank` in circuits/ikatank.sp.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V nominal, 1.62 V to 1.98 V |
-| EN | input | high runs the oscillator; every rising edge restarts the calibration, a low level resets the logic and puts the IP in standby at once |
+| EN | input | high runs the oscillator; every rising edge restarts the calibration, a low level resets the logic and puts the IP in standby at once. The logic has no power-on reset: EN must be low while VDD comes up and until VDD, IREF and CLK are present. Raise the first EN no sooner than 35 us after VDD and IREF are up, five time constants of the slowest bias filters (the well followers' sinks, 1.9 MOhm and 3.6 pF; the common-mode OTA's tail, 1 MOhm and 3.2 pF), which charge only once NBIAS is up; this wait comes from the time constants and was not simulated. An earlier EN can leave the code some steps high until the next rising edge |
 | CLK | input | 32 MHz calibration clock; it may keep running in standby |
 | B[2:0] | input | band code, 0 highest frequency; it must change only while EN is low, so that every band change is calibrated |
-| VTUNE | input | fine tuning, 0.2 V to 1.6 V, frequency rising with VTUNE; while DONE is low the tuning node is held on VCM_REF and the pin carries leakage only, and from DONE on the node follows the pin through a switch of at most 1.3 kOhm |
-| VCM_REF | input | output common-mode reference, 0.95 V; it must stay driven while EN is low, because VCAS and the tuning node rest on it |
-| VPK_REF | input | amplitude reference, 1.142 V; the trip lies at A_diff = 2 (VPK_REF - VCM_REF) plus the detector's error. It must stay driven while EN is low, because VBN rests on it |
+| VTUNE | input | fine tuning, 0.2 V to 1.6 V, frequency rising with VTUNE; while DONE is low the tuning node is held on VCM_REF and the pin carries leakage only, and from DONE on the node follows the pin through a low-threshold transmission gate, whose resistance is highest near mid-range at ss_cold |
+| VCM_REF | input | output common-mode reference, 0.95 V. While EN is high it draws about 8 uA, the detector's sink through its drop resistor (0.2 V across 24.8 kOhm); drive it from a low impedance, alike with VPK_REF. It must stay driven while EN is low, because VCAS and the tuning node rest on it |
+| VPK_REF | input | amplitude reference, 1.142 V; the trip lies at A_diff = 2 (VPK_REF - VCM_REF) plus the detector's error. While EN is high it draws about 8 uA, the replica's sink through its drop resistor (0.2 V across 24.8 kOhm), so a source resistance on one reference pin and not on the other moves the trip by twice its drop: drive both from a low impedance, alike. The benches drive each pin through 1 kOhm. It must stay driven while EN is low, because VBN rests on it |
 | IREF | input | 20 uA reference current into the IP; it keeps NBIAS up in standby and is not counted in the standby current |
 | OUTP, OUTN | inout | tank nodes, to the 3 nH differential coil; they rest at VDD while EN is low |
 | LOP, LON | output | LO outputs, up to 50 fF a side |
