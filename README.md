@@ -53,7 +53,7 @@ script, and every bench of the whole circuit simulates it from its extracted lay
 ## 2. Results
 
 The table below gives each figure with the bench that made it and its source. Every figure comes
-from the CI run of commit 3b83f82 on a clean clone with an empty HOME, which ran `signoff run
+from the CI run of commit 9036235 on a clean clone with an empty HOME, which ran `signoff run
 signoff/ikatank.toml` at the five corners with 10 fixed mismatch samples at each corner for the
 calibrated amplitude. osc_core is simulated from its extracted layout (capacitance only, with each
 varactor group's parallel fingers merged into one instance) in every bench of the whole circuit,
@@ -195,40 +195,37 @@ band switch's drain bands cut short in the layout script (caught by LVS in signo
 the gates of the two hand-over switches exchanged, so that VTUNE no longer tunes after DONE
 (caught by tune_overlap), and the middle follower's source left on the upper group's wells, so
 that the middle group no longer tunes (caught by tune_overlap, 7.6 MHz at ss_cold in a `signoff
-sim` run of the patched copy). In the CI run of 3b83f82 all six were caught.
+sim` run of the patched copy). In the CI runs of 3b83f82 and 9036235 all six were caught.
 
 `signoff run signoff/ikatank.toml --release` was not run on this commit. The IP is not released,
 because rows stand in signoff/pending.
 
 doc/datasheet.rst and its plots were written by `make datasheet`'s generator (`python3 -m
-ikatank.datasheet`) from the CI run of 4fdbba8, copied into build/signoff/ikatank, with the
-tuning curves of `make tune` at 1ca03b9 and mismatch samples of the mismatch run with 20 samples a
-corner instead of make mc's 100 (commit 4fdbba8), for lack of time. They were not written again
-for VBN's filter: the datasheet's phase noise and FM terms leave VBN out and its description lacks
-the filter, because neither make mc nor make tune was run on the present circuits.
+ikatank.datasheet`) in the clean clone of the CI run of 9036235, from that run's
+build/signoff/ikatank, with the tuning curves of `make tune` and the 100 samples a corner of
+`make mc`, both run at commit 3f9e27b, whose circuits differ from 9036235's in comments only.
 
 The review runs below are make targets outside CI. Each figure names its target and commit.
 
 | Review run | Result |
 |---|---|
-| `make tune` (commit 1ca03b9) | least overlap 18.6 MHz (ss_cold), 20.5 MHz (ss_hot), 36.3 MHz (tt); coverage margin at least 47.4 MHz (ff_cold); largest KVCO 123.4 MHz/V (ff_hot, band code 0, 1.45 V), 115.8 MHz/V (ff_cold), 92.1 MHz/V (tt); table in doc/design_review.rst, section 5 |
+| `make tune` (commit 3f9e27b) | least overlap 18.6 MHz (ss_cold), 20.5 MHz (ss_hot), 36.3 MHz (tt); coverage margin at least 47.4 MHz (ff_cold); largest KVCO 122.7 MHz/V (ff_hot, band code 0, 1.45 V), 115.7 MHz/V (ff_cold), 92.0 MHz/V (tt); 11 min 40 s of wall time, 1171 s of CPU |
 | `make groups` (commit cedcaf7) | the chosen groups (17 units on TUNE, 13 on a follower 0.74 V below it and 8 on one 0.59 V below, a side) give 54.9 MHz of fine range at ss_cold for a KVCO peak of 119.2 MHz/V at ff_hot, against 120.7 MHz/V for the first build's arrangement scaled to the same range; table in doc/design_notes.rst, section 9.12 |
 | `make conduction` (commit 40157e0) | NMOS pair 137 deg (ff_cold) to 175 deg (ff_hot), 150.6 deg at tt; PMOS pair 162.5 deg (ss_cold) to 220.3 deg (ff_hot), 178 deg at tt |
 | `make tones` (commit 9ebff21, `TONE_CORNER=ss_hot` and `ff_hot`) | 3 tone runs at the model's worst point and one at the held run's point a corner; the comparison is the table of section 2; 5675 s and 5770 s of CPU |
 | `make crossings` with `CORNERS="ss_1v98_cold ff_1v62_hot"` (commit f1d48e8, the model bench again at 5a1f8ae) | every bench with a row ran with no ngspice error and a value for each row; only the conduction rows (out of reach) are missed; phase noise -113.6 dBc/Hz and -111.9 dBc/Hz, overlap 18.2 MHz at ss, 1.98 V, -20 C, KVCO 129.0 MHz/V at ff, 1.62 V, 85 C; table in doc/design_review.rst, section 5 |
 | `make settle` (circuits of 9ebff21, run before the commit) | amplitude at 1.95 us to 2.00 us against calibrate's window: -0.04 % at ss_cold (code 5, 0.594 V) and -0.07 % at ff_hot (code 9, 0.649 V); VBN moves by 0.6 mV at ss_cold between the two windows; 775 s of CPU |
-| `python3 -m ikatank.mismatch --samples 20`, make mc's command with 20 samples (commit 4fdbba8) | trip over 20 samples: mean 0.556 V and sigma 13.7 mV at tt, 0.547 V and 13.2 mV at ss_cold; implied calibrated amplitude: mean 0.574 V and 0.560 V, three sigma 0.527 V to 0.621 V at tt and 0.510 V to 0.611 V at ss_cold; the 100-sample make mc was not run on the present core |
+| `make mc` (commit 3f9e27b) | trip over 100 samples: mean 0.557 V and sigma 15.2 mV at tt, 0.547 V and 14.6 mV at ss_cold; implied calibrated amplitude: mean 0.575 V and 0.563 V, three sigma 0.522 V to 0.627 V at tt and 0.511 V to 0.614 V at ss_cold, with 31.9 mV and 30.7 mV per LSB; 61 min 8 s of wall time, 7235 s of CPU |
 | `make review` (commit 37441af, tt) | band 0 then EN pulse and band 7: codes 1 and 10, 0.616 V and 0.584 V; band 7 without the pulse: code kept at 1 and 0.322 V, out of the window as expected; a 22 ns EN pulse in the MSB window: the search restarts and ends at code 5 as undisturbed; EN 0.4 ns before and 0.6 ns after a CLK edge: code 5 both times; not run again on the present core |
 | `make blocks` (commit b44e53c) | held codes 16 and 13: envelope at most 2.6 % (ss_cold); code steps: common mode within 1.2 mV of settled at the strobe, HOLD within 6.6 mV (ff_hot); not run again on the present core |
 
 .ci/run on a clean clone with an empty HOME, with a copy of the shared folder beside it, at
-commit 3b83f82 took 38 min 1 s of wall time and 246 min 57 s of user CPU on this 8-core machine, with
-nothing else running, and ended with exit code 0: signoff/ikatank.toml SIGNOFF OPEN with only the
-pending rows open, all six faults caught, and signoff/osc_core.toml SIGNOFF OPEN with only the
-licon.16 tool row open. Both times are over the project's bounds of 30 minutes and 200
-CPU-minutes. Two runs before it failed: at e4c56ae on amplitude_mismatch at ff_hot (0.732 V,
-Design notes, section 7.4), in 38 min 47 s and 260 min 0 s, and at b864f2a on the model bench at
-ss_cold (the tank deck's rewiring, commit 3b83f82), in 34 min 57 s and 233 min 23 s.
+commit 9036235 took 35 min 9 s of wall time and 235 min 39 s of user CPU on this 8-core machine,
+with nothing else running, and ended with exit code 0: signoff/ikatank.toml SIGNOFF OPEN with
+only the pending rows open, all six faults caught, and signoff/osc_core.toml SIGNOFF OPEN with
+only the licon.16 tool row open. Both times are over the project's bounds of 30 minutes and 200
+CPU-minutes. The run before it, at 3b83f82, took 38 min 1 s and 246 min 57 s, with the same
+verdicts.
 
 Before CI was run, each change of a bench's record or step was compared with the bench as it was,
 on the same circuit and corner, with `signoff sim` runs (extracted core, no mismatch). The table
